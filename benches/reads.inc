@@ -1,0 +1,51 @@
+* fusesense whole read path: supply ramp, power-on reset and reads through the sequencer
+
+.include ../cells/fs_readpath.spice
+.include sequencer.inc
+
+* SUPPLY AND REFERENCE
+vsupply supply 0 pwl 0 0 {tramp} {vdd}
+rsupply supply vdd 0.5
+cdecouple vdd 0 100p
+iref iref 0 pwl 0 0 {tramp} 20u
+rrefsource iref 0 20meg
+
+* CLOCK
+vclk clk_source 0 pulse 0 {vdd} {tstart} {tedge} {tedge} {tclk/2 - tedge} {tclk}
+rclk clk_source clk 50
+
+* READ ENABLE
+* re is low at exactly four rising edges before each release, the datasheet's minimum.
+vre re_source 0 pwl 0 0
++ {tstart + 3.5*tclk} 0 {tstart + 3.5*tclk + tedge} {vdd}
++ {tstart + 40.5*tclk} {vdd} {tstart + 40.5*tclk + tedge} 0
++ {tstart + 44.5*tclk} 0 {tstart + 44.5*tclk + tedge} {vdd}
++ {tstart + 81.5*tclk} {vdd} {tstart + 81.5*tclk + tedge} 0
++ {tstart + 85.5*tclk} 0 {tstart + 85.5*tclk + tedge} {vdd}
+rre re_source re 1k
+
+* MODE PINS
+* Each read's mode is set while re is low, a cycle after re falls.
+vmode1 mode1_source 0 pwl 0 0 {tramp} {mode1_read0*vdd}
++ {tstart + 41.5*tclk} {mode1_read0*vdd} {tstart + 41.5*tclk + tedge} {mode1_read1*vdd}
++ {tstart + 82.5*tclk} {mode1_read1*vdd} {tstart + 82.5*tclk + tedge} {mode1_read2*vdd}
+rmode1 mode1_source mode1 1k
+vmode0 mode0_source 0 pwl 0 0 {tramp} {mode0_read0*vdd}
++ {tstart + 41.5*tclk} {mode0_read0*vdd} {tstart + 41.5*tclk + tedge} {mode0_read1*vdd}
++ {tstart + 82.5*tclk} {mode0_read1*vdd} {tstart + 82.5*tclk + tedge} {mode0_read2*vdd}
+rmode0 mode0_source mode0 1k
+
+* FUSES
+rfuse0 bl f0 {fuse0}
+rfuse1 bl f1 {fuse1}
+rfuse2 bl f2 {fuse2}
+rfuse3 bl f3 {fuse3}
+rfuse4 bl f4 {fuse4}
+rfuse5 bl f5 {fuse5}
+rfuse6 bl f6 {fuse6}
+rfuse7 bl f7 {fuse7}
+
+* READ PATH AND SEQUENCER
+xread vdd 0 iref bl f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 en sn smb smi strobe q qb fs_readpath
+xcontrol vdd 0 clk re mode1 mode0 q s0 s1 s2 s3 s4 s5 s6 s7 strobe sn smb smi en
++ shadow0 shadow1 shadow2 shadow3 shadow4 shadow5 shadow6 shadow7 done fs_control

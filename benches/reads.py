@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""Whole-circuit reads through the sequencer in d_cosim, for the top and tread benches."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# PATTERNS AND MODES
+PATTERN_A = (150, 4000, 1500, 700, 1500, 150, 700, 4000)
+PATTERN_B = (4000, 150, 1500, 4000, 700, 150, 700, 1500)
+PATTERN_C = (1500, 4000, 150, 700, 1500, 150, 700, 4000)  # weak fuse at f0, read from the wake
+MODE_PINS = {"normal": (0, 0), "margin_blown": (0, 1), "margin_intact": (1, 0), "reserved": (1, 1)}
+NOMINAL_TRIP = {"normal": 1000, "margin_blown": 2000, "margin_intact": 500, "reserved": 1000}
+EXPECTED = {("a", "normal"): 0x96, ("a", "margin_blown"): 0x82, ("a", "margin_intact"): 0xDE,
+            ("b", "reserved"): 0x8D, ("c", "normal"): 0x93, ("c", "margin_blown"): 0x82}
+PATTERNS = {"a": PATTERN_A, "b": PATTERN_B, "c": PATTERN_C}
+
+# SEQUENCER TIMING, IN CLOCK EDGES FROM THE FIRST
+# A read takes 41 cycles from release to release. Bit i's slot opens at edge 22 + 2i, its strobe
+# rises at 23 + 2i and shadow takes q at 24 + 2i; done rises at edge 38.
+READ_CYCLES = 41
+RELEASE = 3.5
+SLOT = 22
+SAMPLE = 39.5
+IDD_WINDOW = (7, 37)
+
+TRAMP = 1.0e-6
+TSTART = 1.5e-6
+TEDGE = 1.0e-9
+
+
+class ReadFailed(Exception):
+    """A simulation that did not run, or a log that can't be read."""
+
+
+def expected_word(pattern, mode):
+    return sum(1 << bit for bit, ohms in enumerate(pattern) if ohms > NOMINAL_TRIP[mode])
+
+
+def word_from_levels(levels, half):
+    """Shadow levels, fuse 0 first, as a word with fuse 0 in bit 0."""
+    if len(levels) != 8:
+        raise ReadFailed(f"8 shadow levels expected, got {len(levels)}")
+    return sum(1 << bit for bit, level in enumerate(levels) if level > half)
+
+
+def bit_errors(word, expected, done):
+    """Bits read wrong; a read that never raised done counts all eight."""
+    return 8 if not done else bin((word ^ expected) & 0xFF).count("1")
+
+
+# DECK
+def deck_text(header, netlist, reads, pattern, tclk, name):
+    """The deck of one power-up: reads is a list of mode names, read in order."""
+    modes = list(reads) + [reads[-1]] * (3 - len(reads))
+    params = {"tclk": tclk, "tstart": TSTART, "tramp": TRAMP, "tedge": TEDGE}
+    params |= {f"fuse{bit}": ohms for bit, ohms in enumerate(pattern)}
+    for read, mode in enumerate(modes):
+        params[f"mode1_read{read}"], params[f"mode0_read{read}"] = MODE_PINS[mode]
+    stop = TSTART + ((len(reads) - 1) * READ_CYCLES + SAMPLE + 0.5) * tclk
+
+    def edge(count):
+        return TSTART + count * tclk
+
+    lines = [f"fusesense {name}", f'.include "{header}"', f'.include "{netlist}"',
+             ".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()),
+             inlined(ROOT / "benches/reads.inc"), f".tran 0.1n {stop:.6g}"]
+    for read in range(len(reads)):
+        base = read * READ_CYCLES
+        lines.append(f".meas tran level{read} find v(vdd) at={edge(base + SAMPLE):.6g}")
+        lines.append(f".meas tran done{read} find v(done) at={edge(base + SAMPLE):.6g}")
+        for bit in range(8):
+            lines.append(f".meas tran shadow{read}_{bit} find v(shadow{bit}) at={edge(base + SAMPLE):.6g}")
+            if bit:
+                lines.append(f".meas tran select{read}_{bit} when v(s{bit})={{vdd/2}} rise={read + 1}")
+            lines.append(f".meas tran q{read}_{bit} when v(q)={{vdd/2}} cross=1 td={edge(base + SLOT + 2 * bit):.6g}")
+    lines.append(f".meas tran idd_read avg i(vsupply) from={edge(IDD_WINDOW[0]):.6g} to={edge(IDD_WINDOW[1]):.6g}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def inlined(path):
+    """A project file with its own includes written out. The compiled RTL is named as linked here."""
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""\s*\.include\s+["']?([^"'\s]+)""", line, re.I)
+        if match:
+            lines.append(inlined((path.parent / match[1]).resolve()))
+        else:
+            lines.append(line.replace("$ROOT/build/rtl/fs_seq.vvp", "./fs_seq.vvp"))
+    return "\n".join(lines)
+
+
+def link_sequencer(folder):
+    """d_cosim takes the compiled RTL by a lower-case path, so it is linked into the run folder."""
+    compiled = ROOT / "build/rtl/fs_seq.vvp"
+    if not compiled.is_file():
+        raise ReadFailed(f"{compiled} is missing: run make rtl")
+    place = folder / "fs_seq.vvp"
+    place.unlink(missing_ok=True)
+    place.symlink_to(compiled)
+
+
+# LOG
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$")
+FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!|^\s*Error: measure\s+(\w+)", re.I)
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"Unable to open|no such command|Too (few|many) parameters")
+
+
+def read_log(text):
+    """({measure: value}, [failed measures]). Any other error in the log fails the read."""
+    values, failed = {}, []
+    for line in text.splitlines():
+        if (match := FAILED.match(line)):
+            failed.append((match[1] or match[2] or match[3]).lower())
+        elif ERROR.search(line):
+            raise ReadFailed(f"ngspice: {line.strip()}")
+        elif (match := MEASURE.match(line)):
+            values[match[1].lower()] = float(match[2])
+    if not values:
+        raise ReadFailed("the log holds no measure")
+    return values, failed
+
+
+def outcome(values, reads, pattern_name, tclk):
+    """Words, bit errors and select-to-q times of one power-up."""
+    result = {"words": [], "errors": 0, "read_ns": [], "idd_ua": None}
+    if "idd_read" in values:
+        result["idd_ua"] = -values["idd_read"] * 1e6
+    pattern = PATTERNS[pattern_name]
+    for read, mode in enumerate(reads):
+        wanted = [f"level{read}", f"done{read}"] + [f"shadow{read}_{bit}" for bit in range(8)]
+        if missing := [name for name in wanted if name not in values]:
+            raise ReadFailed(f"measures missing from the log: {', '.join(missing)}")
+        half = values[f"level{read}"] / 2
+        word = word_from_levels([values[f"shadow{read}_{bit}"] for bit in range(8)], half)
+        expected = EXPECTED[(pattern_name, mode)]
+        if expected != expected_word(pattern, mode):
+            raise ReadFailed(f"expected word of pattern {pattern_name} in {mode} disagrees with the trips")
+        result["words"].append(word)
+        result["errors"] += bit_errors(word, expected, values[f"done{read}"] > half)
+        result["read_ns"] += select_to_q(values, read, tclk)
+    return result
+
+
+def select_to_q(values, read, tclk):
+    """Select to q of every bit whose q moved inside its own slot. Bit 0 counts from its slot's edge."""
+    times = []
+    for bit in range(8):
+        slot = TSTART + (read * READ_CYCLES + SLOT + 2 * bit) * tclk
+        start = values.get(f"select{read}_{bit}", slot) if bit else slot
+        moved = values.get(f"q{read}_{bit}")
+        if moved is not None and start <= moved < slot + 2 * tclk:
+            times.append((moved - start) * 1e9)
+    return times
+
+
+def simulate(folder, name, reads, pattern_name, tclk):
+    folder.mkdir(parents=True, exist_ok=True)
+    link_sequencer(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads,
+                              PATTERNS[pattern_name], tclk, name))
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode:
+        raise ReadFailed(f"ngspice exited {done.returncode}; see {log}")
+    values, _ = read_log(text)
+    return outcome(values, reads, pattern_name, tclk)
+
+
+# BENCHES
+TOP_RUNS = (("a", ("normal", "margin_blown", "margin_intact")), ("b", ("reserved",)))
+TREAD_RUNS = (("c", ("normal", "margin_blown")),)
+
+
+def top(folder):
+    """Pattern A in three modes, then a new power-up with pattern B in mode 11."""
+    errors, lines, idd = 0, [], None
+    for pattern_name, reads in TOP_RUNS:
+        result = simulate(folder / f"pattern_{pattern_name}", f"pattern_{pattern_name}", reads, pattern_name, 40e-9)
+        errors += result["errors"]
+        lines += [f"word_{pattern_name}_{mode} = {word}" for mode, word in zip(reads, result["words"])]
+        idd = idd if idd is not None else result["idd_ua"]
+    if idd is None:
+        raise ReadFailed("the supply current was not measured")
+    return lines + [f"bit_errors = {errors}", f"idd_read_ua = {idd:.4g}"]
+
+
+def tread(folder, low=12e-9, high=60e-9, steps=6):
+    """Shortest clock period at which every bit of every read is right, by bisection."""
+    def reads_right(tclk, label):
+        outcomes = [simulate(folder / label, label, reads, pattern_name, tclk) for pattern_name, reads in TREAD_RUNS]
+        return all(result["errors"] == 0 for result in outcomes), outcomes
+
+    return bisect_period(reads_right, low, high, steps)
+
+
+def bisect_period(reads_right, low, high, steps):
+    right, outcomes = reads_right(high, "period_high")
+    if not right:
+        raise ReadFailed(f"bits are wrong even at a {high * 1e9:.3g} ns clock")
+    best = outcomes
+    for step in range(steps):
+        middle = (low + high) / 2
+        right, outcomes = reads_right(middle, f"period_{step}")
+        if right:
+            high, best = middle, outcomes
+        else:
+            low = middle
+    times = [time for result in best for time in result["read_ns"]]
+    if not times:
+        raise ReadFailed("q never moved inside a bit's slot, so no read time was seen")
+    return [f"t_clk_min_ns = {high * 1e9:.4g}", f"t_read_ns = {max(times):.4g}"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("top", "tread"))
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/reads"))
+    try:
+        lines = top(folder) if args.bench == "top" else tread(folder)
+    except (ReadFailed, KeyError) as error:
+        print(f"reads: {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

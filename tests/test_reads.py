@@ -1,0 +1,145 @@
+"""The whole-circuit read script: words, bit errors, select-to-q times and the period search."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import reads  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "reads"
+TCLK = 40e-9
+
+
+def log_of(words, done=True, supply=1.8, read_ns=None):
+    """A log as ngspice prints it for reads of the given words, q moving read_ns after each select."""
+    lines = []
+    for read, word in enumerate(words):
+        lines.append(f"level{read}              =  {supply:.6e}")
+        lines.append(f"done{read}               =  {supply if done else 0.0:.6e}")
+        for bit in range(8):
+            lines.append(f"shadow{read}_{bit}           =  {supply if word >> bit & 1 else 0.0:.6e}")
+            slot = reads.TSTART + (read * reads.READ_CYCLES + reads.SLOT + 2 * bit) * TCLK
+            select = slot + 0.3e-9
+            if bit:
+                lines.append(f"select{read}_{bit}          =  {select:.6e}")
+            if read_ns is not None:
+                start = select if bit else slot
+                lines.append(f"q{read}_{bit}              =  {start + read_ns[bit] * 1e-9:.6e}")
+    lines.append("idd_read            =  -3.681520e-04 from=  1.780000e-06 to=  2.980010e-06")
+    return "\n".join(lines)
+
+
+# EXPECTED WORDS
+def test_expected_words_follow_the_trips():
+    assert reads.expected_word(reads.PATTERN_A, "normal") == 0x96
+    assert reads.expected_word(reads.PATTERN_A, "margin_blown") == 0x82
+    assert reads.expected_word(reads.PATTERN_A, "margin_intact") == 0xDE
+    assert reads.expected_word(reads.PATTERN_B, "reserved") == 0x8D
+    assert reads.expected_word(reads.PATTERN_C, "margin_blown") == 0x82
+
+
+def test_every_bit_of_patterns_a_and_b_has_its_own_history():
+    history = []
+    for bit in range(8):
+        history.append(tuple(reads.expected_word(reads.PATTERNS[name], mode) >> bit & 1
+                             for name, mode in reads.EXPECTED if name in "ab"))
+    assert len(set(history)) == 8
+
+
+# WORDS AND ERRORS
+def test_word_puts_fuse_zero_in_bit_zero():
+    assert reads.word_from_levels([1.8, 0, 0, 0, 0, 0, 0, 0], 0.9) == 0x01
+    assert reads.word_from_levels([0, 0, 0, 0, 0, 0, 0, 1.8], 0.9) == 0x80
+
+
+def test_bit_errors_count_differences_and_a_missing_done():
+    assert reads.bit_errors(0x96, 0x96, True) == 0
+    assert reads.bit_errors(0x97, 0x96, True) == 1
+    assert reads.bit_errors(0x69, 0x96, True) == 8
+    assert reads.bit_errors(0x96, 0x96, False) == 8
+
+
+def test_outcome_of_a_right_and_a_wrong_read():
+    values, _ = reads.read_log(log_of([0x96, 0x82, 0xDE]))
+    result = reads.outcome(values, ("normal", "margin_blown", "margin_intact"), "a", TCLK)
+    assert result["words"] == [0x96, 0x82, 0xDE] and result["errors"] == 0
+    assert result["idd_ua"] == pytest.approx(368.152)
+    values, _ = reads.read_log(log_of([0x96, 0x96, 0xDE]))
+    result = reads.outcome(values, ("normal", "margin_blown", "margin_intact"), "a", TCLK)
+    assert result["errors"] == 2
+
+
+def test_mode_ten_read_as_normal_is_caught():
+    values, _ = reads.read_log(log_of([0x96, 0x82, 0x96]))
+    assert reads.outcome(values, ("normal", "margin_blown", "margin_intact"), "a", TCLK)["errors"] == 2
+
+
+def test_read_without_done_counts_eight():
+    values, _ = reads.read_log(log_of([0x8D], done=False))
+    assert reads.outcome(values, ("reserved",), "b", TCLK)["errors"] == 8
+
+
+# SELECT TO Q
+def test_select_to_q_takes_the_slowest_bit_in_either_order():
+    rising = [41.0, 42.0, 43.0, 44.0, 45.0, 46.0, 47.0, 48.5]
+    for order in (rising, rising[::-1]):
+        values, _ = reads.read_log(log_of([0x96], read_ns=order))
+        times = reads.select_to_q(values, 0, TCLK)
+        assert max(times) == pytest.approx(48.5, abs=0.01)
+        assert min(times) == pytest.approx(41.0, abs=0.01)
+
+
+def test_q_moving_after_its_slot_is_not_a_read_time():
+    values, _ = reads.read_log(log_of([0x96], read_ns=[41.0] * 7 + [90.0]))
+    assert len(reads.select_to_q(values, 0, TCLK)) == 7
+
+
+# LOGS
+def test_garbled_log_fails():
+    with pytest.raises(reads.ReadFailed):
+        values, _ = reads.read_log((CASES / "garbled.log").read_text())
+        reads.outcome(values, ("normal",), "a", TCLK)
+
+
+def test_aborted_run_fails():
+    with pytest.raises(reads.ReadFailed):
+        reads.read_log((CASES / "aborted.log").read_text())
+
+
+def test_empty_log_fails():
+    with pytest.raises(reads.ReadFailed):
+        reads.read_log("")
+
+
+def test_failed_measure_is_listed_not_read():
+    text = log_of([0x96]) + "\nError: measure  q2_7  when(WHEN) : out of interval\n .meas tran q2_7 when v(q)=0.9 cross=1 td=6.22e-06 failed!"
+    values, failed = reads.read_log(text)
+    assert "q2_7" in failed and "q2_7" not in values
+
+
+def test_missing_compiled_rtl_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(reads, "ROOT", tmp_path)
+    with pytest.raises(reads.ReadFailed):
+        reads.link_sequencer(tmp_path)
+
+
+# PERIOD SEARCH
+def fake_reads(threshold, read_ns=3.0):
+    def reads_right(tclk, label):
+        right = tclk >= threshold
+        return right, [{"errors": 0 if right else 3, "read_ns": [tclk * 1e9 + read_ns, tclk * 1e9 + 1.0]}]
+    return reads_right
+
+
+def test_period_search_finds_the_threshold():
+    lines = reads.bisect_period(fake_reads(23.3e-9), 12e-9, 60e-9, 6)
+    figures = dict(line.split(" = ") for line in lines)
+    assert 23.3 <= float(figures["t_clk_min_ns"]) <= 23.3 + 48 / 64 + 1e-6
+    assert float(figures["t_read_ns"]) == pytest.approx(float(figures["t_clk_min_ns"]) + 3.0, abs=1e-3)
+
+
+def test_period_search_fails_when_even_the_longest_period_misreads():
+    with pytest.raises(reads.ReadFailed):
+        reads.bisect_period(fake_reads(70e-9), 12e-9, 60e-9, 6)
