@@ -1,0 +1,51 @@
+.subckt fs_mirror vdd vss iref en ifuse ilad pb pc
+
+* REFERENCE BRANCH
+* The 20 uA returns through xbias, so pc sits 0.21 V under pb and every bias comes from iref.
+xref xref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 48 um2 a unit: I_F/I_L sigma 0.32 % at slow
+xrefc pb pc xref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ l=0.7 keeps off leakage near 0.13 uA at ff, 125 C
+xbias pb pc vss sky130_fd_pr__res_high_po w=1.41 l=45 $ 10.6 kohm: the units' V_SD clears V_DSAT
+xpin pc iref vss sky130_fd_pr__res_high_po w=1.41 l=1 $ 0.5 kohm joins the pin to pc, 10 mV
+
+* FUSE OUTPUT, TEN UNITS
+xfuse0 sfuse0 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec0 ifuse pco sfuse0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse1 sfuse1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec1 ifuse pco sfuse1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse2 sfuse2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec2 ifuse pco sfuse2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse3 sfuse3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec3 ifuse pco sfuse3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse4 sfuse4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec4 ifuse pco sfuse4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse5 sfuse5 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec5 ifuse pco sfuse5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse6 sfuse6 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec6 ifuse pco sfuse6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse7 sfuse7 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec7 ifuse pco sfuse7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse8 sfuse8 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec8 ifuse pco sfuse8 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xfuse9 sfuse9 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xfusec9 ifuse pco sfuse9 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+
+* LADDER OUTPUT, FIVE UNITS
+xladder0 sladder0 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xladderc0 ilad pco sladder0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xladder1 sladder1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xladderc1 ilad pco sladder1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xladder2 sladder2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xladderc2 ilad pco sladder2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xladder3 sladder3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xladderc3 ilad pco sladder3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+xladder4 sladder4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
+xladderc4 ilad pco sladder4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+
+* OUTPUT CASCODE GATES
+* en low lifts only pco to vdd, so pb stays biased and a wake recharges one small node.
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
+xpassn pco en pc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes pc at slow, 0.38 V
+xpassp pco enb pc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes pc at fast, 1.1 V
+xoff pco en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts 0.7 pF of cascode gates in a few ns
+.ends fs_mirror

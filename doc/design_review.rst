@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+DR1 to DR10 are the first review's findings. R2-1 to R2-5 come from a second review of the plan,
+made by reading it and the specification, with nothing simulated; each was then run or checked
+against the design as built. "Not run yet" means exactly that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - A pattern with no fuse between the margin-intact and normal trips reads the same in both
+       modes, so mode 10 decoded as normal, or a swapped pair of selects on like fuses, passes.
+     - Function rows not proven
+     - Pattern A (150, 4k, 1.5k, 700, 1.5k, 150, 700, 4k) in three modes and pattern B (4k, 150,
+       1.5k, 4k, 700, 150, 700, 1.5k) in mode 11 after a new power-up. Every bit has its own
+       history over the four reads (a test in ``tests/test_reads.py`` holds this).
+     - ``top``. Run once on copies, outside CI, at tt (27, -40 and 125 C): mode 10 decoded to the
+       normal tap gave bit_errors = 2 (margin-intact read 0x96); s1 and s2 swapped at the read
+       path gave bit_errors = 4 (0x84 and 0x8B). function_typ failed in both. The planted faults
+       themselves are not built yet.
+   * - DR2
+     - A bench-driven strobe measured about 45 ns while the sequencer strobed 100 ns after select.
+     - Read-time row measured a timing the IP never runs
+     - Strobe one cycle after select, 25 MHz nominal clock. ``tread`` runs the sequencer in
+       d_cosim and bisects the clock period.
+     - ``tread`` at slow, -40 and 125 C, in CI.
+   * - DR3
+     - R(t1k) computed with the nominal 100 uA drops ilad's error and adds the reference's.
+     - Trip row figure wrong
+     - The trip bench builds the path from fs_mirror, fs_fusesel and fs_core and reads I_L from a
+       0 V meter between ilad and top.
+     - ``trip`` reads ``i_ladder`` from its meter in the same run and sample. The planted 5 %
+       wider ilad is not built yet.
+   * - DR4
+     - A per-tap offset budget of 3 mV admits margin errors over 5 % at fast, 125 C.
+     - Margin rows can fail inside the budget
+     - Budget the combinations 2 Vos(t1k) - Vos(t2k) + I_L R_dmy - I_F R_sw and
+       Vos(top) - 2 Vos(t2k), over 83 to 490 mV of tap voltage.
+     - ``margin`` at tt, slow and fast in CI. The model's predicted errors are not built yet.
+   * - DR5
+     - The ladder budget left out the res_high_po head term.
+     - Costs margin
+     - Units 5.73 um wide, each its own instance, with end dummies.
+     - ``trip`` Monte Carlo (30 samples a corner) holds the ladder inside the trip. The ladder-only
+       Monte Carlo against the model's ladder sigma is not run yet.
+   * - DR6
+     - A pfet_01v8 latch pair integrates below threshold at the load's V_GS at ss, -40 C.
+     - Read time and function at slow, -40 C
+     - Latch input pair in pfet_01v8_lvt.
+     - ``latch`` at slow, -40 C (1 mV decided within 5 ns); ``tread`` at slow, -40 C.
+   * - DR7
+     - A pfet_01v8 preamp pair starves its tail at the margin-blown common mode at slow.
+     - Margin-blown reads at slow
+     - pfet_01v8_lvt pair, a single-device tail, fs at -40 C named as the worst crossing.
+     - ``margin`` prints ``tail_ua`` at every corner. Crossing runs of the comparator at fs and sf
+       are not run yet.
+   * - DR8
+     - re as a raw asynchronous clear: glitches cleared trims, and flops powered up with re high
+       may never read.
+     - Trim loss in the field
+     - Reset only after re is low at two clock edges; the datasheet asks for re low until vdd,
+       I_REF and the clock are good.
+     - The whole-circuit benches release re after exactly four rising edges. ``seqreset`` and
+       ``seqbench`` are not built yet.
+   * - DR9
+     - en pulled pb to vdd, and waking took about 0.5 us.
+     - First bit after wake at slow
+     - en pulls only the output cascode gates; pb stays biased; 16 wake cycles.
+     - ``bias`` prints ``wake_ns`` (70 ns at slow, at most 199 ns over the crossings run);
+       ``top`` reads bit 0 after the wake at every corner.
+   * - DR10
+     - The offset split assumed gm3/gm1 = 0.5, at the weak-inversion limit; the kit draws no beta
+       mismatch.
+     - Stretch offset row at risk
+     - gm3/gm1 budgeted at 0.65, beta terms kept in the arithmetic with a kit sigma of zero.
+     - ``offset`` Monte Carlo at tt, slow and fast in CI. The comparison with the model's split
+       is not built yet.
+   * - R2-1
+     - Trip, offset and read-time rows are bound to extraction, but sit in the configuration of
+       kind models, where they can pass on the schematic while routing adds delay or offset.
+     - Binding rows never checked as required
+     - Once fs_core is drawn, its ``layout`` key makes ``trip``, ``offset`` and ``tread`` load the
+       extracted core at every corner with the other blocks as schematics, and each figure names
+       its source.
+     - Not built yet: there is no layout. ``signoff/pending`` holds the drawn core, and the rows
+       are reported as met on the schematic only.
+   * - R2-2
+     - A trip search that changes the fuse by alterparam and reset would redraw the mismatch at
+       every step.
+     - Trip spread narrower than real
+     - The trip and offset searches change only a bench element with ``alter`` and never reset.
+     - ``trip_repeat`` (three samples at tt): I_L and V(t1k) are equal to seven digits at 1 kOhm
+       before and after a step at 1.5 kOhm, and differ between samples.
+   * - R2-3
+     - At slow, -40 C, margin-intact the pair may be left 0.04 V of V_DS, and no mismatch run
+       looks at that tap.
+     - Offset row can pass while a tester mode fails
+     - A lower-V_GS load (nfet_01v8_lvt) and the offset search at all three taps.
+     - ``offset`` prints ``offset_t1k_mv`` and ``offset_top_mv`` beside ``offset_mv`` in every
+       sample.
+   * - R2-4
+     - A system that releases re as the clock starts may never see two low samples, so reset never
+       runs and done stays high with random trims.
+     - Trims wrong after power-up
+     - The datasheet asks for re low for at least four rising clock edges after the clock runs
+       and vdd is valid.
+     - ``top`` and ``tread`` release re after exactly four rising edges. The reset test in Icarus
+       is not built yet.
+   * - R2-5
+     - With every select low during the wake, the bitline charges toward vdd before bit 0, and the
+       read-time row left bit 0 out.
+     - Slowest bit not measured
+     - s0 rises with en and holds through the wake, so the bitline never floats up.
+       ``tread`` checks bits 0 to 7.
+     - ``tread`` reads pattern C (1.5k at f0) in normal and margin-blown modes, so the weak fuse
+       at f0 must read 0 in margin-blown mode at the shortest period.

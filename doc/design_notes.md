@@ -1,0 +1,65 @@
+# Design notes
+
+Each entry is a failure met while building the read path, with its cause and the fix. Figures are
+from the schematic unless an entry says otherwise.
+
+## Mirror
+
+- **Meter currents looked noisy.** The 0 V meters of the bias bench showed 1 to 2 % ripple while
+  the node voltages were flat. Cause: trapezoidal integration ringing on the meters' branch
+  currents. Fix: the bias bench runs with `method=gear`.
+- **Idle current of 19.8 uA at fast.** The first output cascodes (pfet_01v8_lvt, l = 0.35 um)
+  leaked 1.3 to 2 uA each with their gates at vdd, because drain-induced barrier lowering took
+  their threshold down to about 9 mV at 125 C. Fix: l = 0.7 um, w = 8 um, which leaves 1.9 uA at
+  fast and 3.95 uA at fs, 125 C, 1.62 V.
+- **Unit headroom against iref pin room.** The resistor between pb and pc sets both the units'
+  V_SD margin and the voltage left at the iref pin. 10.6 kOhm keeps the output current within
+  0.5 % from 0.2 to 0.5 V and leaves 349 mV at the pin at sf, -40 C, 1.62 V.
+- **Wake is set by pb, not by the cascode gates.** When en rises the unit drains fall by about
+  0.4 V and couple into pb, which dips about 40 mV and recovers through the reference diode. The
+  wake still ends within 200 ns at every corner run, against 640 ns of bias settling.
+
+## Comparator
+
+- **Pair out of saturation at fast with its well on its common source.** With the n-well of the
+  pfet_01v8_lvt pair on its source node, every pair and load size tried left saturation at the
+  low taps at fast, 125 C (gain 1 to 3 at 83 to 120 mV of common mode), because the lvt threshold
+  falls to about 0.2 to 0.3 V when hot. Fix: the pair's n-well goes to vdd. The body effect is
+  largest at low common mode, where it is needed, and at the top tap the tail still keeps 0.32 V
+  at slow. This departs from the plan's well connection and follows the second review's case on
+  margin-intact headroom. The drawn pair must tie its well to vdd.
+- **The plan's gm/I and gm3/gm1 were out of reach.** The lvt pair at 20 uA a side reaches gm/I of
+  13 to 17 /V, not 24, and a load that keeps headroom gives gm3/gm1 of 0.93 or more, not 0.65.
+  Fix: larger areas (pair 640 um2 a device, load 240 um2 of nfet_01v8_lvt) and a new split with
+  gm3/gm1 = 1.22 at tt: pair 0.61 mV, load 0.61 mV, latch 0.13 mV, 0.87 mV in all, against
+  0.91 mV from 30 Monte Carlo samples at tt.
+- **Kickback offset.** The StrongARM's tail step lands on out, a node of about 350 kOhm, while
+  outr sits on the diode. With a 6/0.5 input pair this gave -1.0 mV at tt and -5.5 mV at fast on
+  t1k. Fix: a 2/0.5 input pair and lvt dummies on clkb at 0.42 of the input width.
+- **Latch too slow with longer cross-coupled devices.** l = 0.3 um made the decision 5.9 ns at
+  slow, over the 5 ns target. Fix: minimum length.
+- **Latch state undefined in the operating point.** The offset bench's supply moved by picovolts
+  between runs. Fix: `.nodeset` on q and qb.
+- **Bitline capacitance.** The pair puts about 1.4 pF on bl at tt and slow (0.8 pF at fast), twice
+  the plan's 0.7 pF, which slows the bitline. The read-time figures below include it.
+
+## Sequencer and its interface
+
+- **Clock counted twice.** With adc_bridge thresholds at 0.3 and 0.7 of vdd, every clock edge
+  passed through the unknown state, and Icarus took 0 to x and x to 1 as two rising edges, so the
+  read ran at twice the clock rate. Fix: one threshold at vdd/2 (in_low = in_high).
+- **A second power-up can't run in one ngspice session.** After `alter` and a second `tran`, the
+  co-simulation reports "This VVP simulation has already run and can not be reused" and its outputs
+  stay at 0; `reset` hangs. Fix: the whole-circuit benches start one ngspice run for each power-up
+  (`benches/reads.py`), so pattern B gets a real supply ramp and a fresh sequencer.
+
+## Benches
+
+- **Margin trips of 1 and 2 Ohm.** `vector(3)` in ngspice holds 0, 1, 2, not zeros, so the
+  "not yet found" test on the trip vector failed for two modes. Fix: `vector(3) * 0`.
+- **Supply current not read.** ngspice prints an averaging measure with its window after the
+  value (`idd_read = -3.68e-04 from= ... to= ...`), which the read script's first pattern refused.
+  Fix: the pattern allows text after the number; a test holds that line.
+- **Select-to-strobe read as 0 ns.** The first strobe search in the co-simulation bench caught the
+  falling tail of the previous strobe, which falls on the edge where the next select rises. Fix:
+  look for strobe low after the select, then its next rise.
