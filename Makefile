@@ -19,8 +19,7 @@ rtl: build/rtl/fs_seq.vvp
 
 # WHOLE-CIRCUIT READ AT TYPICAL
 read: rtl
-	signoff sim $(CONFIG) top --corner tt -j $(JOBS) --out build/signoff/read | tee build/read.log
-	@grep -E '^top ' build/read.log | tr ',' '\n' | grep -E 'word|bit_errors|idd_read'
+	signoff sim $(CONFIG) top --corner tt --at temp=27 -j $(JOBS) --out build/signoff/read
 
 # ONE BENCH AT ONE CORNER
 sim: rtl

@@ -13,11 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 # PATTERNS AND MODES
 PATTERN_A = (150, 4000, 1500, 700, 1500, 150, 700, 4000)
 PATTERN_B = (4000, 150, 1500, 4000, 700, 150, 700, 1500)
-PATTERN_C = (1500, 4000, 150, 700, 1500, 150, 700, 4000)  # weak fuse at f0, read from the wake
+PATTERN_C = (1500, 4000, 1500, 700, 1500, 150, 700, 4000)  # pattern A with the weak fuse at f0
 MODE_PINS = {"normal": (0, 0), "margin_blown": (0, 1), "margin_intact": (1, 0), "reserved": (1, 1)}
 NOMINAL_TRIP = {"normal": 1000, "margin_blown": 2000, "margin_intact": 500, "reserved": 1000}
 EXPECTED = {("a", "normal"): 0x96, ("a", "margin_blown"): 0x82, ("a", "margin_intact"): 0xDE,
-            ("b", "reserved"): 0x8D, ("c", "normal"): 0x93, ("c", "margin_blown"): 0x82}
+            ("b", "reserved"): 0x8D, ("c", "normal"): 0x97, ("c", "margin_blown"): 0x82,
+            ("c", "margin_intact"): 0xDF}
 PATTERNS = {"a": PATTERN_A, "b": PATTERN_B, "c": PATTERN_C}
 
 # SEQUENCER TIMING, IN CLOCK EDGES FROM THE FIRST
@@ -179,7 +180,7 @@ def simulate(folder, name, reads, pattern_name, tclk):
 
 # BENCHES
 TOP_RUNS = (("a", ("normal", "margin_blown", "margin_intact")), ("b", ("reserved",)))
-TREAD_RUNS = (("c", ("normal", "margin_blown")),)
+TREAD_RUNS = (("c", ("normal", "margin_blown", "margin_intact")),)
 
 
 def top(folder):

@@ -6,7 +6,7 @@ xclkn clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 
 * STRONGARM
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32 $ decides 1 mV in about 2 ns at slow
-xinp dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 1 um2: pair 15 mV sigma, 0.13 mV at the preamp input at tt; small to limit kickback
+xinp dp inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 1 um2: pair 15 mV sigma, 0.29 mV at the preamp input at tt (gain 52); small to limit kickback
 xinn dn inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ as xinp
 xcrossp1 op on dp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ minimum length for regeneration speed
 xcrossp2 on op dn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ as xcrossp1
@@ -21,8 +21,9 @@ xreseton on clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 
 * KICKBACK DUMMIES
 * The tail step pushes charge into both inputs, but only inn sees a low impedance (the preamp diode),
-* so the kick left on inp is an offset. Each dummy takes charge back on the falling clkb edge; at 0.42 of
-* the input width the residue stays under 0.25 mV at the preamp input at every CI corner.
+* so the kick left on inp is an offset. Each dummy takes charge back on the falling clkb edge. The ratio 0.42
+* was set with the first-cut preamp (gain 93); with the present one the mean input offset over 30 samples,
+* which holds this residue, is -0.24 to -0.55 mV at tt, slow and fast (offset bench, schematic).
 xdump clkb inp clkb vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ 0.42 of xinp, as above
 xdumn clkb inn clkb vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.84 ps=2.84 $ as xdump
 

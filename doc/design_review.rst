@@ -80,7 +80,10 @@ against the design as built. "Not run yet" means exactly that.
      - The offset split assumed gm3/gm1 = 0.5, at the weak-inversion limit; the kit draws no beta
        mismatch.
      - Stretch offset row at risk
-     - gm3/gm1 budgeted at 0.65, beta terms kept in the arithmetic with a kit sigma of zero.
+     - Beta terms kept in the arithmetic with a kit sigma of zero. gm3/gm1 came out at 1.17 at tt,
+       not 0.65 (the lvt pair at 20 uA a side is not in weak inversion), so the split was rebudgeted
+       from the operating point: pair 0.86, load 0.92, latch 0.29 mV, written beside the preamp's
+       devices.
      - ``offset`` Monte Carlo at tt, slow and fast in CI. The comparison with the model's split
        is not built yet.
    * - R2-1
@@ -120,5 +123,6 @@ against the design as built. "Not run yet" means exactly that.
      - Slowest bit not measured
      - s0 rises with en and holds through the wake, so the bitline never floats up.
        ``tread`` checks bits 0 to 7.
-     - ``tread`` reads pattern C (1.5k at f0) in normal and margin-blown modes, so the weak fuse
-       at f0 must read 0 in margin-blown mode at the shortest period.
+     - ``tread`` reads pattern C (pattern A with 1.5 kOhm at f0) in all three modes, so the weak
+       fuse at f0 must read 0 in margin-blown mode, from the state left by the wake, at the
+       shortest period.

@@ -37,7 +37,9 @@ def test_expected_words_follow_the_trips():
     assert reads.expected_word(reads.PATTERN_A, "margin_blown") == 0x82
     assert reads.expected_word(reads.PATTERN_A, "margin_intact") == 0xDE
     assert reads.expected_word(reads.PATTERN_B, "reserved") == 0x8D
+    assert reads.expected_word(reads.PATTERN_C, "normal") == 0x97
     assert reads.expected_word(reads.PATTERN_C, "margin_blown") == 0x82
+    assert reads.expected_word(reads.PATTERN_C, "margin_intact") == 0xDF
 
 
 def test_every_bit_of_patterns_a_and_b_has_its_own_history():

@@ -19,7 +19,39 @@ through the fuses.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run, `signoff run signoff/fusesense.toml -j 8` on 2026-12-25
+with the 320 um2 preamp pair, and every one is from the schematic: no block is drawn or extracted
+yet, so the rows that the specification binds to extraction are met on the schematic only. The
+verdict of that run is SIGNOFF OPEN: the rows marked pending below are in `signoff/pending`.
+
+| Row | Limit | Result (worst, and where) | Source | Status |
+|---|---|---|---|---|
+| function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | schematic | met |
+| function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | schematic | met |
+| read_current | at most 750 uA | 368.1 uA at tt | schematic | met |
+| trip_normal | -12 to 12 %, 3 sigma | -2.73 to 1.87 % (fast), 30 samples a corner | schematic | met, extraction pending |
+| margin_blown | -5 to 5 % | 0.17 to 0.31 % (fast) | schematic | met |
+| margin_intact | -5 to 5 % | -0.10 to -0.32 % (fast) | schematic | met |
+| trip_ohm | reported | 901.8 (fast), 997.9 (tt), 1102.9 (slow) Ohm | schematic | reported |
+| offset_sigma | at most 3 mV | 1.35 to 1.41 mV (fast), 30 samples a corner | schematic | met, extraction pending |
+| offset_sigma_stretch | at most 1.5 mV | 1.41 mV (fast) | schematic | met |
+| read_time | at most 50 ns | 14.65 ns (slow, -40 C), 19.73 ns (slow, 125 C) | schematic | met, extraction pending |
+| read_time_stretch | at most 20 ns | 19.73 ns (slow, 125 C) | schematic | met |
+| core_area | reported | not drawn yet | | pending |
+| model_trip | -3 to 3 % | model not built yet | | pending |
+| logic_bench, logic_reset | 0 | benches not built yet | | pending |
+| flow_route, flow_setup, flow_hold | 0, slack at least 0 | flow not built yet | | pending |
+
+Rows of the project's own configuration, from the same run:
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| offset_sigma_t1k | at most 3 mV | 1.34 to 1.52 mV (fast) | schematic |
+| offset_sigma_top | at most 3 mV | 1.37 to 1.40 mV (fast) | schematic |
+| recovery_settle | at most 30 ns | 11.97 to 22.39 ns (fast, -40 C) | schematic |
+
+The margin bench prints the preamp's tail current: 42.9 uA at tt, 41.5 uA at slow, 46.9 uA at
+fast (schematic, same run).
 
 ## Set-up
 

@@ -53,4 +53,28 @@ aborts a read, and a later release starts a new one.
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+Figures from `signoff run signoff/fusesense.toml -j 8` on 2026-12-25, on the schematic of every
+block (nothing is drawn or extracted yet). tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with high
+resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
+
+| Parameter | Condition | tt | Range over tt, slow, fast | Unit |
+|---|---|---|---|---|
+| Supply current while reading | whole circuit, pattern A | 368.1 | (tt only) | uA |
+| Normal trip | nominal matching | 997.9 | 901.8 to 1102.9 | Ohm |
+| Margin-blown trip | nominal matching | 1999.9 | 1809.1 to 2209.8 | Ohm |
+| Margin-intact trip | nominal matching | 498.4 | 449.5 to 550.7 | Ohm |
+| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.25 to 1.59 | -2.73 to 1.87 | % |
+| Margin-blown trip against 2 x normal trip | nominal matching | 0.21 | 0.17 to 0.31 | % |
+| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.10 | -0.10 to -0.32 | % |
+| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.36 | 1.35 to 1.41 | mV |
+| Comparator offset, sigma | margin-intact tap, 30 samples | 1.35 | 1.34 to 1.52 | mV |
+| Comparator offset, sigma | margin-blown tap, 30 samples | 1.37 | 1.37 to 1.40 | mV |
+| Select to latched bit at the shortest clock period | slow, -40 and 125 C | | 14.65, 19.73 | ns |
+| Shortest clock period that reads pattern C right in all modes | slow, -40 and 125 C | | 12.75, 18 | ns |
+| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 16.0, 15.1 | 11.97 to 22.39 | ns |
+| Preamp tail current | margin bench | 42.9 | 41.5 to 46.9 | uA |
+
+The trip is set by the ladder's res_high_po units, so in Ohm it moves with the resistor corner;
+against the ladder's own resistance it holds within 3 %. The sequencer's clock is 25 MHz nominal
+(40 ns from select to strobe), which leaves over 17 ns of margin above the recovery figure at every
+point run.

@@ -30,9 +30,21 @@ from the schematic unless an entry says otherwise.
   margin-intact headroom. The drawn pair must tie its well to vdd.
 - **The plan's gm/I and gm3/gm1 were out of reach.** The lvt pair at 20 uA a side reaches gm/I of
   13 to 17 /V, not 24, and a load that keeps headroom gives gm3/gm1 of 0.93 or more, not 0.65.
-  Fix: larger areas (pair 640 um2 a device, load 240 um2 of nfet_01v8_lvt) and a new split with
-  gm3/gm1 = 1.22 at tt: pair 0.61 mV, load 0.61 mV, latch 0.13 mV, 0.87 mV in all, against
-  0.91 mV from 30 Monte Carlo samples at tt.
+  The first fix was larger areas (pair 640 um2 a device, load 240 um2 of nfet_01v8_lvt), 0.91 mV
+  from 30 Monte Carlo samples at tt; the next entry shows why it could not stay.
+- **Misreads after a large bitline step at fast and at slow, 125 C.** With the 640 um2 pair and the
+  240 um2 load, the whole-circuit reads missed one bit at fast (-40 and 125 C) and at slow, 125 C,
+  although every static trip was right. Cause, from the recovery bench and the node voltages of
+  one step at fast: when the bitline steps from 0.9 V to 0.3 V the pair's common source follows it
+  by 0.46 V, and the reference-side device's gate charge pulls the top tap from 0.37 V to 0.10 V;
+  the tap settles through the ladder's 4 kOhm with a time constant near 15 ns. At slow, 125 C the
+  load's gate on outr (about 1.4 pF) recharges from 20 uA after one side has turned off. Both took
+  longer than the 40 ns from select to strobe. Fix: pair 320 um2 a device (w = 160, l = 2) and load
+  96 um2 (w = 48, l = 2), chosen from eight sizings run through the recovery bench at fast and slow,
+  -40 and 125 C, and the offset bench at tt: the worst settling went from 50 ns to 22 ns. The
+  offset rose from 0.91 mV to 1.36 mV at tt (1.35 to 1.41 mV over the three corners), inside the
+  1.5 mV stretch limit; the split is now pair 0.86 mV, load 0.92 mV (gm3/gm1 = 1.17), latch 0.29 mV.
+  The recovery row of the project's configuration (30 ns) now holds this.
 - **Kickback offset.** The StrongARM's tail step lands on out, a node of about 350 kOhm, while
   outr sits on the diode. With a 6/0.5 input pair this gave -1.0 mV at tt and -5.5 mV at fast on
   t1k. Fix: a 2/0.5 input pair and lvt dummies on clkb at 0.42 of the input width.
@@ -40,8 +52,8 @@ from the schematic unless an entry says otherwise.
   slow, over the 5 ns target. Fix: minimum length.
 - **Latch state undefined in the operating point.** The offset bench's supply moved by picovolts
   between runs. Fix: `.nodeset` on q and qb.
-- **Bitline capacitance.** The pair puts about 1.4 pF on bl at tt and slow (0.8 pF at fast), twice
-  the plan's 0.7 pF, which slows the bitline. The read-time figures below include it.
+- **Bitline capacitance.** The 640 um2 pair put about 1.4 pF on bl at tt and slow (0.8 pF at fast),
+  twice the plan's 0.7 pF. The 320 um2 pair halves its gate area; the read-time figures include it.
 
 ## Sequencer and its interface
 
