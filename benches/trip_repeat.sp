@@ -45,20 +45,45 @@ rfuse bl f0 1k
 xreceiver q 0 0 vdd vdd q_logic sky130_fd_sc_hd__buf_2
 
 * SAME FUSE, BEFORE AND AFTER ANOTHER STEP
-* The ladder current and the 1 kOhm tap must come out the same to the last digit, or the search
-* would be comparing steps on different circuits.
+* The ladder current and the 1 kOhm tap must come out the same before and after a step to 1.5 kOhm,
+* or the search would be comparing steps on different circuits. Vectors made before the first
+* analysis live in the constant plot and outlive destroy.
 .control
+save i(vmeter) v(t1k) v(bot)
+let i_first = 0
+let v_first = 0
+let i_second = 0
+let v_second = 0
+let i_step = 0
+let repeat_ppm = 0
+let step_ppm = 0
+let i_first_ua = 0
+let r_t1k = 0
 alter rfuse = 1000
 tran 0.2n 110n
-meas tran i_ladder_first find i(vmeter) at=55n
-meas tran v_t1k_first find v(t1k) at=55n
+let i_first = i(vmeter)[length(i(vmeter)) - 1]
+let v_first = v(t1k)[length(v(t1k)) - 1] - v(bot)[length(v(bot)) - 1]
 destroy all
 alter rfuse = 1500
 tran 0.2n 110n
+let i_step = i(vmeter)[length(i(vmeter)) - 1]
 destroy all
 alter rfuse = 1000
 tran 0.2n 110n
-meas tran i_ladder_second find i(vmeter) at=55n
-meas tran v_t1k_second find v(t1k) at=55n
+let i_second = i(vmeter)[length(i(vmeter)) - 1]
+let v_second = v(t1k)[length(v(t1k)) - 1] - v(bot)[length(v(bot)) - 1]
+* the larger of the two relative changes, in parts per million
+let repeat_ppm = abs(i_second - i_first) / abs(i_first) * 1e6
+if abs(v_second - v_first) / abs(v_first) * 1e6 > repeat_ppm
+  let repeat_ppm = abs(v_second - v_first) / abs(v_first) * 1e6
+end
+* the step itself must move the ladder current a little, through the mirror's output resistance
+let step_ppm = abs(i_step - i_first) / abs(i_first) * 1e6
+let i_first_ua = i_first * 1e6
+let r_t1k = v_first / abs(i_first)
+echo "i_ladder_ua = $&i_first_ua"
+echo "r_t1k_ohm = $&r_t1k"
+echo "step_ppm = $&step_ppm"
+echo "repeat_ppm = $&repeat_ppm"
 .endc
 .end

@@ -22,9 +22,10 @@ against the design as built. "Not run yet" means exactly that.
      - Pattern A (150, 4k, 1.5k, 700, 1.5k, 150, 700, 4k) in three modes and pattern B (4k, 150,
        1.5k, 4k, 700, 150, 700, 1.5k) in mode 11 after a new power-up. Every bit has its own
        history over the four reads (a test in ``tests/test_reads.py`` holds this).
-     - ``top``. Run once on copies, outside CI, at tt (27, -40 and 125 C): mode 10 decoded to the
-       normal tap gave bit_errors = 2 (margin-intact read 0x96); s1 and s2 swapped at the read
-       path gave bit_errors = 4 (0x84 and 0x8B). function_typ failed in both. The planted faults
+     - ``top``. Run once on copies, outside CI, at tt (27, -40 and 125 C), with the first-cut
+       comparator (640 um2 pair): mode 10 decoded to the normal tap gave bit_errors = 2
+       (margin-intact read 0x96); s1 and s2 swapped at the read path gave bit_errors = 4 (0x84 and
+       0x8B). Not rerun with the present 320 um2 pair. function_typ failed in both. The planted faults
        themselves are not built yet.
    * - DR2
      - A bench-driven strobe measured about 45 ns while the sequencer strobed 100 ns after select.
@@ -100,8 +101,10 @@ against the design as built. "Not run yet" means exactly that.
        every step.
      - Trip spread narrower than real
      - The trip and offset searches change only a bench element with ``alter`` and never reset.
-     - ``trip_repeat`` (three samples at tt): I_L and V(t1k) are equal to seven digits at 1 kOhm
-       before and after a step at 1.5 kOhm, and differ between samples.
+     - ``trip_repeat`` (three samples at tt), held in CI by the project row ``trip_same_draw``
+       (at most 1 ppm): I_L and R(t1k) at 1 kOhm change by 0 ppm across a step to 1.5 kOhm, while
+       the step itself moves I_L by 7 to 10 ppm and I_L differs between samples (100.2 to
+       101.2 uA), from ``signoff sim signoff/fusesense.toml trip_repeat --corner tt --samples 3``.
    * - R2-3
      - At slow, -40 C, margin-intact the pair may be left 0.04 V of V_DS, and no mismatch run
        looks at that tap.
