@@ -19,10 +19,11 @@ through the fuses.
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/fusesense.toml -j 8` on 2026-12-25
-with the 320 um2 preamp pair, and every one is from the schematic: no block is drawn or extracted
-yet, so the rows that the specification binds to extraction are met on the schematic only. The
-verdict of that run is SIGNOFF OPEN: the rows marked pending below are in `signoff/pending`.
+Every figure below is from the `signoff run signoff/fusesense.toml` of `.ci/run` on a clean clone
+on 2026-12-25, with the 320 um2 preamp pair (an earlier `signoff run` of the same circuit gave the
+same values), and every one is from the schematic: no block is drawn or extracted yet, so the rows
+that the specification binds to extraction are met on the schematic only. The verdict of that run
+is SIGNOFF OPEN: the rows marked pending below are in `signoff/pending`.
 
 | Row | Limit | Result (worst, and where) | Source | Status |
 |---|---|---|---|---|
@@ -68,7 +69,8 @@ make check    # the project's tests (pytest)
 
 `make sim BENCH=trip CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole
 sign-off as CI does. `.ci/run` installs what it needs, builds the RTL, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending` and runs `make check`.
+configuration in `signoff/`, prints `signoff/pending` and runs `make check`. On 8 cores, with an empty HOME
+on a clean clone, it took 7 min 22 s on 2026-12-25 (the sign-off's spec check 434 s of it).
 
 ## Modes
 

@@ -53,8 +53,9 @@ aborts a read, and a later release starts a new one.
 
 ## Characteristics
 
-Figures from `signoff run signoff/fusesense.toml -j 8` on 2026-12-25, on the schematic of every
-block (nothing is drawn or extracted yet). tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with high
+Figures from `signoff run signoff/fusesense.toml` on 2026-12-25 (run twice, by hand and in `.ci/run`
+on a clean clone, with the same values), on the schematic of every block (nothing is drawn or
+extracted yet). tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with high
 resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 
 | Parameter | Condition | tt | Range over tt, slow, fast | Unit |
