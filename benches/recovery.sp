@@ -1,6 +1,6 @@
 fusesense recovery: shortest select-to-strobe delay after a large bitline step
 
-.include ../cells/fs_core.spice
+.include ../cells/fs_readpath.spice
 
 * SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
@@ -31,8 +31,6 @@ vs1 s1_drive 0 pwl(0 0 1n 0 1.3n {vdd} 81n {vdd} 81.3n 0)
 rs1 s1_drive s1 1k
 vs2 s2_drive 0 pwl(0 0 81n 0 81.3n {vdd})
 rs2 s2_drive s2 1k
-cs1 s1 0 30f $ estimated wire load
-cs2 s2 0 30f $ estimated wire load
 
 * STROBE THROUGH A KIT BUFFER
 * The first pulse reads fuse 1 and falls with the s2 edge, so q starts opposite to the expected bit.
@@ -42,11 +40,8 @@ rstrobe strobe_source strobe_in 1k
 xstrobe strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_4
 cstrobe strobe 0 30f $ estimated wire load
 
-* READ PATH
-xmirror vdd 0 iref en bl ilad pb pc fs_mirror
-xselect f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 bot en 0 fs_fusesel
-xcore vdd 0 bl pb pc ilad t2k t1k bot sn smb smi strobe q qb fs_core
-cbl bl 0 60f $ estimated wire load
+* READ PATH, WITH ITS OWN WIRE LOADS
+xread vdd 0 iref bl f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 en sn smb smi strobe q qb fs_readpath
 rfuse1 bl f1 4k
 rfuse2 bl f2 1.5k
 
@@ -69,6 +64,7 @@ let strobe_rise = 0
 let strobe_top = 0
 let stop = 0
 let q_bit = 0
+let first_bit = 0
 let worst = 0
 let failed = 0
 
@@ -119,11 +115,21 @@ while case < 6
     let stop = strobe_rise + 8e-9
     alter @vstrobe[pwl] = [ 0 0 41n 0 41.3n $&supply_level 81n $&supply_level 81.3n 0 $&strobe_rise 0 $&strobe_top $&supply_level ]
     tran 0.2n $&stop
+    * q just before the second select: the first fuse's bit, which must be the opposite one
+    meas tran q_first find v(q) at=80.5n
+    let first_bit = 0
+    if q_first > half
+      let first_bit = 1
+    end
     let q_bit = 0
     if v(q)[length(v(q)) - 1] > half
       let q_bit = 1
     end
     destroy all
+    if first_bit = case_expect[case]
+      let step = 8
+      let settle[case] = -1
+    else
     if step = 0
       if q_bit = case_expect[case]
         let step = 1
@@ -138,6 +144,7 @@ while case < 6
         let low = delay
       end
       let step = step + 1
+    end
     end
   end
   if settle[case] = 0
@@ -164,8 +171,8 @@ let settle_intact_fall_ns = settle[3]
 let settle_normal_ns = settle[4]
 let settle_normal_rise_ns = settle[5]
 if failed = 1
-  echo "recovery: a case reads wrong at 60 ns (-1 below): blown $&settle_blown_ns, blown rise $&settle_blown_rise_ns, intact $&settle_intact_ns, intact fall $&settle_intact_fall_ns, normal $&settle_normal_ns, normal rise $&settle_normal_rise_ns"
-  echo "t_settle_ns = none: a case reads wrong with the strobe 60 ns after select"
+  echo "recovery: a case reads its first fuse wrong, or its second wrong at 60 ns (-1 below): blown $&settle_blown_ns, blown rise $&settle_blown_rise_ns, intact $&settle_intact_ns, intact fall $&settle_intact_fall_ns, normal $&settle_normal_ns, normal rise $&settle_normal_rise_ns"
+  echo "t_settle_ns = none: a case reads its first fuse wrong, or its second wrong with the strobe 60 ns after select"
   quit
 end
 echo "settle_mb_4k_1k5_ns = $&settle_blown_ns"

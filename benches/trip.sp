@@ -47,15 +47,24 @@ xreceiver q 0 0 vdd vdd q_logic sky130_fd_sc_hd__buf_2
 * BISECTION OF THE FUSE
 * The fuse is changed with alter and never by reset, so every step keeps this run's mismatch draw.
 .control
+* Vectors made before the first analysis live in the constant plot and outlive destroy.
 let low = 400
 let high = 2000
 let step = 0
+let i_first = 0
+let first_ohm = 0
+let i_again = 0
+let repeat_ppm = 0
 while step < 12
   let middle = (low + high) / 2
   alter rfuse = $&middle
   tran 0.2n 110n
   meas tran q_end find v(q) at=105n
   meas tran vdd_end find v(vdd) at=105n
+  if step = 0
+    let first_ohm = middle
+    let i_first = i(vmeter)[length(i(vmeter)) - 1]
+  end
   if q_end > vdd_end / 2
     let high = middle
   else
@@ -86,5 +95,15 @@ let r_t1k_ohm = (v_t1k - v_bot) / i_ladder
 let trip_err_pct = (trip_ohm / r_t1k_ohm - 1) * 100
 let i_ladder_ua = i_ladder * 1e6
 print trip_ohm r_t1k_ohm trip_err_pct i_ladder_ua
+
+* SAME DRAW
+* The first step's fuse again, after every alter of the search: any redraw of the mismatch would
+* move the ladder current by about 0.5 %, 5000 ppm.
+destroy all
+alter rfuse = $&first_ohm
+tran 0.2n 110n
+let i_again = i(vmeter)[length(i(vmeter)) - 1]
+let repeat_ppm = abs(i_again - i_first) / abs(i_first) * 1e6
+echo "repeat_ppm = $&repeat_ppm"
 .endc
 .end

@@ -1,7 +1,7 @@
 .subckt fs_preamp vdd vss inf inr pb pc out outr
 
 * TAIL
-* pc stays unconnected: a tail cascode would not fit in the 0.32 V left to the tail at the top tap at slow.
+* pc stays unconnected: a tail cascode would not fit in the 0.34 V left to the tail at the top tap at slow.
 xtail cs pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48 $ two fs_mirror units (16/3) on pb, 40 uA
 
 * INPUT PAIR

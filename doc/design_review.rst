@@ -101,10 +101,10 @@ against the design as built. "Not run yet" means exactly that.
        every step.
      - Trip spread narrower than real
      - The trip and offset searches change only a bench element with ``alter`` and never reset.
-     - ``trip_repeat`` (three samples at tt), held in CI by the project row ``trip_same_draw``
-       (at most 1 ppm): I_L and R(t1k) at 1 kOhm change by 0 ppm across a step to 1.5 kOhm, while
-       the step itself moves I_L by 7 to 10 ppm and I_L differs between samples (100.2 to
-       101.2 uA), from ``signoff sim signoff/fusesense.toml trip_repeat --corner tt --samples 3``.
+     - Each search repeats its first point after its last step, in every sample of its rows, and
+       the project rows ``trip_same_draw`` (I_L, at most 1 ppm) and ``offset_same_draw`` (preamp
+       output, at most 1 uV) hold that at tt, slow and fast in CI. A redraw would move I_L by
+       about 0.5 % (its sigma over samples at tt is 0.56 uA of 100 uA).
    * - R2-3
      - At slow, -40 C, margin-intact the pair may be left 0.04 V of V_DS, and no mismatch run
        looks at that tap.

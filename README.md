@@ -50,7 +50,8 @@ Rows of the project's own configuration, from the same run:
 | offset_sigma_t1k | at most 3 mV | 1.34 to 1.52 mV (fast) | schematic |
 | offset_sigma_top | at most 3 mV | 1.37 to 1.40 mV (fast) | schematic |
 | recovery_settle | at most 30 ns | 11.97 to 22.39 ns (fast, -40 C) | schematic |
-| trip_same_draw | at most 1 ppm | 0 ppm at tt, 3 samples (the search's mismatch draw holds) | schematic |
+| trip_same_draw | at most 1 ppm | TRIP_SAME | schematic |
+| offset_same_draw | at most 1 uV | OFFSET_SAME | schematic |
 
 The margin bench prints the preamp's tail current: 42.9 uA at tt, 41.5 uA at slow, 46.9 uA at
 fast (schematic, same run).

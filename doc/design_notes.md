@@ -25,7 +25,7 @@ from the schematic unless an entry says otherwise.
   pfet_01v8_lvt pair on its source node, every pair and load size tried left saturation at the
   low taps at fast, 125 C (gain 1 to 3 at 83 to 120 mV of common mode), because the lvt threshold
   falls to about 0.2 to 0.3 V when hot. Fix: the pair's n-well goes to vdd. The body effect is
-  largest at low common mode, where it is needed, and at the top tap the tail still keeps 0.32 V
+  largest at low common mode, where it is needed, and at the top tap the tail still keeps 0.34 V
   at slow. This departs from the plan's well connection and follows the second review's case on
   margin-intact headroom. The drawn pair must tie its well to vdd.
 - **The plan's gm/I and gm3/gm1 were out of reach.** The lvt pair at 20 uA a side reaches gm/I of
@@ -37,11 +37,11 @@ from the schematic unless an entry says otherwise.
   although every static trip was right. Cause, from the recovery bench and the node voltages of
   one step at fast: when the bitline steps from 0.9 V to 0.3 V the pair's common source follows it
   by 0.46 V, and the reference-side device's gate charge pulls the top tap from 0.37 V to 0.10 V;
-  the tap settles through the ladder's 4 kOhm with a time constant near 15 ns. At slow, 125 C the
-  load's gate on outr (about 1.4 pF) recharges from 20 uA after one side has turned off. Both took
+  the tap then climbs back through the ladder's 4 kOhm for over 40 ns. At slow, 125 C the load's
+  240 um2 gates on outr recharge from 20 uA after one side has turned off. Both took
   longer than the 40 ns from select to strobe. Fix: pair 320 um2 a device (w = 160, l = 2) and load
-  96 um2 (w = 48, l = 2), chosen from eight sizings run through the recovery bench at fast and slow,
-  -40 and 125 C, and the offset bench at tt: the worst settling went from 50 ns to 22 ns. The
+  96 um2 (w = 48, l = 2), chosen from twelve sizings run through the recovery bench at fast and slow,
+  -40 and 125 C, seven of them through the offset bench too: the worst settling went from 50 ns to 22 ns. The
   offset rose from 0.91 mV to 1.36 mV at tt (1.35 to 1.41 mV over the three corners), inside the
   1.5 mV stretch limit; the split is now pair 0.86 mV, load 0.92 mV (gm3/gm1 = 1.17), latch 0.29 mV.
   The recovery row of the project's configuration (30 ns) now holds this.
@@ -75,3 +75,14 @@ from the schematic unless an entry says otherwise.
 - **Select-to-strobe read as 0 ns.** The first strobe search in the co-simulation bench caught the
   falling tail of the previous strobe, which falls on the edge where the next select rises. Fix:
   look for strobe low after the select, then its next rise.
+- **Recovery bench blind to a wrong first read.** The recovery search assumed that the first fuse
+  had left q at the opposite bit; had it read wrong, q would already hold the expected bit and
+  every delay would pass, down to the 2 ns end of the bracket. Fix: the bench reads q just before
+  the second select and fails the case when the first fuse's bit is not the opposite one. Run
+  once on a copy with the first fuse of the margin-blown case set equal to the second: the bench
+  printed no figure, as it must.
+- **Same-draw check in a separate deck.** The check that one mismatch draw holds through the trip
+  search was first a deck of its own, a copy of the trip bench's circuit, which would not notice
+  a change to the trip bench itself. Fix: the trip bench repeats its first fuse value after its
+  search and prints repeat_ppm in every sample of its own rows, as the offset bench prints
+  repeat_uv; the copy is gone.

@@ -34,11 +34,13 @@ the bitline, the reference-side gate charge pulls the 4 kOhm top tap down by 0.2
 settles with a time constant near 15 ns; at slow, 125 C the large load gate on outr recharges
 slowly once one side has turned off.
 
-Eight sizings of the pair (240 to 640 um2 a device, l = 2 to 4 um) and of the load (80 to 240 um2,
+Twelve sizings of the pair (240 to 640 um2 a device, l = 2 to 4 um) and of the load (80 to 240 um2,
 l = 2 or 4 um) went through the recovery bench at fast and slow, -40 and 125 C, and the preamp's
 nominal gain at the three taps. The chosen one, pair w = 160 l = 2 (320 um2) and load w = 48 l = 2
-(96 um2), settles within 22.4 ns at every point; the 240 um2 pairs settled faster (16 to 18 ns) but
-gave 1.5 to 1.9 mV of offset sigma, over the 1.5 mV stretch limit.
+(96 um2), settles within 22.4 ns at every point. The 240 um2 pairs with small loads settled within
+17.9 to 21.5 ns, but their offset sigma at the normal tap was 1.48 to 1.86 mV over tt, slow and
+fast, at or over the 1.5 mV stretch limit, or (l = 2 with a 24/4 load) the preamp's gain at the
+margin-intact tap fell to 5 at fast and the offset search found no trip within 3 mV.
 
 Run: `signoff run signoff/fusesense.toml -j 8` on the schematic, with the new preamp:
 
