@@ -86,3 +86,6 @@ from the schematic unless an entry says otherwise.
   a change to the trip bench itself. Fix: the trip bench repeats its first fuse value after its
   search and prints repeat_ppm in every sample of its own rows, as the offset bench prints
   repeat_uv; the copy is gone.
+- **Offset same-draw row refused as mis-scaled.** The first CI run with `offset_same_draw` failed:
+  signoff took repeat_uv (up to 8e-6 uV, picovolts of solver noise) for a figure printed in volts.
+  The figure is in uV, so the offset bench names it in `as_printed`; the limit stays at 1 uV.
