@@ -50,8 +50,8 @@ Rows of the project's own configuration, from the same run:
 | offset_sigma_t1k | at most 3 mV | 1.34 to 1.52 mV (fast) | schematic |
 | offset_sigma_top | at most 3 mV | 1.37 to 1.40 mV (fast) | schematic |
 | recovery_settle | at most 30 ns | 11.97 to 22.39 ns (fast, -40 C) | schematic |
-| trip_same_draw | at most 1 ppm | TRIP_SAME | schematic |
-| offset_same_draw | at most 1 uV | OFFSET_SAME | schematic |
+| trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner at tt, slow and fast | schematic |
+| offset_same_draw | at most 1 uV | at most 8.1e-6 uV (fast), 0 at tt and slow, 30 samples a corner | schematic |
 
 The margin bench prints the preamp's tail current: 42.9 uA at tt, 41.5 uA at slow, 46.9 uA at
 fast (schematic, same run).
@@ -71,7 +71,7 @@ make check    # the project's tests (pytest)
 `make sim BENCH=trip CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole
 sign-off as CI does. `.ci/run` installs what it needs, builds the RTL, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending` and runs `make check`. On 8 cores, with an empty HOME
-on a clean clone, it took 7 min 22 s on 2026-12-25 (the sign-off's spec check 434 s of it).
+on a clean clone, it took 9 min 5 s on 2026-12-25 (the sign-off's spec check 536 s of it).
 
 ## Modes
 
