@@ -31,6 +31,57 @@ signoff: rtl
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
+# CROSSINGS
+# The preamp, latch and sequencer path at the crossings of the supply, temperature and process
+# ranges, once before the corners are closed and never in CI. make -j 2 crossings runs every bench
+# at every point, prints the figures and fails at the end if any run failed.
+CROSSINGS_CONFIG  := crossings/crossings.toml
+CROSSINGS_BENCHES := top recovery offset latch cosim
+CROSSINGS_POINTS  := ss_hot ff_hot_low ff_cold_low sf_cold sf_hot fs_cold fs_hot ss_res_low ff_res_high
+CROSSINGS_RUNS    := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach point,$(CROSSINGS_POINTS),build/crossings/$(bench)/$(point).log))
+
+# Each point runs at its own temperature, because the recovery and function rows would otherwise
+# sweep -40 and 125 C at every corner.
+CROSSINGS_TEMP_ss_hot      := 125
+CROSSINGS_TEMP_ff_hot_low  := 125
+CROSSINGS_TEMP_ff_cold_low := -40
+CROSSINGS_TEMP_sf_cold     := -40
+CROSSINGS_TEMP_sf_hot      := 125
+CROSSINGS_TEMP_fs_cold     := -40
+CROSSINGS_TEMP_fs_hot      := 125
+CROSSINGS_TEMP_ss_res_low  := -40
+CROSSINGS_TEMP_ff_res_high := 125
+
+# --samples 0 drops the offset bench's 30-sample rows and runs it once at nominal matching
+CROSSINGS_SAMPLES_offset   := --samples 0
+
+# A run fails when signoff sim fails or a figure is missing: a bench that gives up prints
+# NAME=none, and signoff sim still exits 0 where no row holds the figure.
+CROSSINGS_FIGURES_top      := bit_errors
+CROSSINGS_FIGURES_recovery := t_settle_ns
+CROSSINGS_FIGURES_offset   := offset_mv offset_top_mv offset_t1k_mv
+CROSSINGS_FIGURES_latch    := t_decide_ns q_pos q_neg
+CROSSINGS_FIGURES_cosim    := word_errors t_sel_strobe_ns
+
+.PHONY: crossings $(CROSSINGS_RUNS)
+
+$(CROSSINGS_RUNS): build/crossings/%.log: | rtl
+	@mkdir -p $(@D)
+	signoff sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) --at temp=$(CROSSINGS_TEMP_$(*F)) \
+	  $(CROSSINGS_SAMPLES_$(*D)) -j 1 --out build/crossings/$* > $@ 2>&1; status=$$?; \
+	for figure in $(CROSSINGS_FIGURES_$(*D)); do \
+	  grep -Eq " $$figure=[-+]?[0-9.]" $@ || { echo "crossings: $$figure missing" >> $@; status=1; }; \
+	done; \
+	echo $$status > build/crossings/$*.rc
+
+crossings: $(CROSSINGS_RUNS)
+	@for run in $(CROSSINGS_RUNS:.log=); do grep -v '^Not a sign-off' $$run.log; done
+	@failed=""; \
+	for run in $(CROSSINGS_RUNS:.log=); do \
+	  [ "$$(cat $$run.rc 2>/dev/null)" = 0 ] || failed="$$failed $$run"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: failed runs:$$failed"; exit 1; fi
+
 # TESTS
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)

@@ -4,9 +4,10 @@ vsup supply 0 {vdd}
 rsup supply vdd 0.5
 
 * COMMON MODE
-* A copy of the preamp load diode at 20 uA puts the inputs at the preamp's output level at every corner.
+* A replica of the preamp's load diode (xdiode) at the 20 uA of one side of its 40 uA tail puts the
+* inputs at the preamp's output level at every corner. It must follow the load's size.
 ibias vdd cm 20u
-xreplica cm cm 0 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=4 nf=6 ad=8.7 as=11.6 pd=63.48 ps=84.64
+xreplica cm cm 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
 
 * INPUT, +1 MV THEN -1 MV
 vpos sp cm pwl(0 0.5m 150n 0.5m 151n -0.5m)
@@ -33,8 +34,9 @@ xrecqb qb 0 0 vdd vdd qbout sky130_fd_sc_hd__buf_1
 .ic v(q)=0 v(qb)={vdd}
 
 .control
-save v(vdd) v(clk) v(q)
+save v(vdd) v(clk) v(q) v(cm)
 tran 20p 300n
+meas tran input_cm_v find v(cm) at=90n
 let supply = v(vdd)[0]
 let half = supply/2
 meas tran strobe1 when v(clk)=$&half rise=1
