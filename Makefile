@@ -17,6 +17,20 @@ build/rtl/fs_seq.vvp: rtl/fs_seq.sv
 
 rtl: build/rtl/fs_seq.vvp
 
+# LAYOUT OF THE CORE
+# Magic draws fs_core with the kit's device generators into build/layout (GDS and .mag files).
+MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_PNG := doc/fs_core_layout.png
+
+.PHONY: layout layout-png
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/fs_core.tcl < /dev/null
+
+# The picture needs KLayout's Python module, which $$PYTHON_EXE has.
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_core.gds $(LAYOUT_PNG)
+
 # WHOLE-CIRCUIT READ AT TYPICAL
 read: rtl
 	signoff sim $(CONFIG) top --corner tt --at temp=27 -j $(JOBS) --out build/signoff/read

@@ -4,9 +4,4 @@
 xladder top t2k t1k bot sn smb smi vref vss fs_ladder
 xpreamp vdd vss bl vref pb pc out outr fs_preamp
 xlatch vdd vss strobe out outr q qb fs_latch
-
-* ESTIMATED WIRE LOADS
-cout out vss 15f
-coutr outr vss 15f
-cvref vref vss 20f
 .ends fs_core

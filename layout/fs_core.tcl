@@ -1,0 +1,764 @@
+# DEVICE SIZES
+# Model, total width, length and fingers, as in cells/fs_preamp.spice, fs_latch.spice and fs_ladder.spice.
+set size {
+    preamp.xtail     {pfet_01v8_lvt      32    3     4}
+    preamp.xinf      {pfet_01v8_lvt      160   2     8}
+    preamp.xinr      {pfet_01v8_lvt      160   2     8}
+    preamp.xdiode    {nfet_01v8_lvt      48    2     4}
+    preamp.xmirror   {nfet_01v8_lvt      48    2     4}
+    latch.xclkp      {pfet_01v8          2     0.15  1}
+    latch.xclkn      {nfet_01v8          1     0.15  1}
+    latch.xtail      {pfet_01v8          4     0.15  2}
+    latch.xinp       {pfet_01v8_lvt      2     0.5   1}
+    latch.xinn       {pfet_01v8_lvt      2     0.5   1}
+    latch.xcrossp1   {pfet_01v8          2     0.15  1}
+    latch.xcrossp2   {pfet_01v8          2     0.15  1}
+    latch.xcrossn1   {nfet_01v8          1     0.15  1}
+    latch.xcrossn2   {nfet_01v8          1     0.15  1}
+    latch.xresetp    {nfet_01v8          0.5   0.15  1}
+    latch.xresetn    {nfet_01v8          0.5   0.15  1}
+    latch.xresetop   {nfet_01v8          0.5   0.15  1}
+    latch.xreseton   {nfet_01v8          0.5   0.15  1}
+    latch.xdump      {pfet_01v8_lvt      0.84  0.5   1}
+    latch.xdumn      {pfet_01v8_lvt      0.84  0.5   1}
+    latch.xqp1       {pfet_01v8          2     0.15  1}
+    latch.xqp2       {pfet_01v8          2     0.15  1}
+    latch.xqbp1      {pfet_01v8          2     0.15  1}
+    latch.xqbp2      {pfet_01v8          2     0.15  1}
+    latch.xqn1       {nfet_01v8          0.5   0.15  1}
+    latch.xqn2       {nfet_01v8          0.5   0.15  1}
+    latch.xqbn1      {nfet_01v8          0.5   0.15  1}
+    latch.xqbn2      {nfet_01v8          0.5   0.15  1}
+    ladder.xunit     {res_high_po_5p73   5.73  16.37 1}
+    ladder.xswitch   {nfet_01v8          4     0.5   1}
+}
+
+# FLOORPLAN (um)
+set vdd_trunk   24.3        ;# metal3 supply trunks on both sides of the preamp and latch
+set vss_trunk   26.5
+set trunk_width 1.0
+set pb_y        -25.5       ;# tail bias line between the pair and the load
+set tail_x      18.6        ;# tail halves, left and right of the pair
+set latch_pitch 2.6         ;# latch slot pitch
+set switch_x    31.0        ;# tap switches, west of the ladder
+set ladder_x    53.0
+
+# HELPERS
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# VIAS
+# Both metals extend 0.05 um past the cut area on every side.
+proc via1_area {x1 y1 x2 y2} {
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+proc via2_area {x1 y1 x2 y2} {
+    rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect metal3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+proc via1 {x y} {
+    via1_area [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    via2_area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# A port label needs a shape of its own in the top cell, so each gets a patch of its layer.
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+# TABLE LOOKUPS
+proc sizes {key} {
+    global size
+    return [lrange [dict get $size $key] 1 end]
+}
+
+proc model {key} {
+    global size
+    return sky130_fd_pr__[lindex [dict get $size $key] 0]
+}
+
+# gencell drops a device by its corner, so it is placed again by its origin, the centre of its fingers.
+proc device {name type x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    select clear
+}
+
+# Geometry of the kit's MOS generator, fingers sharing diffusion
+proc pitch {l} { expr {$l + 0.29} }
+proc column {x nf l k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }
+proc gate {x nf l j} { expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)} }
+proc pad_offset {w type} {
+    expr {$w / 2.0 + ([string match *pfet* $type] ? 0.32 : 0.275)}
+}
+proc pad_half {l} { expr {max($l / 2.0 - 0.08, 0.085) + 0.06} }
+
+# Half sizes of the generator's own guard ring, to the contact centres
+proc guard_half {w l nf type} {
+    set fw [expr {$l + 0.58}]
+    set corex [expr {($nf - 1) * ($l + 0.29) + $fw}]
+    set fh [expr {2.0 * ([pad_offset $w $type] + 0.165)}]
+    list [expr {($corex + 0.85) / 2.0}] [expr {($fh + 0.69) / 2.0}]
+}
+
+# Kit guard ring around x, y (kind n for well taps, p for substrate taps), metal1 on the listed sides
+proc ring {x y width height kind sides} {
+    if {$kind eq "n"} {
+        set parameters [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
+    } else {
+        set parameters [dict create plus_diff_type psd plus_contact_type psc sub_type pwell]
+    }
+    foreach side {l r t b} {
+        dict set parameters viag$side [expr {$side in $sides ? 100 : 0}]
+    }
+    set parameters [dict merge $sky130::ruleset $parameters]
+    box values [um $x] [um $y] [um $x] [um $y]
+    tech unlock *
+    sky130::guard_ring $width $height $parameters
+    tech revert
+}
+
+# Metal1 over the gate contacts of gates j1 to j2
+proc gate_strap {x y nf l j1 j2} {
+    set half [pad_half $l]
+    rect metal1 [expr {[gate $x $nf $l $j1] - $half}] [expr {$y - 0.115}] \
+        [expr {[gate $x $nf $l $j2] + $half}] [expr {$y + 0.115}]
+}
+
+# End dummy's gate contact to its outer column (side 1 for the top contacts, -1 for the bottom)
+proc dummy_tie {x y w l nf type end side} {
+    set pad_y [expr {$y + $side * [pad_offset $w $type]}]
+    set edge_y [expr {$y + $side * ($w / 2.0 - 0.2)}]
+    set half [pad_half $l]
+    if {$end eq "west"} {
+        set column_x [column $x $nf $l 0]
+        set inner [expr {[gate $x $nf $l 0] - $half + 0.3}]
+        set outer [expr {$column_x - 0.115}]
+    } else {
+        set column_x [column $x $nf $l $nf]
+        set inner [expr {[gate $x $nf $l [expr {$nf - 1}]] + $half - 0.3}]
+        set outer [expr {$column_x + 0.115}]
+    }
+    rect metal1 [expr {$column_x - 0.115}] $edge_y [expr {$column_x + 0.115}] [expr {$pad_y + $side * 0.115}]
+    rect metal1 $outer [expr {$pad_y - 0.115}] $inner [expr {$pad_y + 0.115}]
+}
+
+# Source or drain column to a metal2 bus
+proc column_via {x bus_y bus_width} {
+    set half [expr {$bus_width / 2.0 - 0.2}]
+    via1_area [expr {$x - 0.13}] [expr {$bus_y - $half}] [expr {$x + 0.13}] [expr {$bus_y + $half}]
+}
+
+# SETUP
+file mkdir build/layout
+cd build/layout
+foreach stale [glob -nocomplain *.mag *.gds] {
+    file delete $stale
+}
+load fs_core
+snap internal
+box values 0 0 0 0
+
+
+# PREAMP
+# The pair is two rows of two-finger units, ABBA over BAAB, that share their source columns. The
+# dummy finger at each end of a row has its gate, source and drain on the common source, because
+# LVS drops a dummy only when all three are on one net.
+proc draw_preamp {} {
+    global vdd_trunk vss_trunk trunk_width pb_y tail_x preamp
+
+    lassign [sizes preamp.xinf] w l nf
+    if {[sizes preamp.xinr] ne [sizes preamp.xinf] || $nf % 8 != 0} {
+        error "the pair is drawn for two equal devices of 8, 16, ... fingers"
+    }
+    set type [model preamp.xinf]
+    set wf [expr {$w / double($nf)}]
+    set units [expr {$nf / 2}]
+    set row_fingers [expr {2 * $units + 2}]
+    set row_y [expr {$wf / 2.0 + 0.435 + 2.05}]
+    set ring_x [expr {[column 0 $row_fingers $l $row_fingers] + 1.15}]
+    set ring_y [expr {$row_y + $wf / 2.0 + 0.485 + 0.63}]
+    set bus_width [expr {min(1.5, 0.1 * $wf)}]
+    set bus_offset [expr {0.3 * $wf}]
+    set outr_x [expr {-($ring_x + 0.7)}]
+    set cs_x [expr {$ring_x + 2.1}]
+    set inf_y 0.6
+    set inr_y -0.6
+    set preamp(outr_x) $outr_x
+    set preamp(out_x) [expr {-$outr_x}]
+    set preamp(inr_y) $inr_y
+
+    # ROWS
+    foreach row {1 2} side {1 -1} {
+        set y [expr {$side * $row_y}]
+        device xpair$row $type 0 $y w [format %g $wf] l $l nf $row_fingers guard 0
+        for {set m 0} {$m < $units} {incr m} {
+            set slot [expr {$m % 4}]
+            set first [expr {$slot == 0 || $slot == 3}]
+            set device($row,$m) [expr {($row == 1) == $first ? "A" : "B"}]
+        }
+
+        # gate straps, one a run of units
+        set pad_y [expr {$y - $side * [pad_offset $wf $type]}]
+        set m 0
+        while {$m < $units} {
+            set last $m
+            while {$last + 1 < $units && $device($row,[expr {$last + 1}]) eq $device($row,$m)} {
+                incr last
+            }
+            gate_strap 0 $pad_y $row_fingers $l [expr {2 * $m + 1}] [expr {2 * $last + 2}]
+            set own_y [expr {$device($row,$m) eq "A" ? $inf_y : $inr_y}]
+            set crossing [expr {($row == 1) != ($device($row,$m) eq "A")}]
+            set stub_unit [expr {$crossing && $row == 2 ? $last : $m}]
+            set stub_x [column 0 $row_fingers $l [expr {2 * $stub_unit + 2}]]
+            vwire metal1 $stub_x $pad_y $own_y 0.4
+            via1 $stub_x $own_y
+            set m [expr {$last + 1}]
+        }
+
+        # end dummies
+        dummy_tie 0 $y $wf $l $row_fingers $type west $side
+        dummy_tie 0 $y $wf $l $row_fingers $type east $side
+
+        # source and drain buses
+        set cs_y [expr {$y + $side * $bus_offset}]
+        set outr_y $y
+        set out_y [expr {$y - $side * $bus_offset}]
+        set west [expr {[column 0 $row_fingers $l 0] - 0.5}]
+        set east [expr {-$west}]
+        hwire metal2 $cs_y [expr {-$cs_x - 0.4}] [expr {$cs_x + 0.4}] $bus_width
+        hwire metal2 $outr_y [expr {$outr_x - 0.4}] $east $bus_width
+        hwire metal2 $out_y $west [expr {-$outr_x + 0.4}] $bus_width
+        for {set k 0} {$k <= $row_fingers} {incr k} {
+            set x [column 0 $row_fingers $l $k]
+            if {$k % 2 == 1 || $k == 0 || $k == $row_fingers} {
+                column_via $x $cs_y $bus_width
+            } elseif {$device($row,[expr {$k / 2 - 1}]) eq "A"} {
+                column_via $x $outr_y $bus_width
+            } else {
+                column_via $x $out_y $bus_width
+            }
+        }
+        set half [expr {$bus_width / 2.0 - 0.2}]
+        via2_area [expr {$outr_x - 0.25}] [expr {$outr_y - $half}] [expr {$outr_x + 0.25}] [expr {$outr_y + $half}]
+        via2_area [expr {-$outr_x - 0.25}] [expr {$out_y - $half}] [expr {-$outr_x + 0.25}] [expr {$out_y + $half}]
+        foreach x [list [expr {-$cs_x}] $cs_x] {
+            via2_area [expr {$x - 0.25}] [expr {$cs_y - $half}] [expr {$x + 0.25}] [expr {$cs_y + $half}]
+        }
+    }
+
+    # GATE TRACKS
+    set track_end [expr {$ring_x + 0.5}]
+    hwire metal2 $inf_y [expr {-$vdd_trunk}] $track_end 0.6
+    hwire metal2 $inr_y [expr {-$track_end}] $track_end 0.6
+    pin bl metal2 [expr {-$vdd_trunk + 0.5}] $inf_y
+
+    # WELL RING ON VDD
+    ring 0 0 [expr {2 * $ring_x}] [expr {2 * $ring_y}] n {t}
+    hwire metal2 $ring_y [expr {-$vdd_trunk}] $vdd_trunk 0.5
+    foreach x {-9 -3 3 9} {
+        via1 $x $ring_y
+    }
+    foreach x [list [expr {-$vdd_trunk}] $vdd_trunk] {
+        via2 $x $ring_y
+    }
+
+    # TAIL, ONE HALF EACH SIDE
+    lassign [sizes preamp.xtail] w l nf
+    if {$nf % 2 != 0} {
+        error "the tail is drawn in two halves and needs an even number of fingers"
+    }
+    set type [model preamp.xtail]
+    set half_fingers [expr {$nf / 2}]
+    set wf [expr {$w / double($nf)}]
+    lassign [guard_half $wf $l $half_fingers $type] guard_x guard_y
+    set tail_bus [expr {min(1.5, 0.1 * $wf)}]
+    set tail_offset [expr {0.3 * $wf}]
+    set pad_y [expr {-[pad_offset $wf $type]}]
+    foreach name {xtail_west xtail_east} side {-1 1} {
+        set x [expr {$side * $tail_x}]
+        device $name $type $x 0 w [format %g $wf] l $l nf $half_fingers guard 1 viagl 100 viagr 100
+        set west [expr {[column $x $half_fingers $l 0] - 0.4}]
+        set east [expr {[column $x $half_fingers $l $half_fingers] + 0.4}]
+        set inner [expr {$side > 0 ? $west : $east}]
+        set outer [expr {$side > 0 ? $east : $west}]
+        hwire metal2 $tail_offset [expr {$side * ($cs_x - 0.4)}] $outer $tail_bus
+        hwire metal2 [expr {-$tail_offset}] $inner [expr {$side * $vdd_trunk}] $tail_bus
+        for {set k 0} {$k <= $half_fingers} {incr k} {
+            set column_x [column $x $half_fingers $l $k]
+            column_via $column_x [expr {$k % 2 ? $tail_offset : -$tail_offset}] $tail_bus
+        }
+        set tail_half [expr {$tail_bus / 2.0 - 0.2}]
+        via2_area [expr {$side * $cs_x - 0.25}] [expr {$tail_offset - $tail_half}] \
+            [expr {$side * $cs_x + 0.25}] [expr {$tail_offset + $tail_half}]
+        via2_area [expr {$side * $vdd_trunk - 0.25}] [expr {-$tail_offset - $tail_half}] \
+            [expr {$side * $vdd_trunk + 0.25}] [expr {-$tail_offset + $tail_half}]
+        set ring_side [expr {$x + $side * $guard_x}]
+        via1_area [expr {$ring_side - 0.13}] [expr {-$tail_offset - $tail_half}] \
+            [expr {$ring_side + 0.13}] [expr {-$tail_offset + $tail_half}]
+
+        # bias
+        gate_strap $x $pad_y $half_fingers $l 0 [expr {$half_fingers - 1}]
+        via1 $x $pad_y
+        vwire metal2 $x $pad_y $pb_y 0.5
+    }
+    hwire metal2 $pb_y [expr {-$tail_x - 0.25}] [expr {$tail_x + 0.25}] 0.5
+    pin pb metal2 0 $pb_y
+    rect metal2 [expr {-$tail_x - 2.5}] [expr {$pb_y - 0.25}] [expr {-$tail_x - 1.5}] [expr {$pb_y + 0.25}]
+    pin pc metal2 [expr {-$tail_x - 2.0}] $pb_y
+
+    # CROSS-OVERS TO THE LOAD AND LATCH
+    foreach x [list [expr {-$cs_x}] $cs_x] {
+        vwire metal3 $x [expr {-$row_y - $bus_offset - 0.6}] [expr {$row_y + $bus_offset + 0.6}] 0.8
+    }
+    set preamp(cross_top) [expr {$row_y + 0.6}]
+    set preamp(bottom) [expr {-$ring_y}]
+}
+
+
+# LOAD
+# Interdigitated ABBA units with a dummy at each end. Every active gate is on outr, the diode's drain.
+proc draw_load {y} {
+    global vss_trunk preamp load
+
+    lassign [sizes preamp.xdiode] w l nf
+    if {[sizes preamp.xmirror] ne [sizes preamp.xdiode] || $nf % 4 != 0} {
+        error "the load is drawn for two equal devices of 4, 8, ... fingers"
+    }
+    set type [model preamp.xdiode]
+    set wf [expr {$w / double($nf)}]
+    set units $nf
+    set row_fingers [expr {2 * $units + 2}]
+    lassign [guard_half $wf $l $row_fingers $type] guard_x guard_y
+    set load(top) [expr {$y + $guard_y}]
+    set load(bottom) [expr {$y - $guard_y}]
+    device xload $type 0 $y w [format %g $wf] l $l nf $row_fingers guard 1 viagl 100 viagr 100
+
+    # gates and diode drains
+    set pad_y [expr {$y + [pad_offset $wf $type]}]
+    gate_strap 0 $pad_y $row_fingers $l 1 [expr {$row_fingers - 2}]
+    for {set m 0} {$m < $units} {incr m} {
+        set slot [expr {$m % 4}]
+        set device($m) [expr {$slot == 0 || $slot == 3 ? "A" : "B"}]
+        if {$device($m) eq "A"} {
+            set x [column 0 $row_fingers $l [expr {2 * $m + 2}]]
+            rect metal1 [expr {$x - 0.115}] [expr {$y + $wf / 2.0 - 0.2}] [expr {$x + 0.115}] $pad_y
+        }
+    }
+    dummy_tie 0 $y $wf $l $row_fingers $type west -1
+    dummy_tie 0 $y $wf $l $row_fingers $type east -1
+
+    # buses
+    set bus_width [expr {min(1.5, 0.1 * $wf)}]
+    set bus_offset [expr {0.3 * $wf}]
+    set outr_y [expr {$y + $bus_offset}]
+    set vss_y [expr {$y - $bus_offset}]
+    set west [expr {[column 0 $row_fingers $l 0] - 0.5}]
+    hwire metal2 $outr_y [expr {$preamp(outr_x) - 0.4}] [expr {-$west}] $bus_width
+    hwire metal2 $y $west [expr {$preamp(out_x) + 0.4}] $bus_width
+    hwire metal2 $vss_y [expr {-$vss_trunk}] $vss_trunk $bus_width
+    for {set k 0} {$k <= $row_fingers} {incr k} {
+        set x [column 0 $row_fingers $l $k]
+        if {$k % 2 == 1 || $k == 0 || $k == $row_fingers} {
+            column_via $x $vss_y $bus_width
+        } elseif {$device([expr {$k / 2 - 1}]) eq "A"} {
+            column_via $x $outr_y $bus_width
+        } else {
+            column_via $x $y $bus_width
+        }
+    }
+    set half [expr {$bus_width / 2.0 - 0.2}]
+    foreach x [list [expr {-$guard_x}] $guard_x] {
+        via1_area [expr {$x - 0.13}] [expr {$vss_y - $half}] [expr {$x + 0.13}] [expr {$vss_y + $half}]
+    }
+    foreach x [list [expr {-$vss_trunk}] $vss_trunk] {
+        via2_area [expr {$x - 0.25}] [expr {$vss_y - $half}] [expr {$x + 0.25}] [expr {$vss_y + $half}]
+    }
+    via2_area [expr {$preamp(outr_x) - 0.25}] [expr {$outr_y - $half}] \
+        [expr {$preamp(outr_x) + 0.25}] [expr {$outr_y + $half}]
+    via2_area [expr {$preamp(out_x) - 0.25}] [expr {$y - $half}] \
+        [expr {$preamp(out_x) + 0.25}] [expr {$y + $half}]
+}
+
+
+# LATCH
+# One row of pfets over one row of nfets, a device to a slot. Sources and drains leave their devices
+# sideways on metal1 and run vertically to metal2 tracks, and gates leave through their contacts.
+# A device of n fingers takes n slots.
+# Slot: pfet {name west gate east}, nfet {name west gate east}
+set latch_slots {
+    {{xclkp    clkb clk  vdd }  {xclkn    clkb clk  vss }}
+    {{xqbp1    vdd  on   qbs }  {xqbn1    vss  on   qb  }}
+    {{xqbp2    qbs  q    qb  }  {xqbn2    qb   q    vss }}
+    {{xdumn    clkb inn  clkb}  {xreseton vss  clkb on  }}
+    {{xcrossp2 on   op   dn  }  {xcrossn2 on   op   vss }}
+    {{xinn     dn   inn  tail}  {xresetn  vss  clkb dn  }}
+    {{xtail    tail clkb vdd }  {}}
+    {{xtail    vdd  clkb tail}  {}}
+    {{xinp     tail inp  dp  }  {xresetp  dp   clkb vss }}
+    {{xcrossp1 dp   on   op  }  {xcrossn1 vss  on   op  }}
+    {{xdump    clkb inp  clkb}  {xresetop op   clkb vss }}
+    {{xqp2     q    qb   qs  }  {xqn2     vss  qb   q   }}
+    {{xqp1     qs   op   vdd }  {xqn1     q    op   vss }}
+}
+
+# Tracks over the pfet ring are listed from the ring up, and those between the rings from the top
+# down. Nets in one group share a track, and vss runs under the nfet ring.
+set latch_upper {tail vdd}
+set latch_channel {{inp inn} op on q qb {dp dn} clkb}
+set latch_local {qs qbs}
+
+proc draw_latch {y} {
+    global latch_slots latch_upper latch_channel latch_local latch_pitch vdd_trunk vss_trunk preamp latch
+
+    # ROWS AND TRACKS
+    set reach(p) 0
+    set reach(n) 0
+    foreach entry $latch_slots {
+        foreach spec $entry row {p n} {
+            if {$spec eq ""} { continue }
+            set name [lindex $spec 0]
+            lassign [sizes latch.$name] w l nf
+            set contact [expr {[pad_offset [expr {$w / double($nf)}] [model latch.$name]] + 0.165}]
+            set reach($row) [expr {max($reach($row), $contact)}]
+        }
+    }
+    set ring_p [expr {$reach(p) + 0.615}]
+    set ring_n [expr {$reach(n) + 0.56}]
+    set y_p $y
+    set level [expr {$y_p + $ring_p + 0.8}]
+    foreach group $latch_upper {
+        foreach track_net $group { dict set track_at $track_net $level }
+        set level [expr {$level + 0.8}]
+    }
+    set level [expr {$y_p - $ring_p - 0.9}]
+    foreach group $latch_channel {
+        foreach track_net $group { dict set track_at $track_net $level }
+        set level [expr {$level - 0.6}]
+    }
+    set y_n [expr {$level - 0.2 - $ring_n}]
+    set y_vss [expr {$y_n - $ring_n - 0.9}]
+    dict set track_at vss $y_vss
+    set slots [llength $latch_slots]
+    set lines {}
+    set gate_lines {}
+
+    # DEVICES
+    foreach entry $latch_slots {
+        foreach spec $entry {
+            if {$spec ne ""} { dict incr taken [lindex $spec 0] }
+        }
+    }
+    dict for {name count} $taken {
+        if {[lindex [sizes latch.$name] 2] != $count} {
+            error "latch device $name has [lindex [sizes latch.$name] 2] fingers but $count slots"
+        }
+    }
+    set tails [lsearch -all -index {0 0} $latch_slots xtail]
+    set centre [expr {([lindex $tails 0] + [lindex $tails end]) / 2.0}]
+    for {set j 0} {$j < $slots} {incr j} {
+        set x($j) [expr {($j - $centre) * $latch_pitch}]
+    }
+    for {set j 0} {$j < $slots} {incr j} {
+        foreach spec [lindex $latch_slots $j] row {p n} {
+            if {$spec eq ""} { set net($j,$row,west) ""; set net($j,$row,east) ""; continue }
+            lassign $spec name west gate_net east
+            lassign [sizes latch.$name] w l nf
+            set type [model latch.$name]
+            set wf [expr {$w / double($nf)}]
+            set instance $name
+            if {$nf > 1} { set instance ${name}_[expr {$j}] }
+            set row_y [expr {$row eq "p" ? $y_p : $y_n}]
+            device $instance $type $x($j) $row_y w [format %g $wf] l $l nf 1 guard 0
+            set net($j,$row,west) $west
+            set net($j,$row,east) $east
+            set strip($j,$row,west) [expr {$x($j) - [pitch $l] / 2.0}]
+            set strip($j,$row,east) [expr {$x($j) + [pitch $l] / 2.0}]
+            set offset [pad_offset $wf $type]
+            set pad_y [expr {$row eq "p" ? $row_y - $offset : $row_y + $offset}]
+            lappend gate_lines [list $gate_net $x($j) $pad_y $row]
+
+            # The unused gate contact of a minimum-length device is under metal1's minimum area.
+            set half [pad_half $l]
+            set far [expr {$row eq "p" ? $row_y + $offset : $row_y - $offset}]
+            set beyond [expr {$row eq "p" ? $far + 0.3 : $far - 0.3}]
+            rect metal1 [expr {$x($j) - $half}] [expr {$far - 0.115}] [expr {$x($j) + $half}] [expr {$far + 0.115}]
+            rect metal1 [expr {$x($j) - $half}] $far [expr {$x($j) + $half}] $beyond
+            if {$row eq "n"} { set direct($x($j)) $pad_y }
+        }
+    }
+
+    # SOURCE AND DRAIN LINES
+    # Facing columns of neighbours on one net share a line at the slot boundary. A pfet line and an
+    # nfet line of one net at one boundary are aligned so that they meet in the channel.
+    for {set j -1} {$j < $slots} {incr j} {
+        set k [expr {$j + 1}]
+        foreach row {p n} {
+            set a [expr {$j >= 0 ? $net($j,$row,east) : ""}]
+            set b [expr {$k < $slots ? $net($k,$row,west) : ""}]
+            set row_y [expr {$row eq "p" ? $y_p : $y_n}]
+            if {$j >= 0} { set left [expr {$x($j) + 0.85}]; set middle [expr {$x($j) + $latch_pitch / 2.0}] }
+            if {$k < $slots} { set right [expr {$x($k) - 0.85}] }
+            if {$a ne "" && $a eq $b} {
+                if {$a in $latch_local} {
+                    hwire metal1 $row_y $strip($j,$row,east) $strip($k,$row,west) 0.26
+                    continue
+                }
+                set line_x $middle
+                foreach {other_x other_net} [list $left $net($j,[expr {$row eq "p" ? "n" : "p"}],east) \
+                        $right [expr {$k < $slots ? $net($k,[expr {$row eq "p" ? "n" : "p"}],west) : ""}]] {
+                    if {$other_net eq $a} { set line_x $other_x }
+                }
+                hwire metal1 $row_y $strip($j,$row,east) $strip($k,$row,west) 0.26
+                lappend lines [list $a $line_x $row_y $row]
+                continue
+            }
+            if {$a ne ""} {
+                hwire metal1 $row_y $strip($j,$row,east) $left 0.26
+                lappend lines [list $a $left $row_y $row]
+            }
+            if {$b ne ""} {
+                hwire metal1 $row_y $right $strip($k,$row,west) 0.26
+                lappend lines [list $b $right $row_y $row]
+            }
+        }
+    }
+
+    # LINES TO TRACKS
+    set extent [dict create]
+    foreach line [concat $lines $gate_lines] {
+        lassign $line line_net line_x start_y row
+        if {[dict exists $track_at $line_net]} {
+            set track_y [dict get $track_at $line_net]
+        } else {
+            # gate with no track, straight to the nfet below
+            if {$row eq "p"} { vwire metal1 $line_x $start_y $direct($line_x) 0.26 }
+            continue
+        }
+        vwire metal1 $line_x $start_y $track_y 0.26
+        via1 $line_x $track_y
+        dict lappend extent $line_net $line_x
+    }
+
+    # TRACKS
+    set inputs [dict create inp $preamp(out_x) inn $preamp(outr_x)]
+    dict for {track_net xs} $extent {
+        if {[dict exists $inputs $track_net]} { lappend xs [dict get $inputs $track_net] }
+        set west [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set east [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+        set track_y [dict get $track_at $track_net]
+        set width 0.32
+        if {$track_net eq "vss"} {
+            set west [expr {-$vss_trunk}]; set east $vss_trunk; set width 0.6
+        } elseif {$track_net eq "vdd"} {
+            set west [expr {-$vdd_trunk}]; set east $vdd_trunk; set width 0.6
+        }
+        hwire metal2 $track_y $west $east $width
+        set track($track_net) $track_y
+    }
+    foreach trunk [list [expr {-$vdd_trunk}] $vdd_trunk] {
+        via2 $trunk $track(vdd)
+    }
+    foreach trunk [list [expr {-$vss_trunk}] $vss_trunk] {
+        via2 $trunk $track(vss)
+    }
+    dict for {input_net input_x} $inputs {
+        via2 $input_x $track($input_net)
+    }
+    set latch(input_y) $track(inp)
+
+    # RINGS
+    set west [expr {$x(0) - 1.9}]
+    set east [expr {$x([expr {$slots - 1}]) + 1.9}]
+    set middle [expr {($west + $east) / 2.0}]
+    ring $middle $y_p [expr {$east - $west}] [expr {2 * $ring_p}] n {l r}
+    ring $middle $y_n [expr {$east - $west}] [expr {2 * $ring_n}] p {l r}
+    foreach side [list $west $east] {
+        vwire metal1 $side [expr {$y_p + $ring_p - 0.2}] $track(vdd) 0.3
+        via1 $side $track(vdd)
+        vwire metal1 $side [expr {$y_n - $ring_n + 0.2}] $track(vss) 0.3
+        via1 $side $track(vss)
+    }
+
+    # PINS
+    pin strobe metal1 $x(0) [expr {$y_p - $ring_p - 0.4}]
+    pin q metal2 $x(2) $track(q)
+    pin qb metal2 $x(4) $track(qb)
+    set latch(bottom) [expr {$y_vss - 0.3}]
+}
+
+
+# LADDER AND TAP SWITCHES
+# Units from west to east: top-end dummy, unit 4, unit 2, unit 1, unit 3, bottom-end dummy, so that
+# units 1 and 2 sit at the centre and units 3 and 4 share their centroid.
+proc draw_ladder {} {
+    global switch_x ladder_x vss_trunk preamp
+
+    lassign [sizes ladder.xunit] w l nf
+    set pitch [expr {$w + 0.48}]
+    set count 6
+    device xladder [model ladder.xunit] $ladder_x 0 w $w l $l nx $count guard 0
+    for {set i 0} {$i < $count} {incr i} {
+        set unit_x($i) [expr {$ladder_x + ($i - ($count - 1) / 2.0) * $pitch}]
+    }
+    set pad_half [expr {$w / 2.0 - 0.02}]
+    set pad_inner [expr {$l / 2.0 - 0.08 + 0.055}]
+    set pad_outer [expr {$l / 2.0 - 0.08 + 2.1}]
+    set band_low [expr {$pad_inner + 0.5}]
+    set band_high [expr {$pad_outer - 0.45}]
+
+    # top-end dummy and unit 4 at the bottom, unit 2 and unit 1 share t1k at the top
+    rect metal1 [expr {$unit_x(0) + $pad_half}] [expr {-$pad_outer}] [expr {$unit_x(1) - $pad_half}] [expr {-$pad_inner}]
+    rect metal1 [expr {$unit_x(0) - $pad_half}] [expr {-$pad_inner}] [expr {$unit_x(0) + $pad_half}] $pad_inner
+    rect metal1 [expr {$unit_x(2) + $pad_half}] $pad_inner [expr {$unit_x(3) - $pad_half}] $pad_outer
+    rect metal1 [expr {$unit_x(5) - $pad_half}] [expr {-$pad_inner}] [expr {$unit_x(5) + $pad_half}] $pad_inner
+
+    # bot: unit 1 bottom to the bottom-end dummy, over unit 3's bottom contact
+    foreach i {3 5} {
+        via1_area [expr {$unit_x($i) - 1.0}] [expr {-$band_high - 0.13}] [expr {$unit_x($i) + 1.0}] [expr {-$band_high + 0.13}]
+    }
+    hwire metal2 [expr {-$band_high}] $unit_x(3) $unit_x(5) 0.5
+
+    # t2k: unit 2 bottom to unit 3 bottom on metal3, over unit 1
+    foreach i {2 4} {
+        via1 [expr {$unit_x($i) - 0.4}] [expr {-$band_low}]
+        hwire metal2 [expr {-$band_low}] [expr {$unit_x($i) - 0.4}] [expr {$unit_x($i) + 0.4}] 0.36
+        via2 [expr {$unit_x($i) + 0.4}] [expr {-$band_low}]
+    }
+    set t2k_x [expr {$switch_x + 2.0}]
+    hwire metal3 [expr {-$band_low}] [expr {$t2k_x - 0.3}] [expr {$unit_x(4) + 0.6}] 0.6
+
+    # middle: unit 4 top to unit 3 top on metal3
+    foreach i {1 4} {
+        via1 [expr {$unit_x($i) - 0.4}] $band_low
+        hwire metal2 $band_low [expr {$unit_x($i) - 0.4}] [expr {$unit_x($i) + 0.4}] 0.36
+        via2 [expr {$unit_x($i) + 0.4}] $band_low
+    }
+    hwire metal3 $band_low [expr {$unit_x(1) + 0.1}] [expr {$unit_x(4) + 0.7}] 0.6
+
+    # SWITCHES
+    # margin-intact (t1k) above, normal (t2k) in the middle, margin-blown (top) below
+    lassign [sizes ladder.xswitch] switch_w switch_l switch_nf
+    set type [model ladder.xswitch]
+    set offset [pad_offset $switch_w $type]
+    set strip [expr {[pitch $switch_l] / 2.0}]
+    set vref_x [expr {$switch_x - 1.0}]
+    set tap_x [expr {$switch_x + 1.0}]
+    foreach name {xmarginintact xnormal xmarginblown} y {6.0 0.0 -6.0} gate_net {smi sn smb} {
+        device $name $type $switch_x $y w $switch_w l $switch_l nf 1 guard 0
+        hwire metal1 $y $vref_x [expr {$switch_x - $strip}] 0.26
+        set pad_y [expr {$y + $offset}]
+        rect metal1 [expr {$switch_x - 0.2}] [expr {$pad_y - 0.115}] [expr {$switch_x + 0.2}] [expr {$pad_y + 0.115}]
+        pin $gate_net metal1 $switch_x $pad_y
+    }
+    vwire metal1 $vref_x -6.13 6.13 0.26
+    via1 $vref_x $preamp(inr_y)
+    hwire metal2 $preamp(inr_y) 0 $vref_x 0.6
+
+    # t1k from the shared top contacts, west over unit 4 and the top-end dummy
+    hwire metal1 6.0 [expr {$switch_x + $strip}] $tap_x 0.26
+    vwire metal1 $tap_x 6.0 $band_high 0.26
+    via1 $tap_x $band_high
+    via1 [expr {$unit_x(2) + 1.0}] $band_high
+    hwire metal2 $band_high [expr {$tap_x - 0.2}] [expr {$unit_x(2) + 1.2}] 0.5
+
+    # t2k up from its metal3 line
+    hwire metal1 0.0 [expr {$switch_x + $strip}] $t2k_x 0.26
+    via1 $t2k_x 0.0
+    hwire metal2 0.0 [expr {$t2k_x - 0.2}] [expr {$t2k_x + 0.2}] 0.36
+    vwire metal3 $t2k_x [expr {-$band_low - 0.3}] 0.3 0.6
+    via2 $t2k_x 0.0
+
+    # top straight along the bottom contacts
+    hwire metal1 -6.0 [expr {$switch_x + $strip}] $tap_x 0.26
+    vwire metal1 $tap_x -6.0 [expr {-$band_high}] 0.26
+    hwire metal1 [expr {-$band_high}] $tap_x [expr {$unit_x(0) - $pad_half + 0.2}] 0.4
+
+    # PINS
+    pin top metal1 $unit_x(0) [expr {-$pad_inner - 0.5}]
+    pin t1k metal1 [expr {($unit_x(2) + $unit_x(3)) / 2.0}] [expr {$pad_inner + 0.5}]
+    pin t2k metal1 $unit_x(2) [expr {-$band_high}]
+    pin bot metal1 $unit_x(3) [expr {-$band_low}]
+
+    # SUBSTRATE RING
+    set west [expr {$switch_x - 2.2}]
+    set east [expr {$unit_x(5) + $w / 2.0 + 1.0}]
+    set ring_y [expr {$pad_outer + 1.0}]
+    ring [expr {($west + $east) / 2.0}] 0 [expr {$east - $west}] [expr {2 * $ring_y}] p {l}
+    via1 $west 4.0
+    hwire metal2 4.0 $vss_trunk $west 0.5
+    via2 $vss_trunk 4.0
+}
+
+
+# DRAW
+# Magic waits at its prompt after an error in a script, so a failure exits with status 1.
+proc draw_core {} {
+    global preamp load latch pb_y vdd_trunk vss_trunk trunk_width
+
+    draw_preamp
+    draw_load [expr {$pb_y - 8.3}]
+    draw_latch [expr {$load(bottom) - 5.1}]
+    draw_ladder
+
+    # SUPPLY TRUNKS AND CROSS-OVERS
+    set trunk_top [expr {-$preamp(bottom) + 0.5}]
+    foreach x [list [expr {-$vdd_trunk}] $vdd_trunk] {
+        vwire metal3 $x $latch(bottom) $trunk_top $trunk_width
+    }
+    foreach x [list [expr {-$vss_trunk}] $vss_trunk] {
+        vwire metal3 $x $latch(bottom) $trunk_top $trunk_width
+    }
+    foreach x [list $preamp(outr_x) $preamp(out_x)] {
+        vwire metal3 $x [expr {$latch(input_y) - 0.3}] $preamp(cross_top) 0.8
+    }
+    pin vdd metal3 [expr {-$vdd_trunk}] [expr {$trunk_top - 2.0}]
+    pin vss metal3 [expr {-$vss_trunk}] [expr {$trunk_top - 6.0}]
+}
+
+if {[catch {draw_core} message]} {
+    puts stderr "fs_core.tcl: $message"
+    exit 1
+}
+
+# WRITE
+cellname delete (UNNAMED)
+select top cell
+writeall force
+gds write fs_core.gds
+quit -noprompt

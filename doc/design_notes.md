@@ -89,3 +89,40 @@ from the schematic unless an entry says otherwise.
 - **Offset same-draw row refused as mis-scaled.** The first CI run with `offset_same_draw` failed:
   signoff took repeat_uv (up to 8e-6 uV, picovolts of solver noise) for a figure printed in volts.
   The figure is in uV, so the offset bench names it in `as_printed`; the limit stays at 1 uV.
+
+## Layout
+
+The core is drawn by `layout/fs_core.tcl` (`make layout`) with the kit's Magic device generators and
+is checked by `signoff run signoff/fs_core.toml`. The entries below come from its DRC and LVS, and
+from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an entry says so.
+
+- **Dummy finger kept by LVS.** On a scratch cell with one pfet and two separate dummies, the dummy
+  with gate, source and drain on vdd was dropped, but the one with source and drain on a signal net
+  and its gate on vdd stayed in the extracted netlist as an extra device. signoff's LVS drops a
+  dummy only when its gate, source and drain share one net. Fix: the pair's end dummies share the
+  outer common-source columns and have all three terminals on cs, and the load's end dummies are
+  wholly on vss.
+- **Gate contacts off by 0.18 um.** With the top gate contacts left out (`topc 0`), the MOS
+  generator centres the cell's bounding box rather than the fingers, so routing drawn for a centred
+  device missed the remaining contact and a scratch dummy's gate floated. Fix: every device keeps
+  its contacts at both ends, and the routing uses the one it needs.
+- **Common source in three pieces.** The first LVS run of the core found the two pair rows' common
+  sources and the drains of the two tail halves on separate nets. The metal3 lines that join them
+  took their length from the tail's bus offset, which had been read into the same variable as the
+  pair's, and stopped short of the row buses. Fix: the tail has variables of its own.
+- **Substrate ring over the end dummy (poly.9, li.3, licon.4_a).** The first DRC run found the
+  ladder's ring 0.86 um too far in on its east side, over the bottom-end dummy's contact head. The
+  ring's extent was computed from the unit width after the tap switch's width had been read into
+  the same variable. Fix: the switch sizes have names of their own.
+- **Metal1 minimum area (met1.6) in the latch.** The unused gate contact of each 0.15 um device is
+  0.29 by 0.23 um of metal1, 0.067 um2 against a minimum of 0.083 um2. Fix: each unused contact is
+  extended by 0.3 um away from its device.
+- **Metal1 width (met1.1) at the east end dummies.** The two rectangles that tie an east dummy's
+  gate contact to its column met along an edge only 0.115 um long. Fix: the tie is drawn as one L
+  that covers the whole column width.
+- **No binding row for the spec check.** `signoff run signoff/fs_core.toml` ends in SIGNOFF FAIL
+  with "no binding row is measured by a bench", although DRC, LVS, extraction and the planted fault
+  pass. The core's locked limits hold only the stretch area row, and every bench that holds fs_core
+  also holds fs_mirror and fs_fusesel, which are not drawn, so a project row on such a bench fails
+  as met on the schematic only (tried once with the margin rows). Not fixed: the core needs a bench
+  of its own or a row in its locked limits.
