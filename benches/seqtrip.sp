@@ -26,9 +26,10 @@ rs6 s6 0 1k
 rs7 s7 0 1k
 
 * SELECTS
-* Sequence: fuse 1 for two 40 ns cycles, then s1 falls as s2 rises, as in a read.
-* The static searches rewrite both, so that fuse 2 is selected in the operating point.
-vs1 s1_drive 0 pwl(0 0 1n 0 1.3n {vdd} 81n {vdd} 81.3n 0)
+* Sequence: fuse 1 is selected in the operating point, as the sequencer holds s0 through the wake,
+* and s1 falls at 81 ns as s2 rises. The static searches rewrite both, so that fuse 2 is selected
+* in the operating point.
+vs1 s1_drive 0 pwl(0 {vdd} 81n {vdd} 81.3n 0)
 rs1 s1_drive s1 1k
 vs2 s2_drive 0 pwl(0 0 81n 0 81.3n {vdd})
 rs2 s2_drive s2 1k
@@ -79,7 +80,7 @@ compose static_low values 400 1000 150
 compose static_high values 2000 4000 1000
 compose static_steps values 12 13 11
 let static_trip = vector(3) * 0
-alter @vs1[pwl] = [ 0 0 1n 0 1.3n 0 81n 0 81.3n 0 ]
+alter @vs1[pwl] = [ 0 0 81n 0 81.3n 0 ]
 alter @vs2[pwl] = [ 0 $&supply_level 81n $&supply_level 81.3n $&supply_level ]
 alter @vstrobe[pwl] = [ 0 0 60n 0 60.3n $&supply_level 100n $&supply_level 100.3n 0 200n 0 200.3n 0 201n 0 201.3n 0 ]
 let mode = 0
@@ -127,7 +128,7 @@ compose case_first values 4000 150 4000 150 4000 150
 compose case_first_bit values 1 0 1 0 1 0
 let trip_shift = vector(6) * 0
 let found = vector(6) * 0
-alter @vs1[pwl] = [ 0 0 1n 0 1.3n $&supply_level 81n $&supply_level 81.3n 0 ]
+alter @vs1[pwl] = [ 0 $&supply_level 81n $&supply_level 81.3n 0 ]
 alter @vs2[pwl] = [ 0 0 81n 0 81.3n $&supply_level ]
 alter @vstrobe[pwl] = [ 0 0 41n 0 41.3n $&supply_level 81n $&supply_level 81.3n 0 121n 0 121.3n $&supply_level 161n $&supply_level 161.3n 0 ]
 let case = 0
