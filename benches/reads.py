@@ -70,7 +70,7 @@ def deck_text(header, netlist, reads, pattern, tclk, name):
 
     lines = [f"fusesense {name}", f'.include "{header}"', f'.include "{netlist}"',
              ".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()),
-             inlined(ROOT / "benches/reads.inc"), f".tran 0.1n {stop:.6g}"]
+             inlined(ROOT / "benches/reads.inc", defined(Path(netlist).read_text())), f".tran 0.1n {stop:.6g}"]
     for read in range(len(reads)):
         base = read * READ_CYCLES
         lines.append(f".meas tran level{read} find v(vdd) at={edge(base + SAMPLE):.6g}")
@@ -85,13 +85,23 @@ def deck_text(header, netlist, reads, pattern, tclk, name):
     return "\n".join(lines) + "\n"
 
 
-def inlined(path):
-    """A project file with its own includes written out. The compiled RTL is named as linked here."""
+def defined(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def inlined(path, given=frozenset()):
+    """A project file with its own includes written out. An included file whose subcircuits are all
+    given already is left out, since ngspice would keep the first definition and only warn. The compiled
+    RTL is named as linked here."""
     lines = []
     for line in path.read_text().splitlines():
         match = re.match(r"""\s*\.include\s+["']?([^"'\s]+)""", line, re.I)
         if match:
-            lines.append(inlined((path.parent / match[1]).resolve()))
+            included = (path.parent / match[1]).resolve()
+            own = defined(included.read_text())
+            if not own or not own <= given:
+                lines.append(inlined(included, given))
         else:
             lines.append(line.replace("$ROOT/build/rtl/fs_seq.vvp", "./fs_seq.vvp"))
     return "\n".join(lines)

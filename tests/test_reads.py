@@ -145,3 +145,20 @@ def test_period_search_finds_the_threshold():
 def test_period_search_fails_when_even_the_longest_period_misreads():
     with pytest.raises(reads.ReadFailed):
         reads.bisect_period(fake_reads(70e-9), 12e-9, 60e-9, 6)
+
+
+# INLINED DECK
+def subcircuits_of(text):
+    return sorted(reads.defined(text))
+
+
+def test_deck_keeps_the_schematic_core_when_the_netlist_lacks_it():
+    text = reads.inlined(reads.ROOT / "benches/reads.inc", reads.defined(".subckt fs_mirror a b\n.ends\n"))
+    assert subcircuits_of(text) == ["fs_control", "fs_core", "fs_readpath"]
+
+
+def test_deck_leaves_out_the_schematic_core_that_the_netlist_gives():
+    netlist = "* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n"
+    text = reads.inlined(reads.ROOT / "benches/reads.inc", reads.defined(netlist))
+    assert subcircuits_of(text) == ["fs_control", "fs_readpath"]
+    assert ".include" not in text.lower()
