@@ -82,11 +82,10 @@ CROSSINGS_FIGURES_cosim    := word_errors t_sel_strobe_ns
 $(CROSSINGS_RUNS): build/crossings/%.log: | rtl
 	@mkdir -p $(@D)
 	signoff sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) --at temp=$(CROSSINGS_TEMP_$(*F)) \
-	  $(CROSSINGS_SAMPLES_$(*D)) -j 1 --out build/crossings/$* > $@ 2>&1; status=$$?; \
-	for figure in $(CROSSINGS_FIGURES_$(*D)); do \
-	  grep -Eq " $$figure=[-+]?[0-9.]" $@ || { echo "crossings: $$figure missing" >> $@; status=1; }; \
-	done; \
-	echo $$status > build/crossings/$*.rc
+	  $(CROSSINGS_SAMPLES_$(*D)) -j 1 --out build/crossings/$* > $@ 2>&1; echo $$? > build/crossings/$*.rc
+	@for figure in $(CROSSINGS_FIGURES_$(*D)); do \
+	  grep -Eq " $$figure=[-+]?[0-9.]" $@ || { echo "crossings: $$figure missing" >> $@; echo 1 > build/crossings/$*.rc; }; \
+	done
 
 crossings: $(CROSSINGS_RUNS)
 	@for run in $(CROSSINGS_RUNS:.log=); do grep -v '^Not a sign-off' $$run.log; done
