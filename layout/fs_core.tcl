@@ -1,5 +1,6 @@
 # DEVICE SIZES
 # Model, total width, length and fingers, as in cells/fs_preamp.spice, fs_latch.spice and fs_ladder.spice.
+# The delay resistor's last column is its number of series segments, each a straight generator resistor.
 set size {
     preamp.xtail     {pfet_01v8_lvt      32    3     4}
     preamp.xinf      {pfet_01v8_lvt      160   2     8}
@@ -29,6 +30,11 @@ set size {
     latch.xqn2       {nfet_01v8          0.5   0.15  1}
     latch.xqbn1      {nfet_01v8          0.5   0.15  1}
     latch.xqbn2      {nfet_01v8          0.5   0.15  1}
+    latch.xeqdelay   {res_high_po_0p35   0.35  210   6}
+    latch.xeqcap     {pfet_01v8          4     4     1}
+    latch.xeqinvp    {pfet_01v8          1     0.15  1}
+    latch.xeqinvn    {nfet_01v8          0.5   0.15  1}
+    latch.xeq        {nfet_01v8          1     0.15  1}
     ladder.xunit     {res_high_po_5p73   5.73  16.37 1}
     ladder.xswitch   {nfet_01v8          4     0.5   1}
 }
@@ -41,6 +47,8 @@ set pb_y        -25.5       ;# tail bias line between the pair and the load
 set tail_x      18.6        ;# tail halves, left and right of the pair
 set latch_pitch 2.6         ;# latch slot pitch
 set switch_x    31.0        ;# tap switches, west of the ladder
+set eqcap_x     23.8        ;# equalizer MOS capacitor, under the supply trunks
+set eqdelay_x   30.6        ;# equalizer delay resistor, under the ladder
 set ladder_x    53.0
 
 # HELPERS
@@ -435,16 +443,43 @@ set latch_slots {
     {{xdump    clkb inp  clkb}  {xresetop op   clkb vss }}
     {{xqp2     q    qb   qs  }  {xqn2     vss  qb   q   }}
     {{xqp1     qs   op   vdd }  {xqn1     q    op   vss }}
+    {{xeqinvp  vdd  eqdelay eq}  {xeqinvn  vss  eqdelay eq}}
 }
 
+# The equalizer's nfet sits in the nfet row on the centre line, under the gap between the tail
+# halves, with inn to the west and inp to the east, so that out and outr see the same wiring.
+# Centre: nfet {name west gate east}
+set latch_centre {xeq inn eq inp}
+
 # Tracks over the pfet ring are listed from the ring up, and those between the rings from the top
-# down. Nets in one group share a track, and vss runs under the nfet ring.
+# down. Nets in one group share a track, and vss runs under the nfet ring. eq takes the lowest
+# track, far from the input track, so that it meets inp and inn only where their equalizer lines
+# cross it.
 set latch_upper {tail vdd}
-set latch_channel {{inp inn} op on q qb {dp dn} clkb}
+set latch_channel {{inp inn} op on q qb {dp dn eqdelay} clkb eq}
 set latch_local {qs qbs}
 
+# Draws one latch device at x and returns the y of its gate contact that faces the other row
+proc latch_device {instance key x row_y row} {
+    lassign [sizes latch.$key] w l nf
+    set type [model latch.$key]
+    set wf [expr {$w / double($nf)}]
+    device $instance $type $x $row_y w [format %g $wf] l $l nf 1 guard 0
+    set offset [pad_offset $wf $type]
+    set side [expr {$row eq "p" ? -1 : 1}]
+
+    # The unused gate contact of a minimum-length device is under metal1's minimum area.
+    set half [pad_half $l]
+    set far [expr {$row_y - $side * $offset}]
+    set beyond [expr {$far - $side * 0.3}]
+    rect metal1 [expr {$x - $half}] [expr {$far - 0.115}] [expr {$x + $half}] [expr {$far + 0.115}]
+    rect metal1 [expr {$x - $half}] $far [expr {$x + $half}] $beyond
+    return [expr {$row_y + $side * $offset}]
+}
+
 proc draw_latch {y} {
-    global latch_slots latch_upper latch_channel latch_local latch_pitch vdd_trunk vss_trunk preamp latch
+    global latch_slots latch_centre latch_upper latch_channel latch_local latch_pitch
+    global vdd_trunk vss_trunk preamp latch
 
     # ROWS AND TRACKS
     set reach(p) 0
@@ -499,28 +534,30 @@ proc draw_latch {y} {
             if {$spec eq ""} { set net($j,$row,west) ""; set net($j,$row,east) ""; continue }
             lassign $spec name west gate_net east
             lassign [sizes latch.$name] w l nf
-            set type [model latch.$name]
-            set wf [expr {$w / double($nf)}]
             set instance $name
             if {$nf > 1} { set instance ${name}_[expr {$j}] }
             set row_y [expr {$row eq "p" ? $y_p : $y_n}]
-            device $instance $type $x($j) $row_y w [format %g $wf] l $l nf 1 guard 0
+            set pad_y [latch_device $instance $name $x($j) $row_y $row]
             set net($j,$row,west) $west
             set net($j,$row,east) $east
             set strip($j,$row,west) [expr {$x($j) - [pitch $l] / 2.0}]
             set strip($j,$row,east) [expr {$x($j) + [pitch $l] / 2.0}]
-            set offset [pad_offset $wf $type]
-            set pad_y [expr {$row eq "p" ? $row_y - $offset : $row_y + $offset}]
             lappend gate_lines [list $gate_net $x($j) $pad_y $row]
-
-            # The unused gate contact of a minimum-length device is under metal1's minimum area.
-            set half [pad_half $l]
-            set far [expr {$row eq "p" ? $row_y + $offset : $row_y - $offset}]
-            set beyond [expr {$row eq "p" ? $far + 0.3 : $far - 0.3}]
-            rect metal1 [expr {$x($j) - $half}] [expr {$far - 0.115}] [expr {$x($j) + $half}] [expr {$far + 0.115}]
-            rect metal1 [expr {$x($j) - $half}] $far [expr {$x($j) + $half}] $beyond
             if {$row eq "n"} { set direct($x($j)) $pad_y }
         }
+    }
+
+    # EQUALIZER ON THE CENTRE LINE
+    lassign $latch_centre name west centre_gate east
+    set l [lindex [sizes latch.$name] 1]
+    set pad_y [latch_device $name $name 0 $y_n n]
+    lappend gate_lines [list $centre_gate 0 $pad_y n]
+    set centre_lines {}
+    foreach centre_net [list $west $east] side {-1 1} {
+        set line_x [expr {$side * 0.85}]
+        hwire metal1 $y_n [expr {$side * [pitch $l] / 2.0}] $line_x 0.26
+        lappend lines [list $centre_net $line_x $y_n n]
+        lappend centre_lines $line_x
     }
 
     # SOURCE AND DRAIN LINES
@@ -575,6 +612,9 @@ proc draw_latch {y} {
         dict lappend extent $line_net $line_x
     }
 
+    # eq's track spans both equalizer lines, so that inp and inn cross it alike
+    dict lappend extent $centre_gate {*}$centre_lines
+
     # TRACKS
     set inputs [dict create inp $preamp(out_x) inn $preamp(outr_x)]
     dict for {track_net xs} $extent {
@@ -590,6 +630,8 @@ proc draw_latch {y} {
         }
         hwire metal2 $track_y $west $east $width
         set track($track_net) $track_y
+        set latch(track,$track_net) $track_y
+        set latch(end,$track_net) $east
     }
     foreach trunk [list [expr {-$vdd_trunk}] $vdd_trunk] {
         via2 $trunk $track(vdd)
@@ -606,6 +648,7 @@ proc draw_latch {y} {
     set west [expr {$x(0) - 1.9}]
     set east [expr {$x([expr {$slots - 1}]) + 1.9}]
     set middle [expr {($west + $east) / 2.0}]
+    set latch(east) $east
     ring $middle $y_p [expr {$east - $west}] [expr {2 * $ring_p}] n {l r}
     ring $middle $y_n [expr {$east - $west}] [expr {2 * $ring_n}] p {l r}
     foreach side [list $west $east] {
@@ -620,6 +663,69 @@ proc draw_latch {y} {
     pin q metal2 $x(2) $track(q)
     pin qb metal2 $x(4) $track(qb)
     set latch(bottom) [expr {$y_vss - 0.3}]
+}
+
+
+# EQUALIZER DELAY
+# clkb reaches the equalizer's inverter through the delay resistor, loaded by the MOS capacitor on
+# eqdelay. Both leave the latch on their channel tracks, east under the supply trunks.
+proc draw_equalizer {} {
+    global eqcap_x eqdelay_x vss_trunk latch
+
+    # MOS CAPACITOR
+    # Source, drain and body are all vdd, so both columns are strapped to the generator's well ring.
+    lassign [sizes latch.xeqcap] w l nf
+    set type [model latch.xeqcap]
+    set cap_y $latch(track,vdd)
+    device xeqcap $type $eqcap_x $cap_y w $w l $l nf $nf guard 1 viagl 100 viagr 100
+    set guard_x [lindex [guard_half $w $l $nf $type] 0]
+    foreach side {-1 1} k [list 0 $nf] {
+        rect metal1 [column $eqcap_x $nf $l $k] [expr {$cap_y - 0.5}] \
+            [expr {$eqcap_x + $side * $guard_x}] [expr {$cap_y + 0.5}]
+    }
+    via1 [expr {$eqcap_x - $guard_x}] $cap_y
+    set gate_y [expr {$cap_y - [pad_offset $w $type]}]
+    via1 $eqcap_x $gate_y
+    vwire metal2 $eqcap_x $gate_y $latch(track,eqdelay) 0.32
+
+    # DELAY RESISTOR
+    # Straight segments side by side, joined head to head alternately at the north and south ends,
+    # so that both free ends are at the south, next to the latch's tracks.
+    lassign [sizes latch.xeqdelay] w length segments
+    if {$segments % 2 != 0} {
+        error "the delay resistor is drawn with an even number of segments"
+    }
+    set l [expr {$length / double($segments)}]
+
+    # generator geometry: segment pitch, and heads and ring from the centre
+    set pitch [expr {$w + 0.48}]
+    set body_half [expr {$l / 2.0 - 0.08}]
+    set head_inner [expr {$body_half + 0.025}]
+    set head_outer [expr {$body_half + 2.13}]
+    set ring_reach [expr {$body_half + 2.935}]
+    set res_y [expr {$latch(bottom) + $ring_reach}]  ;# ring's outer edge on the latch's bottom
+    device xeqdelay [model latch.xeqdelay] $eqdelay_x $res_y w $w l [format %g $l] nx $segments guard 1 viagl 100
+    for {set i 0} {$i < $segments} {incr i} {
+        set segment_x($i) [expr {$eqdelay_x + ($i - ($segments - 1) / 2.0) * $pitch}]
+    }
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set side [expr {$i % 2 ? -1 : 1}]
+        rect metal1 [expr {$segment_x($i) - 0.125}] [expr {$res_y + $side * ($head_outer - 0.65)}] \
+            [expr {$segment_x([expr {$i + 1}]) + 0.125}] [expr {$res_y + $side * $head_outer}]
+    }
+
+    # ends to the latch's tracks
+    set end_y [expr {$res_y - ($head_inner + $head_outer) / 2.0}]
+    foreach end_net {clkb eqdelay} i [list 0 [expr {$segments - 1}]] {
+        via1 $segment_x($i) $end_y
+        vwire metal2 $segment_x($i) $end_y $latch(track,$end_net) 0.32
+        hwire metal2 $latch(track,$end_net) [expr {$latch(end,$end_net) - 0.2}] [expr {$segment_x($i) + 0.16}] 0.32
+    }
+
+    # substrate ring to vss
+    set ring_x [expr {$segment_x(0) - $w / 2.0 - 0.565}]
+    hwire metal2 $latch(track,vss) $vss_trunk [expr {$ring_x + 0.18}] 0.6
+    via1 $ring_x $latch(track,vss)
 }
 
 
@@ -734,6 +840,7 @@ proc draw_core {} {
     draw_preamp
     draw_load [expr {$pb_y - 8.3}]
     draw_latch [expr {$load(bottom) - 5.1}]
+    draw_equalizer
     draw_ladder
 
     # SUPPLY TRUNKS AND CROSS-OVERS

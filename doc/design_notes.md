@@ -126,3 +126,15 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   also holds fs_mirror and fs_fusesel, which are not drawn, so a project row on such a bench fails
   as met on the schematic only (tried once with the margin rows). Not fixed: the core needs a bench
   of its own or a row in its locked limits.
+- **Output equalizer missing from the layout.** Once the latch had its output equalizer, LVS of the
+  core found two nfet_01v8, two pfet_01v8 and one res_high_po more in the schematic than in the
+  layout, and 29 nets against 27. Cause: the equalizer's five devices were not drawn. Fix: xeq sits
+  in the nfet row on the latch's centre line, under the gap between the tail halves, with inn and
+  inp on mirrored lines. Its inverter is a new slot at the east end of the latch, and eq takes the
+  lowest channel track, which both equalizer lines cross. The MOS capacitor sits east of the latch
+  under the supply trunks, its two columns strapped to its well ring. The 210 um resistor is six
+  straight 35 um segments of the kit's res_high_po_0p35 generator, joined head to head under the
+  ladder, which LVS merges into one. The new track adds 0.6 um of height, so the core grew from
+  8105.9 to 8165.7 um2 (`signoff run signoff/fs_core.toml`, layout). out and outr each gained
+  2.0 fF of wiring capacitance, to 56.1 and 72.0 fF (`signoff extract signoff/fs_core.toml fs_core`,
+  extraction).
