@@ -75,7 +75,8 @@ destroy all
 
 * STATIC TRIPS
 * As the margin bench: fuse 2 selected in the operating point, one strobe at 60 ns, q read at 105 ns.
-* mode 0 normal (t2k), 1 margin-blown (top), 2 margin-intact (t1k)
+* mode 0 normal (t2k), 1 margin-blown (top), 2 margin-intact (t1k); the static strobe keeps the
+* sequence's point count, with its trailing points after the run.
 compose static_low values 400 1000 150
 compose static_high values 2000 4000 1000
 compose static_steps values 12 13 11
@@ -195,7 +196,15 @@ end
 let static_normal_ohm = static_trip[0]
 let static_mb_ohm = static_trip[1]
 let static_mi_ohm = static_trip[2]
-print static_normal_ohm static_mb_ohm static_mi_ohm
+if static_trip[0] > 0
+  echo "static_normal_ohm = $&static_normal_ohm"
+end
+if static_trip[1] > 0
+  echo "static_mb_ohm = $&static_mb_ohm"
+end
+if static_trip[2] > 0
+  echo "static_mi_ohm = $&static_mi_ohm"
+end
 echo "seqtrip cases found (n 4k, n 150, mb 4k, mb 150, mi 4k, mi 150): $&found"
 if found[0] = 1
   let case_shift = trip_shift[0]
