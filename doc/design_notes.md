@@ -54,6 +54,19 @@ from the schematic unless an entry says otherwise.
   between runs. Fix: `.nodeset` on q and qb.
 - **Bitline capacitance.** The 640 um2 pair put about 1.4 pF on bl at tt and slow (0.8 pF at fast),
   twice the plan's 0.7 pF. The 320 um2 pair halves its gate area; the read-time figures include it.
+- **Trip moved by up to 3 % right after a far fuse.** The sequence trip bench, which strobes a
+  fuse 40 ns after its select right after a 4 kOhm or a 150 Ohm fuse, found the margin-blown trip
+  3.0 % below the static one after a 4 kOhm fuse at slow, 125 C, and every mode over 1 % there.
+  Cause: at the strobe the preamp's out was still up to 0.37 V from its balanced level. A fuse far
+  from the trip drives out to a rail, and after a 4 kOhm fuse out reaches the common source, puts
+  xinr in triode and lets the common source follow the bitline up. At the next select the common
+  source falls back and xinr's gate charge pulls the top tap, which recovers through 4 kOhm, while
+  out relaxes with a time constant of 17.7 ns. More tail current, a diode clamp from out to outr
+  and wider tap switches together still left margin-blown 1.05 to 1.37 % low. Fix: an equalizer in
+  the latch (xeq, driven from clkb through a resistor, a MOS capacitor and an inverter) shorts out
+  and outr from 6 to 8 ns after each strobe rises until 11 to 15 ns after it falls. The worst shift
+  is now 0.51 % over tt, slow and fast at -40 and 125 C, and the recovery bench's worst settling fell
+  from 21.9 ns to 10.6 ns. The runs are in `doc/attempts/seq_trip.md`.
 
 ## Sequencer and its interface
 
@@ -89,6 +102,13 @@ from the schematic unless an entry says otherwise.
 - **Offset same-draw row refused as mis-scaled.** The first CI run with `offset_same_draw` failed:
   signoff took repeat_uv (up to 8e-6 uV, picovolts of solver noise) for a figure printed in volts.
   The figure is in uV, so the offset bench names it in `as_printed`; the limit stays at 1 uV.
+- **Per-case figures of the sequence trip bench not printed.** An echo of `$&name[index]` fails in
+  ngspice with "no such variable". Fix: each element is copied to a scalar before it is echoed.
+- **Sequence trip bench started from a floating bitline.** The first version selected fuse 1 at
+  1 ns, as the recovery bench does, from an operating point with no fuse selected. A read never
+  floats the bitline, since the sequencer holds s0 through the wake, and this start left pb about
+  10 mV low at the strobe. Fix: fuse 1 is selected in the operating point. The shifts at slow,
+  125 C moved by up to 0.3 % between the two starts.
 
 ## Layout
 
