@@ -67,6 +67,16 @@ from the schematic unless an entry says otherwise.
   and outr from 6 to 8 ns after each strobe rises until 11 to 15 ns after it falls. The worst shift
   is now 0.51 % over tt, slow and fast at -40 and 125 C, and the recovery bench's worst settling fell
   from 21.9 ns to 10.6 ns. The runs are in `doc/attempts/seq_trip.md`.
+- **Pair in triode at the margin-intact tap at fs, 1.62 V, 125 C.** At this crossing the offset
+  bench printed no figure: at t1k the latch trips more than 3 mV below the preamp's balance. Cause:
+  the pair's V_SD is V(t1k) + V_SG(pair) - V_GS(load), and with a fast PMOS, a slow NMOS, 125 C and
+  the pair's well at only 1.62 V the pair gets 0.11 V against a V_DSAT of 0.16 V. The preamp's gain
+  at t1k falls from 20 at fast to 2, so the latch's offset and kickback reach the input almost
+  whole: -3.50 mV at nominal matching, a sigma of 5.19 mV over 30 samples (offset_sigma_t1k allows
+  3 mV) and -6.22 mV for the core's margin-intact combination (3.6 mV allowed). fs at -40 C, which
+  the plan named as the worst crossing, keeps a gain of 32. Not fixed yet. Proposed fix: the load at
+  w = 192, l = 1 (W/L 192), which on a copy gave a gain of 9.1 at t1k, -0.40 mV nominal and 1.59 mV
+  sigma there, and 1.30 mV at tt. The runs are in `doc/crossings.md`.
 
 ## Sequencer and its interface
 
@@ -109,6 +119,15 @@ from the schematic unless an entry says otherwise.
   floats the bitline, since the sequencer holds s0 through the wake, and this start left pb about
   10 mV low at the strobe. Fix: fuse 1 is selected in the operating point. The shifts at slow,
   125 C moved by up to 0.3 % between the two starts.
+- **Latch bench common mode from the first-cut load.** The latch bench set its inputs with a
+  replica of the first-cut load diode (w = 60, l = 4) after the load became w = 48, l = 2. Fix: the
+  replica copies xdiode (device, w, l, nf and junction areas) at the 20 uA of one side. The common
+  mode moved by 8 to 12 mV and the decision time by under 1 % at tt, slow and fast.
+- **Offset search window of 3 mV.** The offset search looks for the latch's trip within 3 mV of the
+  preamp's balance and prints no figure beyond it, so a sample whose trip lies further out gives no
+  figure, and a crossing with a large systematic offset gives none at all (fs, 1.62 V, 125 C). Not fixed
+  yet: the window must reach past the largest offset a row can meet. A copy with 30 mV in 12 steps
+  measured fs_hot for `doc/crossings.md`.
 
 ## Layout
 

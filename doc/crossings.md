@@ -1,0 +1,271 @@
+# Crossings
+
+The CI corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and
+fast (ff, 1.98 V, 125 C, resistors and capacitors low). Before the corners count as closed, each
+block's shortest bench is run once, outside CI, at the crossings that the specification's ranges
+allow. The mirror, switches and ladder were run there with the bias bench and met every row. This
+note covers the preamp, the latch and the sequencer path.
+
+## Points
+
+| Point | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 125 C | typical |
+| ff_hot_low | ff | 1.62 V | 125 C | typical |
+| ff_cold_low | ff | 1.62 V | -40 C | typical |
+| sf_cold | sf | 1.62 V | -40 C | typical |
+| sf_hot | sf | 1.62 V | 125 C | typical |
+| fs_cold | fs | 1.62 V | -40 C | typical |
+| fs_hot | fs | 1.62 V | 125 C | typical |
+| ss_res_low | ss | 1.62 V | -40 C | low |
+| ff_res_high | ff | 1.98 V | 125 C | high |
+
+Note that the kit's sf section lowers the NMOS threshold and raises the PMOS one, and fs does the
+reverse.
+
+## How the points are run
+
+`signoff sim --corner` takes only a configuration's own corners, so the points are `[[corner]]`
+entries of `crossings/crossings.toml`, which includes `signoff/fusesense.toml`. CI runs only the
+configurations in `signoff/` and never sees them.
+
+`make -j 2 crossings` runs every bench below at every point, each with its own `signoff sim` into
+its own folder under `build/crossings/`, prints the figures and fails at the end if any run failed.
+A run fails when `signoff sim` fails or when a figure is missing from what it printed. The second
+test is needed because a bench that gives up prints `offset_mv = none`, and `signoff sim` still
+exits 0 when no row of the run holds the figure (the offset bench under `--samples 0`).
+
+- Every run gets its point's temperature with `--at temp=`, because the recovery and function
+  rows would otherwise sweep -40 and 125 C at every corner.
+- The offset bench runs with `--samples 0`. This leaves out its 30-sample rows and runs it once
+  with the kit's mismatch switched off, so its figures are the offsets at nominal matching.
+
+| Bench | Figures | Row that holds them at the CI corners |
+|---|---|---|
+| recovery | t_settle_ns, the shortest select-to-strobe delay that reads right after the largest bitline step of each mode | recovery_settle, at most 30 ns |
+| offset | offset_mv (t2k), offset_t1k_mv, offset_top_mv | offset_sigma, offset_sigma_t1k and offset_sigma_top, at most 3 mV (a sigma of 30 samples, to which the nominal offsets here are held) |
+| latch | t_decide_ns for +1 mV and -1 mV at the preamp's output common mode, q_pos and q_neg (the bit decided, 1 and 0 when right) | the design review's DR6, 1 mV decided within 5 ns |
+| cosim | word_errors of one read of 0x96 through the sequencer's drivers, t_sel_strobe_ns, t_done_us, s0_wake | function rows, 0 bits (the timing is reported) |
+| top | bit_errors of the whole-circuit reads, the four words (0x96, 0x82, 0xDE, 0x8D expected), idd_read_ua | function_corners, 0 bits |
+
+On this machine `make -j 2 crossings` took 1667 s of CPU time (1626 s user, 41 s system) and
+14 min 0 s on two cores, measured with `/usr/bin/time -v`. The whole-circuit reads take about 70 %
+of it.
+
+## Results
+
+Every figure in this note is from the schematic. The core is drawn but not yet extracted into
+these benches, so none is from the extraction. The five tables come from one run of
+`make -j 2 crossings` on a clean copy of commit 1769420, which holds the latch's output equalizer
+and a core schematic without its estimated wire loads (the extraction will carry them). Each row
+names the run that made it.
+
+Every block works at every point, and every figure meets its row except the offset at fs_hot.
+
+### Whole-circuit reads
+
+| Point | Command | bit_errors | Words (A normal, A margin-blown, A margin-intact, B mode 11) | idd_read_ua | Status (0 bits) |
+|---|---|---|---|---|---|
+| ss_hot | `signoff sim crossings/crossings.toml top --corner ss_hot --at temp=125 -j 1 --out build/crossings/top/ss_hot` | 0 | 0x96, 0x82, 0xDE, 0x8D | 370.3 | met |
+| ff_hot_low | `signoff sim crossings/crossings.toml top --corner ff_hot_low --at temp=125 -j 1 --out build/crossings/top/ff_hot_low` | 0 | 0x96, 0x82, 0xDE, 0x8D | 375.9 | met |
+| ff_cold_low | `signoff sim crossings/crossings.toml top --corner ff_cold_low --at temp=-40 -j 1 --out build/crossings/top/ff_cold_low` | 0 | 0x96, 0x82, 0xDE, 0x8D | 366.4 | met |
+| sf_cold | `signoff sim crossings/crossings.toml top --corner sf_cold --at temp=-40 -j 1 --out build/crossings/top/sf_cold` | 0 | 0x96, 0x82, 0xDE, 0x8D | 364.2 | met |
+| sf_hot | `signoff sim crossings/crossings.toml top --corner sf_hot --at temp=125 -j 1 --out build/crossings/top/sf_hot` | 0 | 0x96, 0x82, 0xDE, 0x8D | 369.9 | met |
+| fs_cold | `signoff sim crossings/crossings.toml top --corner fs_cold --at temp=-40 -j 1 --out build/crossings/top/fs_cold` | 0 | 0x96, 0x82, 0xDE, 0x8D | 367.1 | met |
+| fs_hot | `signoff sim crossings/crossings.toml top --corner fs_hot --at temp=125 -j 1 --out build/crossings/top/fs_hot` | 0 | 0x96, 0x82, 0xDE, 0x8D | 378.2 | met |
+| ss_res_low | `signoff sim crossings/crossings.toml top --corner ss_res_low --at temp=-40 -j 1 --out build/crossings/top/ss_res_low` | 0 | 0x96, 0x82, 0xDE, 0x8D | 366.1 | met |
+| ff_res_high | `signoff sim crossings/crossings.toml top --corner ff_res_high --at temp=125 -j 1 --out build/crossings/top/ff_res_high` | 0 | 0x96, 0x82, 0xDE, 0x8D | 383.1 | met |
+
+### Recovery
+
+The search bisects between 2 and 60 ns to 0.45 ns, so 2.45 ns means that every case read right at
+the shortest delay tried.
+
+| Point | Command | t_settle_ns | Slowest case | Status (30 ns) |
+|---|---|---|---|---|
+| ss_hot | `signoff sim crossings/crossings.toml recovery --corner ss_hot --at temp=125 -j 1 --out build/crossings/recovery/ss_hot` | 5.17 | normal, 4k to 700 | met |
+| ff_hot_low | `signoff sim crossings/crossings.toml recovery --corner ff_hot_low --at temp=125 -j 1 --out build/crossings/recovery/ff_hot_low` | 6.53 | normal, 4k to 700 | met |
+| ff_cold_low | `signoff sim crossings/crossings.toml recovery --corner ff_cold_low --at temp=-40 -j 1 --out build/crossings/recovery/ff_cold_low` | 6.08 | normal, 4k to 700 | met |
+| sf_cold | `signoff sim crossings/crossings.toml recovery --corner sf_cold --at temp=-40 -j 1 --out build/crossings/recovery/sf_cold` | 2.45 | every case at the floor | met |
+| sf_hot | `signoff sim crossings/crossings.toml recovery --corner sf_hot --at temp=125 -j 1 --out build/crossings/recovery/sf_hot` | 4.27 | normal, 4k to 700 | met |
+| fs_cold | `signoff sim crossings/crossings.toml recovery --corner fs_cold --at temp=-40 -j 1 --out build/crossings/recovery/fs_cold` | 11.06 | margin-blown, 4k to 1.5k | met |
+| fs_hot | `signoff sim crossings/crossings.toml recovery --corner fs_hot --at temp=125 -j 1 --out build/crossings/recovery/fs_hot` | 9.25 | normal, 4k to 700 | met |
+| ss_res_low | `signoff sim crossings/crossings.toml recovery --corner ss_res_low --at temp=-40 -j 1 --out build/crossings/recovery/ss_res_low` | 9.70 | margin-blown, 4k to 1.5k | met |
+| ff_res_high | `signoff sim crossings/crossings.toml recovery --corner ff_res_high --at temp=125 -j 1 --out build/crossings/recovery/ff_res_high` | 9.70 | margin-intact, 4k to 150 | met |
+
+### Offset, nominal matching
+
+| Point | Command | offset_mv | offset_t1k_mv | offset_top_mv | Status (3 mV) |
+|---|---|---|---|---|---|
+| ss_hot | `signoff sim crossings/crossings.toml offset --corner ss_hot --at temp=125 --samples 0 -j 1 --out build/crossings/offset/ss_hot` | -0.18 | -0.22 | -0.15 | met |
+| ff_hot_low | `signoff sim crossings/crossings.toml offset --corner ff_hot_low --at temp=125 --samples 0 -j 1 --out build/crossings/offset/ff_hot_low` | -0.22 | -0.55 | -0.13 | met |
+| ff_cold_low | `signoff sim crossings/crossings.toml offset --corner ff_cold_low --at temp=-40 --samples 0 -j 1 --out build/crossings/offset/ff_cold_low` | -0.11 | -0.13 | -0.10 | met |
+| sf_cold | `signoff sim crossings/crossings.toml offset --corner sf_cold --at temp=-40 --samples 0 -j 1 --out build/crossings/offset/sf_cold` | -0.06 | -0.06 | -0.06 | met |
+| sf_hot | `signoff sim crossings/crossings.toml offset --corner sf_hot --at temp=125 --samples 0 -j 1 --out build/crossings/offset/sf_hot` | -0.15 | -0.15 | -0.13 | met |
+| fs_cold | `signoff sim crossings/crossings.toml offset --corner fs_cold --at temp=-40 --samples 0 -j 1 --out build/crossings/offset/fs_cold` | -0.13 | -0.18 | -0.10 | met |
+| fs_hot | `signoff sim crossings/crossings.toml offset --corner fs_hot --at temp=125 --samples 0 -j 1 --out build/crossings/offset/fs_hot` | none | none | none | missed: no figure, the trip at t1k lies outside the 3 mV search window |
+| ss_res_low | `signoff sim crossings/crossings.toml offset --corner ss_res_low --at temp=-40 --samples 0 -j 1 --out build/crossings/offset/ss_res_low` | -0.06 | -0.06 | -0.06 | met |
+| ff_res_high | `signoff sim crossings/crossings.toml offset --corner ff_res_high --at temp=125 --samples 0 -j 1 --out build/crossings/offset/ff_res_high` | -0.10 | -0.15 | -0.08 | met |
+
+### Latch
+
+input_cm_v is the common mode that the bench sets from its replica of the preamp's load diode.
+
+| Point | Command | t_decide_ns | q_pos | q_neg | input_cm_v | Status (5 ns, q right) |
+|---|---|---|---|---|---|---|
+| ss_hot | `signoff sim crossings/crossings.toml latch --corner ss_hot --at temp=125 -j 1 --out build/crossings/latch/ss_hot` | 1.10 | 1 | 0 | 0.478 | met |
+| ff_hot_low | `signoff sim crossings/crossings.toml latch --corner ff_hot_low --at temp=125 -j 1 --out build/crossings/latch/ff_hot_low` | 0.74 | 1 | 0 | 0.438 | met |
+| ff_cold_low | `signoff sim crossings/crossings.toml latch --corner ff_cold_low --at temp=-40 -j 1 --out build/crossings/latch/ff_cold_low` | 0.91 | 1 | 0 | 0.526 | met |
+| sf_cold | `signoff sim crossings/crossings.toml latch --corner sf_cold --at temp=-40 -j 1 --out build/crossings/latch/sf_cold` | 1.49 | 1 | 0 | 0.518 | met |
+| sf_hot | `signoff sim crossings/crossings.toml latch --corner sf_hot --at temp=125 -j 1 --out build/crossings/latch/sf_hot` | 0.90 | 1 | 0 | 0.430 | met |
+| fs_cold | `signoff sim crossings/crossings.toml latch --corner fs_cold --at temp=-40 -j 1 --out build/crossings/latch/fs_cold` | 1.23 | 1 | 0 | 0.573 | met |
+| fs_hot | `signoff sim crossings/crossings.toml latch --corner fs_hot --at temp=125 -j 1 --out build/crossings/latch/fs_hot` | 0.89 | 1 | 0 | 0.486 | met |
+| ss_res_low | `signoff sim crossings/crossings.toml latch --corner ss_res_low --at temp=-40 -j 1 --out build/crossings/latch/ss_res_low` | 2.00 | 1 | 0 | 0.565 | met |
+| ff_res_high | `signoff sim crossings/crossings.toml latch --corner ff_res_high --at temp=125 -j 1 --out build/crossings/latch/ff_res_high` | 0.51 | 1 | 0 | 0.438 | met |
+
+### Sequencer
+
+| Point | Command | word_errors | t_sel_strobe_ns | t_done_us | s0_wake | Status (0 bits) |
+|---|---|---|---|---|---|---|
+| ss_hot | `signoff sim crossings/crossings.toml cosim --corner ss_hot --at temp=125 -j 1 --out build/crossings/cosim/ss_hot` | 0 | 40.3 | 1.38 | 1 | met |
+| ff_hot_low | `signoff sim crossings/crossings.toml cosim --corner ff_hot_low --at temp=125 -j 1 --out build/crossings/cosim/ff_hot_low` | 0 | 40.3 | 1.38 | 1 | met |
+| ff_cold_low | `signoff sim crossings/crossings.toml cosim --corner ff_cold_low --at temp=-40 -j 1 --out build/crossings/cosim/ff_cold_low` | 0 | 40.3 | 1.38 | 1 | met |
+| sf_cold | `signoff sim crossings/crossings.toml cosim --corner sf_cold --at temp=-40 -j 1 --out build/crossings/cosim/sf_cold` | 0 | 40.4 | 1.38 | 1 | met |
+| sf_hot | `signoff sim crossings/crossings.toml cosim --corner sf_hot --at temp=125 -j 1 --out build/crossings/cosim/sf_hot` | 0 | 40.4 | 1.38 | 1 | met |
+| fs_cold | `signoff sim crossings/crossings.toml cosim --corner fs_cold --at temp=-40 -j 1 --out build/crossings/cosim/fs_cold` | 0 | 40.4 | 1.38 | 1 | met |
+| fs_hot | `signoff sim crossings/crossings.toml cosim --corner fs_hot --at temp=125 -j 1 --out build/crossings/cosim/fs_hot` | 0 | 40.2 | 1.38 | 1 | met |
+| ss_res_low | `signoff sim crossings/crossings.toml cosim --corner ss_res_low --at temp=-40 -j 1 --out build/crossings/cosim/ss_res_low` | 0 | 40.4 | 1.38 | 1 | met |
+| ff_res_high | `signoff sim crossings/crossings.toml cosim --corner ff_res_high --at temp=125 -j 1 --out build/crossings/cosim/ff_res_high` | 0 | 40.2 | 1.38 | 1 | met |
+
+## fs, 1.62 V, 125 C: preamp pair in triode at the margin-intact tap
+
+At fs_hot the offset bench prints no figure. At t1k the latch still reads 1 with the bitline 3 mV
+below the preamp's balance, so the search stops. The whole-circuit reads are right there (0 bits),
+because every fuse of the patterns sits at least 40 mV from its trip.
+
+We probed the pair and the tail with the bitline on each tap. `crossings/headroom.sp` prints the
+pair's V_SD less its V_DSAT, the tail's margin and the preamp's small-signal gain where the outputs
+cross, at nominal matching. Run: `signoff sim crossings/crossings.toml headroom --corner
+tt,slow,fast,ss_hot,ff_hot_low,ff_cold_low,sf_cold,sf_hot,fs_cold,fs_hot,ss_res_low,ff_res_high
+--schematic -j 2 --out build/crossings/headroom`, on the same copy of 1769420.
+
+| Point | V(t1k) | Load V_GS | Pair margin at t1k | Gain at t1k | Pair margin at t2k | Gain at t2k | Tail margin at top |
+|---|---|---|---|---|---|---|---|
+| tt | 0.109 V | 0.511 V | 234 mV | 47.6 | 320 mV | 52.5 | 353 mV |
+| slow | 0.118 V | 0.567 V | 349 mV | 54.4 | 441 mV | 55.8 | 77 mV |
+| fast | 0.102 V | 0.446 V | 85 mV | 20.2 | 164 mV | 36.9 | 639 mV |
+| ff_hot_low | 0.118 V | 0.444 V | 46 mV | 11.7 | 136 mV | 31.3 | 290 mV |
+| ff_res_high | 0.132 V | 0.443 V | 113 mV | 26.5 | 217 mV | 44.4 | 547 mV |
+| fs_cold | 0.105 V | 0.576 V | 125 mV | 32.2 | 208 mV | 45.7 | 254 mV |
+| fs_hot | 0.120 V | 0.493 V | -53 mV | 2.0 | 36 mV | 10.0 | 314 mV |
+
+The pair's V_SD is V(tap) + V_SG(pair) - V_GS(load). At fs the PMOS is fast and the NMOS slow. At
+125 C the lvt pair then needs only about 0.48 V of V_SG, and at 1.62 V its well on vdd gives less
+body effect than at 1.98 V, while the slow load still needs 0.49 V of V_GS. The pair is left
+0.11 V of V_SD against 0.16 V of V_DSAT at t1k, and the preamp's gain there falls to 2. The
+latch's own offset and kickback then reach the input almost undivided.
+
+The nearest CI corner, fast, is as hot, but its NMOS is fast too and its well sits at 1.98 V, so it
+keeps 85 mV of margin and a gain of 20. ff_hot_low, the same process at 1.62 V, keeps 46 mV and 11.7.
+The plan named fs at -40 C as the worst crossing for this headroom. It keeps 125 mV, and fs at
+125 C is the worst.
+
+What the point costs, from diagnostic runs:
+
+| Figure | fs_hot | fast | Limit | Run |
+|---|---|---|---|---|
+| offset_mv, nominal | -0.79 mV | -0.13 mV | 3 mV | A |
+| offset_t1k_mv, nominal | -3.50 mV | -0.23 mV | 3 mV | A |
+| margin_intact_combo_mv, nominal | -6.22 mV | -0.33 mV | 3.6 mV (core_margin_intact_offset) | A |
+| offset sigma at t2k, 30 samples | 1.55 mV | 1.41 mV | 3 mV, stretch 1.5 mV | B |
+| offset sigma at t1k, 30 samples | 5.19 mV | 1.51 mV | 3 mV (offset_sigma_t1k) | B |
+| offset sigma at top, 30 samples | 1.39 mV | 1.40 mV | 3 mV | B |
+| mi_err_pct | 3.45 % | -0.32 % | 5 % (margin_intact) | C |
+| mb_err_pct | 0.75 % | 0.31 % | 5 % (margin_blown) | C |
+
+- A: `signoff sim crossings/crossings.toml offset --corner fs_hot,fast --samples 0 -j 2`, run once
+  on a copy of 1769420 whose offset search window was widened from 3 mV in 8 steps to 30 mV in 12.
+- B: the same copy, `signoff sim crossings/crossings.toml offset --corner fs_hot -j 2`. The fast
+  column is from the same window on a copy of 7595102, before the latch's equalizer (`--corner
+  fs_hot,ff_hot_low,fast`); fs_hot gave 1.55, 5.18 and 1.39 mV there. ff_hot_low gave 1.40, 1.59
+  and 1.40 mV.
+- C: `signoff sim crossings/crossings.toml margin --corner fast,fs_hot,ff_hot_low -j 2`, on the
+  copy of 1769420. ff_hot_low gave -0.54 % and 0.44 %.
+
+So at fs_hot the offset_sigma_t1k row is missed (5.19 mV against 3 mV), the nominal t1k offset
+alone is over 3 mV, the core's margin-intact combination is missed (-6.22 mV against 3.6 mV), and
+the stretch offset row is missed at t2k (1.55 mV against 1.5 mV). The margin rows are still met.
+
+### Mend
+
+The tail's margin at the top tap at slow is only 77 mV, so the pair's source can't be lifted. The
+room has to come from the load's V_GS. We changed the load on copies of 1769420 and reran the
+headroom bench (`signoff sim crossings/crossings.toml headroom --corner tt,fast,fs_hot --schematic
+-j 2`):
+
+| Load (xdiode, xmirror) and tail | Gain at t1k, fs_hot | Pair margin at t1k, fs_hot | Gain at t1k, fast | Gain at t2k, tt |
+|---|---|---|---|---|
+| w = 48, l = 2 (present) | 2.0 | -53 mV | 20.2 | 52.5 |
+| w = 72, l = 1.5 | 3.6 | -20 mV | 25.9 | 45.5 |
+| w = 96, l = 1 | 5.1 | 0 mV | 26.1 | 37.9 |
+| w = 192, l = 1 | 9.1 | 36 mV | 27.8 | 34.9 |
+| w = 192, l = 1, tail of one mirror unit (20 uA) | 12.2 | 58 mV | 29.5 | 34.6 |
+
+A native load (nfet_03v3_nvt, w = 96, l = 0.9, since its model bins stop at l = 0.9 um) was run
+the same way at tt, slow, fast, fs_cold and fs_hot. Its V_GS is 0.01 to 0.12 V, so the mirror itself
+leaves saturation and the gain is 0.2 to 6.6 at every tap.
+
+We propose the load at w = 192, l = 1, nf = 16 (192 um2 a device, W/L 192), with the tail
+unchanged. On a copy of 1769420 with that load (and the 30 mV search window):
+
+| Figure | tt | slow | fast | fs_hot | Run |
+|---|---|---|---|---|---|
+| offset_t1k_mv, nominal | -0.10 mV | -0.06 mV | -0.04 mV | -0.40 mV | `offset --corner tt,slow,fast,fs_hot --samples 0` |
+| margin_intact_combo_mv, nominal | -0.11 mV | -0.06 mV | -0.06 mV | -0.64 mV | same |
+| offset sigma at t2k, t1k, top | 1.30, 1.30, 1.31 mV | 1.29, 1.28, 1.31 mV | 1.35, 1.37, 1.34 mV | 1.31, 1.59, 1.30 mV | `offset --corner fs_hot,tt` and `offset --corner slow,fast` |
+| mi_err_pct | -0.14 % | -0.14 % | -0.13 % | -0.28 % | `margin --corner tt,slow,fast,fs_hot` |
+| t_settle_ns | | 2.45 ns (-40 C), 4.27 ns (125 C) | 10.16 ns (-40 C), 5.63 ns (125 C) | 3.81 ns (fs at -40 C: 6.08 ns) | `recovery --corner slow,fast,fs_hot` |
+| bit_errors | | | | 0 | `top --corner fs_hot --at temp=125` |
+
+Each run is `signoff sim crossings/crossings.toml ... -j 2` on that copy. The load's threshold
+mismatch falls from 0.79 to 0.56 mV a pair, while the gain at tt falls from 52.5 to 34.9, which
+raises the latch's share from 0.29 to about 0.43 mV, and the load's gate area on outr doubles. With the
+equalizer, recovery no longer sets that area. Not yet run with this load: the trip Monte Carlo, the
+whole-circuit reads at the CI corners, tread, the other crossing points and the drawn core, whose
+load grows by 192 um2. The latch bench's replica must follow the load.
+
+Until the mend lands, fs_hot stays open in `signoff/pending`. With the mend, fs_hot becomes a project
+corner for the offset rows and the core's margin-intact row. Its CI cost is one more corner of the
+offset Monte Carlo (30 samples took 8 min of CPU time with the 30 mV window) and one core bench run.
+
+## Latch bench common mode
+
+The latch bench sets its inputs with a replica of the preamp's load diode at 20 uA, the current of
+one side of the 40 uA tail. It still held the first-cut load (nfet_01v8_lvt, w = 60, l = 4, nf = 6).
+It now holds a copy of xdiode (w = 48, l = 2, nf = 4 and its junction areas). Runs:
+`signoff sim signoff/fusesense.toml latch --corner tt,slow,fast -j 2`, before and after the change
+(latch without the equalizer), and again on the copy of 1769420 (latch with the equalizer).
+
+| Corner | Replica | input_cm_v | t_decide_ns | q_pos, q_neg | Status (5 ns, q right) |
+|---|---|---|---|---|---|
+| tt | w = 60, l = 4 | 0.517 | 0.72 | 1, 0 | met |
+| slow | w = 60, l = 4 | 0.573 | 2.01 | 1, 0 | met |
+| fast | w = 60, l = 4 | 0.450 | 0.50 | 1, 0 | met |
+| tt | w = 48, l = 2 | 0.507 | 0.71 | 1, 0 | met |
+| slow | w = 48, l = 2 | 0.565 | 1.99 | 1, 0 | met |
+| fast | w = 48, l = 2 | 0.438 | 0.50 | 1, 0 | met |
+| tt | w = 48, l = 2, with the equalizer | 0.507 | 0.73 | 1, 0 | met |
+| slow | w = 48, l = 2, with the equalizer | 0.565 | 2.01 | 1, 0 | met |
+| fast | w = 48, l = 2, with the equalizer | 0.438 | 0.50 | 1, 0 | met |
+
+The preamp's own output level at balance on the normal tap is 0.511, 0.567 and 0.446 V at tt, slow
+and fast (headroom bench). The common mode moved by 8 to 12 mV and the decision time by under 1 %.
+
+## Not run
+
+- Anything on the extracted core. These points will be run again once the benches load it.
+- The Monte Carlo at the crossing points, except the diagnostic runs at fs_hot and ff_hot_low above.
+- The trip, margin, tread, seqtrip and core benches at the crossing points, except the margin runs
+  above. The bias bench was run there earlier.
+- Crossings outside the list, for example fs at 125 C with resistors low, whose taps sit lower than
+  at fs_hot.
