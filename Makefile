@@ -8,7 +8,7 @@ VENV     := build/venv
 
 .PHONY: all rtl read sim signoff check venv clean
 
-all: rtl
+all: rtl layout
 
 # RTL FOR D_COSIM
 build/rtl/fs_seq.vvp: rtl/fs_seq.sv
@@ -32,15 +32,15 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_core.gds $(LAYOUT_PNG)
 
 # WHOLE-CIRCUIT READ AT TYPICAL
-read: rtl
+read: rtl layout
 	signoff sim $(CONFIG) top --corner tt --at temp=27 -j $(JOBS) --out build/signoff/read
 
 # ONE BENCH AT ONE CORNER
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/signoff/sim_$(BENCH)
 
 # FULL SIGN-OFF
-signoff: rtl
+signoff: rtl layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
@@ -79,7 +79,7 @@ CROSSINGS_FIGURES_cosim    := word_errors t_sel_strobe_ns
 
 .PHONY: crossings $(CROSSINGS_RUNS)
 
-$(CROSSINGS_RUNS): build/crossings/%.log: | rtl
+$(CROSSINGS_RUNS): build/crossings/%.log: | rtl layout
 	@mkdir -p $(@D)
 	signoff sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) --at temp=$(CROSSINGS_TEMP_$(*F)) \
 	  $(CROSSINGS_SAMPLES_$(*D)) -j 1 --out build/crossings/$* > $@ 2>&1; echo $$? > build/crossings/$*.rc

@@ -76,11 +76,11 @@ let bracket_high[0] = 2000
 let bracket_low[1] = 1000
 let bracket_high[1] = 4000
 let bracket_low[2] = 150
-let bracket_high[2] = 1000
+let bracket_high[2] = 1500
 let steps = vector(3)
 let steps[0] = 12
 let steps[1] = 13
-let steps[2] = 11
+let steps[2] = 12
 let mode = 0
 while mode < 3
   alter vnormal = 0
@@ -125,7 +125,10 @@ end
 
 * FIGURES
 if trip[0] < 0 | trip[1] < 0 | trip[2] < 0
-  echo "margin bracket missed: normal $&trip[0], margin-blown $&trip[1], margin-intact $&trip[2]"
+  let missed_normal = trip[0]
+  let missed_blown = trip[1]
+  let missed_intact = trip[2]
+  echo "margin bracket missed (-1): normal $&missed_normal, margin-blown $&missed_blown, margin-intact $&missed_intact"
   echo "trip_normal_ohm = none"
   echo "mb_err_pct = none"
   echo "mi_err_pct = none"

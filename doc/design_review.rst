@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 DR1 to DR10 are the first review's findings. R2-1 to R2-5 come from a second review of the plan,
 made by reading it and the specification, with nothing simulated; each was then run or checked
-against the design as built. "Not run yet" means exactly that.
+against the design as built. R3-1 to R3-5 come from a review of the plan for the drawn core, the
+model and the logic, which ran small experiments on the kit. "Not run yet" and "not built yet" mean
+exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +40,9 @@ against the design as built. "Not run yet" means exactly that.
      - Trip row figure wrong
      - The trip bench builds the path from fs_mirror, fs_fusesel and fs_core and reads I_L from a
        0 V meter between ilad and top.
-     - ``trip`` reads ``i_ladder`` from its meter in the same run and sample. The planted 5 %
-       wider ilad is not built yet.
+     - ``trip`` reads ``i_ladder`` from its meter in the same run and sample.
+       ``tests/test_trip_meter.py`` applies a 5 % wider ladder output to a copy and holds the move
+       of ``trip_err_pct`` at 5 +- 0.5 % at tt, nominal matching (4.84 % when first run).
    * - DR4
      - A per-tap offset budget of 3 mV admits margin errors over 5 % at fast, 125 C.
      - Margin rows can fail inside the budget
@@ -61,8 +64,10 @@ against the design as built. "Not run yet" means exactly that.
      - A pfet_01v8 preamp pair starves its tail at the margin-blown common mode at slow.
      - Margin-blown reads at slow
      - pfet_01v8_lvt pair, a single-device tail, fs at -40 C named as the worst crossing.
-     - ``margin`` prints ``tail_ua`` at every corner. Crossing runs of the comparator at fs and sf
-       are not run yet.
+     - ``margin`` prints ``tail_ua`` at every corner. ``make crossings`` ran the comparator at fs
+       and sf, -40 and 125 C, 1.62 V (``doc/crossings.md``). fs at 125 C, not -40 C, is the worst
+       crossing: there the pair leaves saturation at the margin-intact tap and the offset row at
+       that tap is missed. It is listed in ``signoff/pending`` as ``crossing_fs_hot``.
    * - DR8
      - re as a raw asynchronous clear: glitches cleared trims, and flops powered up with re high
        may never read.
@@ -129,3 +134,63 @@ against the design as built. "Not run yet" means exactly that.
      - ``tread`` reads pattern C (pattern A with 1.5 kOhm at f0) in all three modes, so the weak
        fuse at f0 must read 0 in margin-blown mode, from the state left by the wake, at the
        shortest period.
+   * - R3-1
+     - ``top`` and ``tread`` are command benches, whose netlist signoff builds from their ``cell``
+       lists only, while ``reads.py`` inlines ``fs_readpath.spice`` with the schematic
+       ``fs_core``. Once the core is drawn, the whole-circuit reads and the read time would stay on
+       a schematic without its wire loads, and nothing would say so.
+     - Binding rows judged on the wrong netlist
+     - fs_core is a listed cell with its layout in ``signoff/fusesense.toml`` and stands in the
+       ``cell`` list of ``top`` and ``tread``. The decks' own fs_core definitions are dropped by
+       signoff, and ngspice keeps the first definition of a subcircuit, which is signoff's.
+     - RUN_R3_1
+   * - R3-2
+     - The input-referred noise that ``.noise`` prints grows with the sweep's stop frequency,
+       because above the preamp's pole gain and output noise fall together.
+     - Model figure wrong
+     - Integrate the output noise well past the pole and divide by the DC gain of the same run.
+     - Not built yet: the model comes with the next piece of work, and its test must show the
+       noise figure moving by under 5 % when the stop frequency doubles.
+   * - R3-3
+     - A pair finger on the wrong side of the centroid but wired right is caught by nothing,
+       because LVS merges the fingers and the kit's mismatch has no gradient term.
+     - Planted layout fault catches nothing
+     - The planted layout fault is a wiring slip special to this core, checked by LVS.
+     - ``tests/faults/pair_well_on_source.patch`` ties the pair's n-well to its common source in
+       the drawing; it is a ``[[fault]]`` of ``signoff/fs_core.toml`` and LVS catches it in CI.
+   * - R3-4
+     - ``at`` sets only supply, temperature and parameters, and ``--corner`` takes only a
+       configuration's own corners, so sf, fs and the passive crossings can't be reached through
+       ``signoff/fusesense.toml``.
+     - Crossings not run as asked
+     - ``make crossings`` runs a configuration outside ``signoff/`` that includes
+       ``signoff/fusesense.toml`` and adds the crossing corners.
+     - ``make crossings`` and ``doc/crossings.md``, one line a point and bench with its command.
+       The failing point, fs at 125 C, is listed in ``signoff/pending``.
+   * - R3-5
+     - Each CI corner runs at one temperature, so the sign-off values never hold one corner at
+       two temperatures and a datasheet curve of trip against temperature has no data.
+     - Datasheet curve unsupported
+     - A stretch project row on ``margin.trip_normal_ohm`` with ``at = {temp = [-40, 27, 125]}``.
+     - Not built yet: the row and the plot come with the datasheet's curves.
+   * - F-1
+     - The margin-intact tap switch copied from the normal one and left on t2k, in the netlist and
+       the drawing alike, so LVS still matches.
+     - Tester mode reads the wrong tap
+     - None needed in the design: the margin bench sees mi_err_pct near +100 %.
+     - ``tests/faults/intact_tap_on_t2k.patch``, a ``[[fault]]`` of ``signoff/fusesense.toml`` on
+       margin_intact, in CI.
+   * - F-2
+     - The pair's n-well tied to its common source in the drawing while the netlist has it on vdd.
+     - Headroom lost at the low taps at fast
+     - None needed in the design: LVS finds the bodies on the wrong net.
+     - ``tests/faults/pair_well_on_source.patch``, a ``[[fault]]`` of ``signoff/fs_core.toml`` on
+       LVS, in CI.
+   * - X-1
+     - fs, 1.62 V, 125 C: the pair leaves saturation at the margin-intact tap and the preamp's gain
+       there falls to 2.0, so the latch's offset reaches the input almost undivided.
+     - Offset row at the margin-intact tap missed at a crossing
+     - Not mended yet. A larger load (w = 192, l = 1, nf = 16) lowered its V_GS and gave 1.59 mV at
+       t1k on a copy; it is not yet run through the other rows or drawn.
+     - ``make crossings`` (``doc/crossings.md``); listed in ``signoff/pending`` as
+       ``crossing_fs_hot``.
