@@ -261,9 +261,35 @@ It now holds a copy of xdiode (w = 48, l = 2, nf = 4 and its junction areas). Ru
 The preamp's own output level at balance on the normal tap is 0.511, 0.567 and 0.446 V at tt, slow
 and fast (headroom bench). The common mode moved by 8 to 12 mV and the decision time by under 1 %.
 
+## Extracted core
+
+Once `signoff/fusesense.toml` gave fs_core its layout, `make -j 5 crossings` was run again on the
+tree of commit 8edf43f, where every bench that holds the core simulates its Magic extraction (the
+mirror and the select switches stay schematic). Its run folders show "fs_core, extracted by Magic"
+in the cells of top, recovery and offset at every point; latch and cosim hold no core. It took
+7 min 23 s on five cores (35 min 27 s of CPU).
+
+| Point | top: bit_errors | Words | idd_read_ua | recovery t_settle_ns | offset t2k / t1k / top, mV | Status |
+|---|---|---|---|---|---|---|
+| ss_hot | 0 | 0x96, 0x82, 0xDE, 0x8D | 370.8 | 5.17 | -0.04 / -0.03 / -0.03 | met |
+| ff_hot_low | 0 | 0x96, 0x82, 0xDE, 0x8D | 376.9 | 4.27 | -0.03 / -0.15 / -0.03 | met |
+| ff_cold_low | 0 | 0x96, 0x82, 0xDE, 0x8D | 367.1 | 3.36 | 0.06 / 0.06 / 0.04 | met |
+| sf_cold | 0 | 0x96, 0x82, 0xDE, 0x8D | 364.6 | 3.36 | 0.06 / 0.06 / 0.06 | met |
+| sf_hot | 0 | 0x96, 0x82, 0xDE, 0x8D | 370.5 | 4.27 | -0.01 / -0.01 / -0.01 | met |
+| fs_cold | 0 | 0x96, 0x82, 0xDE, 0x8D | 367.8 | 13.33 | 0.04 / 0.06 / 0.04 | met |
+| fs_hot | 0 | 0x96, 0x82, 0xDE, 0x8D | 379.0 | 9.70 | -0.37 / -2.68 / -0.06 | t1k missed |
+| ss_res_low | 0 | 0x96, 0x82, 0xDE, 0x8D | 366.5 | 17.86 | 0.06 / 0.06 / 0.06 | met |
+| ff_res_high | 0 | 0x96, 0x82, 0xDE, 0x8D | 384.9 | 3.36 | -0.01 / -0.03 / -0.01 | met |
+
+The latch and cosim figures did not change from the schematic run above, since neither bench holds
+the core. At fs_hot the extracted core now finds a trip inside the offset search's window at t1k,
+but the nominal offset there is -2.68 mV, and the margin-intact combination of the tap offsets that
+the offset bench prints is -5.00 mV, against the 3.6 mV to which the core bench holds it at the CI
+corners. The point stays listed in `signoff/pending` as
+`crossing_fs_hot`. Note that a nominal offset of that size leaves no room for the 3 mV sigma row.
+
 ## Not run
 
-- Anything on the extracted core. These points will be run again once the benches load it.
 - The Monte Carlo at the crossing points, except the diagnostic runs at fs_hot and ff_hot_low above.
 - The trip, margin, tread, seqtrip and core benches at the crossing points, except the margin runs
   above. The bias bench was run there earlier.

@@ -163,8 +163,11 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   with "no binding row is measured by a bench", although DRC, LVS, extraction and the planted fault
   pass. The core's locked limits hold only the stretch area row, and every bench that holds fs_core
   also holds fs_mirror and fs_fusesel, which are not drawn, so a project row on such a bench fails
-  as met on the schematic only (tried once with the margin rows). Not fixed: the core needs a bench
-  of its own or a row in its locked limits.
+  as met on the schematic only (tried once with the margin rows). Fix: a bench on the core alone,
+  `benches/core.sp`, biases fs_core with a kit pfet diode and bench currents and runs the offset
+  bench's own search (`benches/offset_search.inc`) at the three taps. Its two rows hold the
+  margin combinations of the tap offsets, Vos(top) - 2 Vos(t2k) within 7 mV and
+  2 Vos(t1k) - Vos(t2k) within 3.6 mV, the comparator's shares of the margin budgets.
 - **Output equalizer missing from the layout.** Once the latch had its output equalizer, LVS of the
   core found two nfet_01v8, two pfet_01v8 and one res_high_po more in the schematic than in the
   layout, and 29 nets against 27. Cause: the equalizer's five devices were not drawn. Fix: xeq sits
