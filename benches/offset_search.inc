@@ -64,10 +64,10 @@ while mode < 3
   let balance = (low + high) / 2
 
   * latch decisions
-  let low = balance - 3m
-  let high = balance + 3m
+  let low = balance - 10m
+  let high = balance + 10m
   let step = 0
-  while step < 8
+  while step < 10
     let middle = (low + high) / 2
     alter vbitline dc = $&middle
     tran 20p 12n
@@ -79,12 +79,12 @@ while mode < 3
     destroy all
     let step = step + 1
   end
-  if low = balance - 3m
-    echo "offset_mv = none: the latch trips more than 3 mV below the preamp balance"
+  if low = balance - 10m
+    echo "offset_mv = none: the latch trips more than 10 mV below the preamp balance"
     quit
   end
-  if high = balance + 3m
-    echo "offset_mv = none: the latch trips more than 3 mV above the preamp balance"
+  if high = balance + 10m
+    echo "offset_mv = none: the latch trips more than 10 mV above the preamp balance"
     quit
   end
 
