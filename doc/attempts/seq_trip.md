@@ -155,3 +155,33 @@ combination of -0.06 to -0.25 mV before and -0.06 to -0.28 mV after.
 
 Every figure above is from the schematic. The drawn core holds the five devices from commit
 0daa415; its DRC, LVS and extracted benches were not run for this record.
+
+### Attempt 1 on the extracted core
+
+`.ci/run` on a clean clone of commit ec73e4c, where every bench that holds fs_core simulates its
+Magic extraction, gave these worst shifts (`signoff run signoff/fusesense.toml`, seqtrip at tt,
+slow and fast, -40 and 125 C):
+
+| Point | normal | margin-blown | margin-intact |
+|---|---|---|---|
+| tt, -40 C | +0.04 | +0.12 | +0.04 |
+| tt, 125 C | -0.04 | +0.27 | -0.20 |
+| slow, -40 C | **-1.29** | -0.51 | +0.20 |
+| slow, 125 C | +0.04 | +0.59 | -0.04 |
+| fast, -40 C | +0.04 | +0.04 | -0.04 |
+| fast, 125 C | +0.04 | -0.12 | -0.27 |
+
+seqtrip_normal is missed at slow, -40 C, after a 4 kOhm fuse (-1.29 %; the shift after a 150 Ohm
+fuse is +0.04 %). The other two rows are met on the extraction.
+
+The drawn delay resistor of the equalizer is extracted as the kit's fixed-width
+res_high_po_0p35, which simulates about 16 % above the generic res_high_po of the schematic
+(237 against 205 kOhm at tt), so the equalizer releases later on the extraction. A copy with the
+schematic and the drawing both on res_high_po_0p35 at l = 181 um, which restores the schematic's
+205 kOhm, gave -1.60 % at the same point (`signoff sim signoff/fusesense.toml seqtrip --corner slow
+--at temp=-40`, extracted core), so a later release is not the cause of the miss, and the resistor
+was left as it is. Copies with l = 250 um and with a four times wider xeq could not be run: their
+drawings no longer matched the netlist, and the drawing was not changed for them.
+
+The cause on the extraction is not found yet. Attempts 2 and 3 are not made yet, so the row stands
+in `signoff/pending` with its best figure on the extraction, -1.29 %.
