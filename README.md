@@ -7,71 +7,109 @@ Each fuse is compared with a res_high_po reference ladder: a cascoded PMOS mirro
 through the selected fuse and its nfet_01v8 select switch, and 100 uA through the ladder and a
 half-width dummy switch, so the trip is half the selected tap's resistance. A PMOS-pair preamp,
 sized from a split offset budget, drives a StrongARM latch, and a SystemVerilog sequencer steps
-through the fuses.
+through the fuses. The preamp, the latch and the ladder are drawn in Magic as one core, fs_core,
+and every bench that holds the core simulates its extraction.
 
 ```
- iref ─► fs_mirror ─ ifuse ─► bl ─┬─ fuses f0..f7 ─► fs_fusesel (s0..s7) ─► vss
-                   ─ ilad ──► top ┴► fs_ladder ─ bot ─► dummy switch (gate en)
-                   ─ pb, pc ─► fs_preamp ◄─ vref (tap mux: sn, smb, smi)
-                                  └─ out, outr ─► fs_latch (strobe) ─► q
+ iref ─► fs_mirror ─ ifuse ─► bl ─── fuses f0..f7 ─► fs_fusesel (s0..s7) ─► vss
+                   ─ ilad ──► top
+                   ─ pb, pc
+ ┌─ fs_core, drawn ───────────────────────────────────────────────────────┐
+ │ top ─► fs_ladder ─ bot ─► dummy switch in fs_fusesel (gate en)         │
+ │          └─ vref (tap mux: sn, smb, smi) ─► fs_preamp ◄─ bl, pb        │
+ │                             └─ out, outr ─► fs_latch (strobe) ─► q, qb │
+ └────────────────────────────────────────────────────────────────────────┘
  clk, re, mode[1:0] ─► fs_seq ─► s0..s7, strobe, sn, smb, smi, en    q ─► shadow[7:0], done
 ```
 
 ## Results
 
-Every figure below is from the `signoff run signoff/fusesense.toml` of `.ci/run` on a clean clone
-on 2026-12-25, with the 320 um2 preamp pair (an earlier `signoff run` of the same circuit gave the
-same values), and every one is from the schematic: no block is drawn or extracted yet, so the rows
-that the specification binds to extraction are met on the schematic only. The verdict of that run
-is SIGNOFF OPEN: the rows marked pending below are in `signoff/pending`.
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit abac1ed on
+2026-12-25, with an empty HOME on 8 cores. In `signoff/fusesense.toml` fs_core is simulated from its
+Magic extraction, while the mirror, the select switches and the kit's buffers stay schematic
+because they are not drawn. signoff labels a row "on the schematic" whenever any cell of its bench
+is schematic, so its table says so for every row; the Source column below says which part is
+extracted. The verdicts of that run are SIGNOFF PASS for `signoff/fs_core.toml` and SIGNOFF OPEN
+for `signoff/fusesense.toml`: every row that fails is in `signoff/pending`.
 
 | Row | Limit | Result (worst, and where) | Source | Status |
 |---|---|---|---|---|
-| function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | schematic | met |
-| function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | schematic | met |
-| read_current | at most 750 uA | 368.1 uA at tt | schematic | met |
-| trip_normal | -12 to 12 %, 3 sigma | -2.73 to 1.87 % (fast), 30 samples a corner | schematic | met, extraction pending |
-| margin_blown | -5 to 5 % | 0.17 to 0.31 % (fast) | schematic | met |
-| margin_intact | -5 to 5 % | -0.10 to -0.32 % (fast) | schematic | met |
-| trip_ohm | reported | 901.8 (fast), 997.9 (tt), 1102.9 (slow) Ohm | schematic | reported |
-| offset_sigma | at most 3 mV | 1.35 to 1.41 mV (fast), 30 samples a corner | schematic | met, extraction pending |
-| offset_sigma_stretch | at most 1.5 mV | 1.41 mV (fast) | schematic | met |
-| read_time | at most 50 ns | 14.65 ns (slow, -40 C), 19.73 ns (slow, 125 C) | schematic | met, extraction pending |
-| read_time_stretch | at most 20 ns | 19.73 ns (slow, 125 C) | schematic | met |
-| core_area | reported | not drawn yet | | pending |
+| function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | extracted core | met |
+| function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | extracted core | met |
+| read_current | at most 750 uA | 370.3 uA at tt | extracted core | met |
+| trip_normal | -12 to 12 %, 3 sigma | -2.64 to 2.53 % (fast), 30 samples a corner | extracted core | met |
+| margin_blown | -5 to 5 % | 0.18 to 0.27 % (fast) | extracted core | met |
+| margin_intact | -5 to 5 % | -0.07 to -0.08 % (tt) | extracted core | met |
+| trip_ohm | reported | 902.1 (fast), 997.9 (tt), 1103.3 (slow) Ohm | extracted core | reported |
+| offset_sigma | at most 3 mV | 1.27 to 1.38 mV (fast), 30 samples a corner | extracted core | met |
+| offset_sigma_stretch | at most 1.5 mV | 1.38 mV (fast) | extracted core | met |
+| read_time | at most 50 ns | 15.73 ns (slow, -40 C), 15.23 ns (slow, 125 C) | extracted core | met |
+| read_time_stretch | at most 20 ns | 15.73 ns (slow, -40 C) | extracted core | met |
+| core_area | reported | 8165.7 um2 | layout | reported |
 | model_trip | -3 to 3 % | model not built yet | | pending |
 | logic_bench, logic_reset | 0 | benches not built yet | | pending |
 | flow_route, flow_setup, flow_hold | 0, slack at least 0 | flow not built yet | | pending |
 
-Rows of the project's own configuration, from the same run:
+Rows of the project's own configurations, from the same run:
 
-| Row | Limit | Result | Source |
-|---|---|---|---|
-| offset_sigma_t1k | at most 3 mV | 1.34 to 1.52 mV (fast) | schematic |
-| offset_sigma_top | at most 3 mV | 1.37 to 1.40 mV (fast) | schematic |
-| recovery_settle | at most 30 ns | 11.97 to 22.39 ns (fast, -40 C) | schematic |
-| trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner at tt, slow and fast | schematic |
-| offset_same_draw | at most 1 uV | at most 8.1e-6 uV (fast), 0 at tt and slow, 30 samples a corner | schematic |
+| Row | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| offset_sigma_t1k | at most 3 mV | 1.26 to 1.70 mV (fast) | extracted core | met |
+| offset_sigma_top | at most 3 mV | 1.28 to 1.32 mV (fast) | extracted core | met |
+| recovery_settle | at most 30 ns | 3.36 to 9.70 ns (fast, -40 C) | extracted core | met |
+| trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner | extracted core | met |
+| offset_same_draw | at most 1 uV | at most 8.1e-6 uV (fast) | extracted core | met |
+| seqtrip_normal | -1 to 1 % | -1.29 % (slow, -40 C, after a 4 kOhm fuse) | extracted core | missed, pending |
+| seqtrip_margin_blown | -1 to 1 % | -0.51 to 0.59 % (slow, 125 C) | extracted core | met |
+| seqtrip_margin_intact | -1 to 1 % | -0.27 to 0.20 % (fast, 125 C) | extracted core | met |
+| core_margin_blown_offset | -7 to 7 mV | -0.06 to 0.04 mV | extracted core alone | met |
+| core_margin_intact_offset | -3.6 to 3.6 mV | -0.06 to 0.06 mV | extracted core alone | met |
 
-The margin bench prints the preamp's tail current: 42.9 uA at tt, 41.5 uA at slow, 46.9 uA at
-fast (schematic, same run).
+The seqtrip rows hold the trip of a fuse strobed 40 ns after a 4 kOhm or a 150 Ohm fuse against the
+static trip. They were met on the schematic (worst -0.27 %) once the latch gained an output
+equalizer, and seqtrip_normal is missed on the extraction at one point; `doc/attempts/seq_trip.md`
+has the record. The planted faults of both configurations were caught: a margin-intact tap switch
+left on t2k fails margin_intact, and the pair's n-well on its common source fails LVS.
+
+The extraction was checked in the run folders of that run: every folder of top, trip, margin,
+offset, tread, recovery and seqtrip (204 in all) has a `cells.spice` that holds
+"fs_core, extracted by Magic" as its only fs_core, and no deck or generated read deck in them
+defines a second one. The whole-circuit read script leaves out the schematic core's file when
+signoff's netlist already gives fs_core.
+
+The crossings of process, supply, temperature and passives (`make crossings`, outside CI) are in
+`doc/crossings.md`. fs at 1.62 V and 125 C misses the offset rows at the margin-intact tap and is
+listed in `signoff/pending`.
+
+## The drawn core
+
+![fs_core layout](doc/fs_core_layout.png)
+
+`layout/fs_core.tcl` draws fs_core with Magic's sky130 device generators (`make layout`). The input
+pair is common-centroid in two rows with end dummies, the load mirror is interdigitated, the ladder's
+four units and two end dummies sit in one row beside their tap switches, and out and outr run to the
+latch as mirror images. `signoff run signoff/fs_core.toml` finds no DRC error (the kit's KLayout
+deck and Magic's full rules), matches LVS over the whole hierarchy, and reports 8165.7 um2. The
+picture is generated from the GDS by `make layout-png`.
 
 ## Set-up
 
-The project needs the `signoff` command of this machine (with ngspice, Icarus Verilog and Yosys,
-and the sky130A kit under `$PDK_ROOT`). It is the project's sign-off: its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list of open items, `signoff/pending`.
+The project needs the `signoff` command of this machine, with ngspice, Icarus Verilog, Yosys,
+Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. It is the project's sign-off: its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the list of open items, `signoff/pending`.
 
 ```
 make read     # whole-circuit read at typical: prints the four words read and the bit errors
 make check    # the project's tests (pytest)
 ```
 
-`make sim BENCH=trip CORNER=slow` runs one bench at one corner, and `make signoff` runs the whole
-sign-off as CI does. `.ci/run` installs what it needs, builds the RTL, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending` and runs `make check`. On 8 cores, with an empty HOME
-on a clean clone, it took 9 min 5 s on 2026-12-25 (the sign-off's spec check 536 s of it).
+`make layout` draws the core into `build/layout`, `make sim BENCH=trip CORNER=slow` runs one bench
+at one corner, `make crossings` runs the preamp, latch and sequencer path at the crossing points,
+and `make signoff` runs the whole sign-off as CI does. `.ci/run` installs what it needs, builds the
+RTL and the layout, runs `signoff run` on every configuration in `signoff/`, prints
+`signoff/pending` and runs `make check`. On 8 cores, with an empty HOME on a clean clone of commit
+abac1ed, it took 16 min 3 s on 2026-12-25 (the spec check of `signoff/fusesense.toml` 890 s of it).
 
 ## Modes
 
@@ -91,6 +129,8 @@ A bit of 1 means blown. The datasheet is `doc/datasheet.md`.
 | `cells/` | hand-written SPICE, one block a file; `fs_core` and `fs_readpath` are the wrappers |
 | `rtl/` | the sequencer, `fs_seq.sv` |
 | `benches/` | ngspice decks, the shared sequencer interface and the whole-circuit read script |
-| `signoff/` | configuration, the locked limits and the list of open items |
+| `layout/` | the Magic script that draws fs_core, and the script that plots it |
+| `signoff/` | configurations, the locked limits and the list of open items |
+| `crossings/` | the configuration of the crossing points, run by `make crossings` and never in CI |
 | `tests/` | the project's own tests and their cases |
 | `doc/` | datasheet, design notes, design review and attempt records |

@@ -53,29 +53,36 @@ aborts a read, and a later release starts a new one.
 
 ## Characteristics
 
-Figures from `signoff run signoff/fusesense.toml` on 2026-12-25 (run twice, by hand and in `.ci/run`
-on a clean clone, with the same values), on the schematic of every block (nothing is drawn or
-extracted yet). tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with high
-resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
+Figures from `signoff run signoff/fusesense.toml` and `signoff run signoff/fs_core.toml` in
+`.ci/run` on a clean clone of commit abac1ed on 2026-12-25. The preamp, the latch and the reference
+ladder (fs_core) are simulated from their Magic extraction, and the mirror and the select switches
+from their schematics, since they are not drawn. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with
+high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 
 | Parameter | Condition | tt | Range over tt, slow, fast | Unit |
 |---|---|---|---|---|
-| Supply current while reading | whole circuit, pattern A | 368.1 | (tt only) | uA |
-| Normal trip | nominal matching | 997.9 | 901.8 to 1102.9 | Ohm |
-| Margin-blown trip | nominal matching | 1999.9 | 1809.1 to 2209.8 | Ohm |
-| Margin-intact trip | nominal matching | 498.4 | 449.5 to 550.7 | Ohm |
-| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.25 to 1.59 | -2.73 to 1.87 | % |
-| Margin-blown trip against 2 x normal trip | nominal matching | 0.21 | 0.17 to 0.31 | % |
-| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.10 | -0.10 to -0.32 | % |
-| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.36 | 1.35 to 1.41 | mV |
-| Comparator offset, sigma | margin-intact tap, 30 samples | 1.35 | 1.34 to 1.52 | mV |
-| Comparator offset, sigma | margin-blown tap, 30 samples | 1.37 | 1.37 to 1.40 | mV |
-| Select to latched bit at the shortest clock period | slow, -40 and 125 C | | 14.65, 19.73 | ns |
-| Shortest clock period that reads pattern C right in all modes | slow, -40 and 125 C | | 12.75, 18 | ns |
-| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 16.0, 15.1 | 11.97 to 22.39 | ns |
-| Preamp tail current | margin bench | 42.9 | 41.5 to 46.9 | uA |
+| Supply current while reading | whole circuit, pattern A | 370.3 | (tt only) | uA |
+| Normal trip | nominal matching | 997.9 | 902.1 to 1103.3 | Ohm |
+| Margin-blown trip | nominal matching | 2000.3 | 1809.1 to 2210.5 | Ohm |
+| Margin-intact trip | nominal matching | 498.5 | 450.8 to 551.3 | Ohm |
+| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.41 to 2.40 | -2.64 to 2.53 | % |
+| Margin-blown trip against 2 x normal trip | nominal matching | 0.23 | 0.18 to 0.27 | % |
+| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.08 | -0.07 to -0.08 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04 to 0.04 | -1.29 to 0.04 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | 0.12 to 0.27 | -0.51 to 0.59 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.20 to 0.04 | -0.27 to 0.20 | % |
+| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.29 | 1.27 to 1.38 | mV |
+| Comparator offset, sigma | margin-intact tap, 30 samples | 1.29 | 1.26 to 1.70 | mV |
+| Comparator offset, sigma | margin-blown tap, 30 samples | 1.29 | 1.28 to 1.32 | mV |
+| Select to latched bit at the shortest clock period | slow, -40 and 125 C | | 15.73, 15.23 | ns |
+| Shortest clock period that reads pattern C right in all modes | slow, -40 and 125 C | | 12.75, 12.75 | ns |
+| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 3.36, 3.81 | 3.36 to 9.70 | ns |
+| Preamp tail current | margin bench | 42.8 | 41.4 to 46.0 | uA |
+| Core area | preamp, latch and ladder, drawn | 8165.7 | | um2 |
 
 The trip is set by the ladder's res_high_po units, so in Ohm it moves with the resistor corner;
 against the ladder's own resistance it holds within 3 %. The sequencer's clock is 25 MHz nominal
-(40 ns from select to strobe), which leaves over 17 ns of margin above the recovery figure at every
-point run.
+(40 ns from select to strobe). The normal-mode trip read 40 ns after a blown fuse sits 1.29 % below
+the static one at slow, -40 C, above the 1 % that the design holds it to; the other points and
+modes are within 0.6 %. At fs, 1.62 V, 125 C, a crossing outside the CI corners, the comparator's
+offset at the margin-intact tap is not yet within its limit (see `doc/crossings.md`).

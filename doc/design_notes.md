@@ -180,3 +180,17 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   8105.9 to 8165.7 um2 (`signoff run signoff/fs_core.toml`, layout). out and outr each gained
   2.0 fF of wiring capacitance, to 56.1 and 72.0 fF (`signoff extract signoff/fs_core.toml fs_core`,
   extraction).
+- **Offset sigma on the extraction.** The extracted core gives an offset sigma of 1.27 to 1.38 mV
+  at the normal tap over tt, slow and fast (`.ci/run` on commit abac1ed), against 1.35 to 1.41 mV
+  on the schematic before the core was drawn. The extraction holds the pair as eight fingers of
+  w = 20, l = 2 a device. The kit scales each device's threshold sigma by 1/sqrt(w l mult), so the
+  mean of eight fingers has the sigma of the schematic's one w = 160, nf = 8 device, and the
+  distribution is the same. The draws themselves differ, because every finger draws its own. The
+  sigma of 30 samples has a standard error of about 13 %, which covers the difference. The
+  extraction moves the mean offset instead: out carries 56 fF of wiring and outr 72 fF, because
+  outr also holds the diode's gate strap, and the latch's kickback then lands unequally.
+- **Offset search window too narrow on the extraction.** The first CI run on the extracted core
+  lost a figure at fast, sample 10: the latch tripped more than 3 mV from the preamp's balance, so
+  the search printed no offset and four offset rows failed on a missing value. Fix: the latch
+  window is 10 mV each side of the balance, in 10 steps (20 uV). That sample then reads 3.44 mV,
+  and the sigma of the 30 samples is 1.38 mV.
