@@ -78,6 +78,16 @@ from the schematic unless an entry says otherwise.
   w = 192, l = 1 (W/L 192), which on a copy gave a gain of 9.1 at t1k, -0.40 mV nominal and 1.59 mV
   sigma there, and 1.30 mV at tt. The runs are in `doc/crossings.md`.
 
+- **Offset sigma on the extraction.** The extracted core gives an offset sigma of 1.27 to 1.38 mV
+  at the normal tap over tt, slow and fast (`.ci/run` on commit abac1ed), against 1.35 to 1.41 mV
+  on the schematic before the core was drawn. The extraction holds the pair as eight fingers of
+  w = 20, l = 2 a device. The kit scales each device's threshold sigma by 1/sqrt(w l mult), so the
+  mean of eight fingers has the sigma of the schematic's one w = 160, nf = 8 device, and the
+  distribution is the same. The draws themselves differ, because every finger draws its own. The
+  sigma of 30 samples has a standard error of about 13 %, which covers the difference. The
+  extraction moves the mean offset instead: out carries 56 fF of wiring and outr 72 fF, because
+  outr also holds the diode's gate strap, and the latch's kickback then lands unequally.
+
 ## Sequencer and its interface
 
 - **Clock counted twice.** With adc_bridge thresholds at 0.3 and 0.7 of vdd, every clock edge
@@ -125,9 +135,15 @@ from the schematic unless an entry says otherwise.
   mode moved by 8 to 12 mV and the decision time by under 1 % at tt, slow and fast.
 - **Offset search window of 3 mV.** The offset search looks for the latch's trip within 3 mV of the
   preamp's balance and prints no figure beyond it, so a sample whose trip lies further out gives no
-  figure, and a crossing with a large systematic offset gives none at all (fs, 1.62 V, 125 C). Not fixed
-  yet: the window must reach past the largest offset a row can meet. A copy with 30 mV in 12 steps
-  measured fs_hot for `doc/crossings.md`.
+  figure, and a crossing with a large systematic offset gives none at all (fs, 1.62 V, 125 C). A copy
+  with 30 mV in 12 steps measured fs_hot for `doc/crossings.md`. The window is now 10 mV (next
+  entry), well past the 3 mV that a row can meet.
+
+- **Offset search window too narrow on the extraction.** The first CI run on the extracted core
+  lost a figure at fast, sample 10: the latch tripped more than 3 mV from the preamp's balance, so
+  the search printed no offset and four offset rows failed on a missing value. Fix: the latch
+  window is 10 mV each side of the balance, in 10 steps (20 uV). That sample then reads 3.44 mV,
+  and the sigma of the 30 samples is 1.38 mV.
 
 ## Layout
 
@@ -180,17 +196,3 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   8105.9 to 8165.7 um2 (`signoff run signoff/fs_core.toml`, layout). out and outr each gained
   2.0 fF of wiring capacitance, to 56.1 and 72.0 fF (`signoff extract signoff/fs_core.toml fs_core`,
   extraction).
-- **Offset sigma on the extraction.** The extracted core gives an offset sigma of 1.27 to 1.38 mV
-  at the normal tap over tt, slow and fast (`.ci/run` on commit abac1ed), against 1.35 to 1.41 mV
-  on the schematic before the core was drawn. The extraction holds the pair as eight fingers of
-  w = 20, l = 2 a device. The kit scales each device's threshold sigma by 1/sqrt(w l mult), so the
-  mean of eight fingers has the sigma of the schematic's one w = 160, nf = 8 device, and the
-  distribution is the same. The draws themselves differ, because every finger draws its own. The
-  sigma of 30 samples has a standard error of about 13 %, which covers the difference. The
-  extraction moves the mean offset instead: out carries 56 fF of wiring and outr 72 fF, because
-  outr also holds the diode's gate strap, and the latch's kickback then lands unequally.
-- **Offset search window too narrow on the extraction.** The first CI run on the extracted core
-  lost a figure at fast, sample 10: the latch tripped more than 3 mV from the preamp's balance, so
-  the search printed no offset and four offset rows failed on a missing value. Fix: the latch
-  window is 10 mV each side of the balance, in 10 steps (20 uV). That sample then reads 3.44 mV,
-  and the sigma of the 30 samples is 1.38 mV.
