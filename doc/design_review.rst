@@ -143,7 +143,10 @@ exactly that.
      - fs_core is a listed cell with its layout in ``signoff/fusesense.toml`` and stands in the
        ``cell`` list of ``top`` and ``tread``. The decks' own fs_core definitions are dropped by
        signoff, and ngspice keeps the first definition of a subcircuit, which is signoff's.
-     - RUN_R3_1
+     - ``.ci/run`` on a clean clone of commit abac1ed: every run folder of top, trip, margin, offset,
+       tread, recovery and seqtrip (204 in all) has a ``cells.spice`` whose only fs_core is marked
+       "extracted by Magic", and no deck in them defines a second one. ``tests/test_reads.py``
+       holds the read script's leaving out of the schematic core.
    * - R3-2
      - The input-referred noise that ``.noise`` prints grows with the sweep's stop frequency,
        because above the preamp's pole gain and output noise fall together.
