@@ -46,5 +46,5 @@ xeqdelay clkb eqdelay vss sky130_fd_pr__res_high_po w=0.35 l=210 $ about 200 koh
 xeqcap vdd eqdelay vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 gate; inverted only below vdd - |V_T|, so the release is slower than the engage
 xeqinvp eq eqdelay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one small gate
 xeqinvn eq eqdelay vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xeqinvp
-xeq inp eq inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm holds out within 0.1 V of outr at 20 uA; small, so its charge at release moves out by a few mV
+xeq inp eq inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, because its source sits on outr, about 0.6 V over vss, where the body effect raises V_T
 .ends fs_latch

@@ -34,7 +34,7 @@ set size {
     latch.xeqcap     {pfet_01v8          4     4     1}
     latch.xeqinvp    {pfet_01v8          1     0.15  1}
     latch.xeqinvn    {nfet_01v8          0.5   0.15  1}
-    latch.xeq        {nfet_01v8          1     0.15  1}
+    latch.xeq        {nfet_01v8          4     0.15  1}
     ladder.xunit     {res_high_po_5p73   5.73  16.37 1}
     ladder.xswitch   {nfet_01v8          4     0.5   1}
 }
@@ -493,6 +493,10 @@ proc draw_latch {y} {
             set reach($row) [expr {max($reach($row), $contact)}]
         }
     }
+    set name [lindex $latch_centre 0]
+    lassign [sizes latch.$name] w l nf
+    set contact [expr {[pad_offset [expr {$w / double($nf)}] [model latch.$name]] + 0.165}]
+    set reach(n) [expr {max($reach(n), $contact)}]
     set ring_p [expr {$reach(p) + 0.615}]
     set ring_n [expr {$reach(n) + 0.56}]
     set y_p $y
