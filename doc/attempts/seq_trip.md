@@ -183,5 +183,36 @@ schematic and the drawing both on res_high_po_0p35 at l = 181 um, which restores
 was left as it is. Copies with l = 250 um and with a four times wider xeq could not be run: their
 drawings no longer matched the netlist, and the drawing was not changed for them.
 
-The cause on the extraction is not found yet. Attempts 2 and 3 are not made yet, so the row stands
-in `signoff/pending` with its best figure on the extraction, -1.29 %.
+Node voltages of the failing sequence, saved on copies of the extracted and the schematic core,
+showed out and outr still apart when the equalizer released at slow, -40 C. The extraction puts
+56 and 72 fF of wiring on them, and xeq (w = 1 um) is weak there, because its source sits on outr,
+about 0.6 V over vss, where the body effect raises its threshold at the slow corner and -40 C.
+
+## Attempt 2: later release
+
+The delay resistor at l = 280 um (eight drawn segments, about 316 kOhm as extracted), in the netlist
+and the drawing, on a copy (`signoff sim signoff/fusesense.toml seqtrip --corner tt,slow,fast
+--at temp=-40,125`, extracted core). `signoff run signoff/fs_core.toml` passed on the copy.
+
+| Row | Worst shift | Where |
+|---|---|---|
+| seqtrip_normal | -0.98 % | slow, -40 C |
+| seqtrip_margin_blown | -0.66 % | slow, -40 C |
+| seqtrip_margin_intact | +0.12 % | tt, -40 C |
+
+Every row is met, but normal mode keeps only 0.02 % of margin, so this was not kept.
+
+## Attempt 3: a wider equalizer switch
+
+xeq at w = 4 um, in the netlist and the drawing (the latch's nfet ring moves out to clear its
+contacts, and the core grows to 8464.5 um2), on a copy, same runs as attempt 2:
+
+| Row | Worst shift | Where |
+|---|---|---|
+| seqtrip_normal | -0.04 to +0.04 % | every point |
+| seqtrip_margin_blown | +0.51 % | slow, 125 C |
+| seqtrip_margin_intact | -0.20 % | tt, 125 C |
+
+On the same copy `signoff run signoff/fs_core.toml` passed, recovery at slow was at most 9.3 ns,
+read time 15.78 ns at slow, -40 C, and the margin rows were unchanged. This change is kept (commit
+b00b131); the figures of the clean-clone CI run are in the README.
