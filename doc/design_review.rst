@@ -143,7 +143,7 @@ exactly that.
      - fs_core is a listed cell with its layout in ``signoff/fusesense.toml`` and stands in the
        ``cell`` list of ``top`` and ``tread``. The decks' own fs_core definitions are dropped by
        signoff, and ngspice keeps the first definition of a subcircuit, which is signoff's.
-     - ``.ci/run`` on a clean clone of commit abac1ed: every run folder of top, trip, margin, offset,
+     - ``.ci/run`` on clean clones of commits abac1ed and 244fe96: every run folder of top, trip, margin, offset,
        tread, recovery and seqtrip (204 in all) has a ``cells.spice`` whose only fs_core is marked
        "extracted by Magic", and no deck in them defines a second one. ``tests/test_reads.py``
        holds the read script's leaving out of the schematic core.

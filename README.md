@@ -24,7 +24,7 @@ and every bench that holds the core simulates its extraction.
 
 ## Results
 
-Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit abac1ed on
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit 244fe96 on
 2026-12-25, with an empty HOME on 8 cores. In `signoff/fusesense.toml` fs_core is simulated from its
 Magic extraction, while the mirror, the select switches and the kit's buffers stay schematic
 because they are not drawn. signoff labels a row "on the schematic" whenever any cell of its bench
@@ -37,15 +37,15 @@ for `signoff/fusesense.toml`: every row that fails is in `signoff/pending`.
 | function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | extracted core | met |
 | function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | extracted core | met |
 | read_current | at most 750 uA | 370.3 uA at tt | extracted core | met |
-| trip_normal | -12 to 12 %, 3 sigma | -2.64 to 2.53 % (fast), 30 samples a corner | extracted core | met |
-| margin_blown | -5 to 5 % | 0.18 to 0.27 % (fast) | extracted core | met |
-| margin_intact | -5 to 5 % | -0.07 to -0.08 % (tt) | extracted core | met |
-| trip_ohm | reported | 902.1 (fast), 997.9 (tt), 1103.3 (slow) Ohm | extracted core | reported |
-| offset_sigma | at most 3 mV | 1.27 to 1.38 mV (fast), 30 samples a corner | extracted core | met |
-| offset_sigma_stretch | at most 1.5 mV | 1.38 mV (fast) | extracted core | met |
-| read_time | at most 50 ns | 15.73 ns (slow, -40 C), 15.23 ns (slow, 125 C) | extracted core | met |
-| read_time_stretch | at most 20 ns | 15.73 ns (slow, -40 C) | extracted core | met |
-| core_area | reported | 8165.7 um2 | layout | reported |
+| trip_normal | -12 to 12 %, 3 sigma | -2.94 to 2.94 % (fast), 30 samples a corner | extracted core | met |
+| margin_blown | -5 to 5 % | 0.16 to 0.31 % (fast) | extracted core | met |
+| margin_intact | -5 to 5 % | -0.07 to -0.18 % (fast) | extracted core | met |
+| trip_ohm | reported | 901.8 (fast), 997.9 (tt), 1103.3 (slow) Ohm | extracted core | reported |
+| offset_sigma | at most 3 mV | 1.51 to 1.59 mV (fast), 30 samples a corner | extracted core | met |
+| offset_sigma_stretch | at most 1.5 mV | 1.59 mV (fast) | extracted core | missed, listed |
+| read_time | at most 50 ns | 15.78 ns (slow, -40 C), 15.26 ns (slow, 125 C) | extracted core | met |
+| read_time_stretch | at most 20 ns | 15.78 ns (slow, -40 C) | extracted core | met |
+| core_area | reported | 8464.5 um2 | layout | reported |
 | model_trip | -3 to 3 % | model not built yet | | pending |
 | logic_bench, logic_reset | 0 | benches not built yet | | pending |
 | flow_route, flow_setup, flow_hold | 0, slack at least 0 | flow not built yet | | pending |
@@ -54,22 +54,24 @@ Rows of the project's own configurations, from the same run:
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| offset_sigma_t1k | at most 3 mV | 1.26 to 1.70 mV (fast) | extracted core | met |
-| offset_sigma_top | at most 3 mV | 1.28 to 1.32 mV (fast) | extracted core | met |
-| recovery_settle | at most 30 ns | 3.36 to 9.70 ns (fast, -40 C) | extracted core | met |
+| offset_sigma_t1k | at most 3 mV | 1.50 to 1.78 mV (fast) | extracted core | met |
+| offset_sigma_top | at most 3 mV | 1.54 to 1.56 mV (fast) | extracted core | met |
+| recovery_settle | at most 30 ns | 2.91 to 13.33 ns (tt, 125 C) | extracted core | met |
 | trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner | extracted core | met |
-| offset_same_draw | at most 1 uV | at most 8.1e-6 uV (fast) | extracted core | met |
-| seqtrip_normal | -1 to 1 % | -1.29 % (slow, -40 C, after a 4 kOhm fuse) | extracted core | missed, pending |
-| seqtrip_margin_blown | -1 to 1 % | -0.51 to 0.59 % (slow, 125 C) | extracted core | met |
-| seqtrip_margin_intact | -1 to 1 % | -0.27 to 0.20 % (fast, 125 C) | extracted core | met |
-| core_margin_blown_offset | -7 to 7 mV | -0.06 to 0.04 mV | extracted core alone | met |
-| core_margin_intact_offset | -3.6 to 3.6 mV | -0.06 to 0.06 mV | extracted core alone | met |
+| offset_same_draw | at most 1 uV | at most 1.6e-5 uV | extracted core | met |
+| seqtrip_normal | -1 to 1 % | -0.04 to 0.04 % at every point | extracted core | met |
+| seqtrip_margin_blown | -1 to 1 % | -0.12 to 0.51 % (slow, 125 C) | extracted core | met |
+| seqtrip_margin_intact | -1 to 1 % | -0.20 to 0.04 % (tt, 125 C) | extracted core | met |
+| core_margin_blown_offset | -7 to 7 mV | -0.06 to 0.02 mV | extracted core alone | met |
+| core_margin_intact_offset | -3.6 to 3.6 mV | -0.10 to 0.06 mV | extracted core alone | met |
 
 The seqtrip rows hold the trip of a fuse strobed 40 ns after a 4 kOhm or a 150 Ohm fuse against the
-static trip. They were met on the schematic (worst -0.27 %) once the latch gained an output
-equalizer, and seqtrip_normal is missed on the extraction at one point; `doc/attempts/seq_trip.md`
-has the record. The planted faults of both configurations were caught: a margin-intact tap switch
-left on t2k fails margin_intact, and the pair's n-well on its common source fails LVS.
+static trip. The latch's output equalizer met them on the schematic, and on the extraction once its
+switch was made four times wider (`doc/attempts/seq_trip.md`). That switch raised the offset sigma
+from 1.27 to 1.38 mV to 1.51 to 1.59 mV, so the 1.5 mV stretch row is now missed; it gates nothing
+and is listed in `signoff/pending`. The planted faults of both configurations were caught: a
+margin-intact tap switch left on t2k fails margin_intact, and the pair's n-well on its common
+source fails LVS.
 
 The extraction was checked in the run folders of that run: every folder of top, trip, margin,
 offset, tread, recovery and seqtrip (204 in all) has a `cells.spice` that holds
@@ -89,7 +91,7 @@ listed in `signoff/pending`.
 pair is common-centroid in two rows with end dummies, the load mirror is interdigitated, the ladder's
 four units and two end dummies sit in one row beside their tap switches, and out and outr run to the
 latch as mirror images. `signoff run signoff/fs_core.toml` finds no DRC error (the kit's KLayout
-deck and Magic's full rules), matches LVS over the whole hierarchy, and reports 8165.7 um2. The
+deck and Magic's full rules), matches LVS over the whole hierarchy, and reports 8464.5 um2. The
 picture is generated from the GDS by `make layout-png`.
 
 ## Set-up
@@ -109,7 +111,7 @@ at one corner, `make crossings` runs the preamp, latch and sequencer path at the
 and `make signoff` runs the whole sign-off as CI does. `.ci/run` installs what it needs, builds the
 RTL and the layout, runs `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending` and runs `make check`. On 8 cores, with an empty HOME on a clean clone of commit
-abac1ed, it took 16 min 3 s on 2026-12-25 (the spec check of `signoff/fusesense.toml` 890 s of it).
+244fe96, it took 14 min 48 s on 2026-12-25 (the spec check of `signoff/fusesense.toml` 810 s of it).
 
 ## Modes
 

@@ -290,6 +290,8 @@ corners. The point stays listed in `signoff/pending` as
 
 ## Not run
 
+- The points after the latch's equalizer switch went from w = 1 to w = 4 um (commit b00b131). Every
+  figure above is from the narrower switch.
 - The Monte Carlo at the crossing points, except the diagnostic runs at fs_hot and ff_hot_low above.
 - The trip, margin, tread, seqtrip and core benches at the crossing points, except the margin runs
   above. The bias bench was run there earlier.

@@ -54,7 +54,7 @@ aborts a read, and a later release starts a new one.
 ## Characteristics
 
 Figures from `signoff run signoff/fusesense.toml` and `signoff run signoff/fs_core.toml` in
-`.ci/run` on a clean clone of commit abac1ed on 2026-12-25. The preamp, the latch and the reference
+`.ci/run` on a clean clone of commit 244fe96 on 2026-12-25. The preamp, the latch and the reference
 ladder (fs_core) are simulated from their Magic extraction, and the mirror and the select switches
 from their schematics, since they are not drawn. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with
 high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
@@ -62,27 +62,27 @@ high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and 
 | Parameter | Condition | tt | Range over tt, slow, fast | Unit |
 |---|---|---|---|---|
 | Supply current while reading | whole circuit, pattern A | 370.3 | (tt only) | uA |
-| Normal trip | nominal matching | 997.9 | 902.1 to 1103.3 | Ohm |
-| Margin-blown trip | nominal matching | 2000.3 | 1809.1 to 2210.5 | Ohm |
-| Margin-intact trip | nominal matching | 498.5 | 450.8 to 551.3 | Ohm |
-| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.41 to 2.40 | -2.64 to 2.53 | % |
-| Margin-blown trip against 2 x normal trip | nominal matching | 0.23 | 0.18 to 0.27 | % |
-| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.08 | -0.07 to -0.08 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04 to 0.04 | -1.29 to 0.04 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | 0.12 to 0.27 | -0.51 to 0.59 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.20 to 0.04 | -0.27 to 0.20 | % |
-| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.29 | 1.27 to 1.38 | mV |
-| Comparator offset, sigma | margin-intact tap, 30 samples | 1.29 | 1.26 to 1.70 | mV |
-| Comparator offset, sigma | margin-blown tap, 30 samples | 1.29 | 1.28 to 1.32 | mV |
-| Select to latched bit at the shortest clock period | slow, -40 and 125 C | | 15.73, 15.23 | ns |
+| Normal trip | nominal matching | 997.9 | 901.8 to 1103.3 | Ohm |
+| Margin-blown trip | nominal matching | 2000.3 | 1809.1 to 2210.1 | Ohm |
+| Margin-intact trip | nominal matching | 498.5 | 450.1 to 551.3 | Ohm |
+| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.74 to 2.75 | -2.94 to 2.94 | % |
+| Margin-blown trip against 2 x normal trip | nominal matching | 0.23 | 0.16 to 0.31 | % |
+| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.08 | -0.07 to -0.18 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04 to 0.04 | -0.04 to 0.04 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | 0.04 to 0.27 | -0.12 to 0.51 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.20 to -0.04 | -0.20 to 0.04 | % |
+| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.53 | 1.51 to 1.59 | mV |
+| Comparator offset, sigma | margin-intact tap, 30 samples | 1.53 | 1.50 to 1.78 | mV |
+| Comparator offset, sigma | margin-blown tap, 30 samples | 1.55 | 1.54 to 1.56 | mV |
+| Select to latched bit at the shortest clock period | slow, -40 and 125 C | | 15.78, 15.26 | ns |
 | Shortest clock period that reads pattern C right in all modes | slow, -40 and 125 C | | 12.75, 12.75 | ns |
-| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 3.36, 3.81 | 3.36 to 9.70 | ns |
-| Preamp tail current | margin bench | 42.8 | 41.4 to 46.0 | uA |
-| Core area | preamp, latch and ladder, drawn | 8165.7 | | um2 |
+| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 10.61, 13.33 | 2.91 to 13.33 | ns |
+| Preamp tail current | margin bench | 42.9 | 41.4 to 46.0 | uA |
+| Core area | preamp, latch and ladder, drawn | 8464.5 | | um2 |
 
 The trip is set by the ladder's res_high_po units, so in Ohm it moves with the resistor corner;
 against the ladder's own resistance it holds within 3 %. The sequencer's clock is 25 MHz nominal
-(40 ns from select to strobe). The normal-mode trip read 40 ns after a blown fuse sits 1.29 % below
-the static one at slow, -40 C, above the 1 % that the design holds it to; the other points and
-modes are within 0.6 %. At fs, 1.62 V, 125 C, a crossing outside the CI corners, the comparator's
-offset at the margin-intact tap is not yet within its limit (see `doc/crossings.md`).
+(40 ns from select to strobe). A fuse read 40 ns after a blown or an intact fuse trips within 0.6 %
+of the static trip in every mode at every corner run. At fs, 1.62 V, 125 C, a crossing outside the
+CI corners, the comparator's offset at the margin-intact tap is not yet within its limit (see
+`doc/crossings.md`).

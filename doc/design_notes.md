@@ -87,6 +87,16 @@ from the schematic unless an entry says otherwise.
   sigma of 30 samples has a standard error of about 13 %, which covers the difference. The
   extraction moves the mean offset instead: out carries 56 fF of wiring and outr 72 fF, because
   outr also holds the diode's gate strap, and the latch's kickback then lands unequally.
+  With the equalizer switch at w = 4 um (next entry) the sigma rose to 1.51 to 1.59 mV
+  (`.ci/run` on commit 244fe96), over the 1.5 mV stretch limit. We have not yet found which part
+  of the switch's charge or mismatch reaches the input.
+
+- **Sequence trip missed on the extraction.** With the core extracted, the normal trip read 40 ns
+  after a 4 kOhm fuse sat 1.29 % below the static one at slow, -40 C (schematic -0.27 %). Cause:
+  the equalizer switch xeq (w = 1 um) did not clamp. Its source sits on outr, about 0.6 V over vss,
+  where the body effect raises its threshold, so out stayed 0.77 V above outr with the switch on,
+  and the 56 fF of extracted wiring on out slowed its relaxation after release. Fix: xeq at
+  w = 4 um. out - outr before the select fell from +765 to +16 mV and the shift to 0.04 %.
 
 ## Sequencer and its interface
 

@@ -187,6 +187,9 @@ Node voltages of the failing sequence, saved on copies of the extracted and the 
 showed out and outr still apart when the equalizer released at slow, -40 C. The extraction puts
 56 and 72 fF of wiring on them, and xeq (w = 1 um) is weak there, because its source sits on outr,
 about 0.6 V over vss, where the body effect raises its threshold at the slow corner and -40 C.
+On the extraction at slow, -40 C, out - outr was still +765 mV just before the select, with the
+equalizer fully on, and +120 mV at the strobe (schematic: +724 and +30 mV). The pair's common source
+rose 267 mV, and its fall at the select kicked vref by -168 mV.
 
 ## Attempt 2: later release
 
@@ -213,6 +216,7 @@ contacts, and the core grows to 8464.5 um2), on a copy, same runs as attempt 2:
 | seqtrip_margin_blown | +0.51 % | slow, 125 C |
 | seqtrip_margin_intact | -0.20 % | tt, 125 C |
 
-On the same copy `signoff run signoff/fs_core.toml` passed, recovery at slow was at most 9.3 ns,
-read time 15.78 ns at slow, -40 C, and the margin rows were unchanged. This change is kept (commit
+On the same copy `signoff run signoff/fs_core.toml` passed, recovery at slow was 2.9 to 3.4 ns,
+read time 15.78 ns at slow, -40 C, and the margin rows gave 0.16 to 0.31 % (margin-blown) and
+-0.07 to -0.17 % (margin-intact). This change is kept (commit
 b00b131); the figures of the clean-clone CI run are in the README.
