@@ -95,12 +95,18 @@ crossings: $(CROSSINGS_RUNS)
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed runs:$$failed"; exit 1; fi
 
-# TESTS
-$(VENV)/bin/pytest:
-	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+# PYTHON PACKAGES
+# The model needs numpy and scipy, the datasheet's plots matplotlib, the tests pytest.
+PACKAGES := pytest==9.2.0 numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2
 
-venv: $(VENV)/bin/pytest
+$(VENV)/packages.txt:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(PACKAGES)
+	echo "$(PACKAGES)" > $@
+
+venv: $(VENV)/packages.txt
+
+# TESTS
 
 check: rtl venv
 	$(VENV)/bin/pytest -q tests
