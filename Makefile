@@ -45,6 +45,13 @@ signoff: rtl layout
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
+# SEQUENCER THROUGH THE STOCK FLOW
+# One thread unless NUM_CORES is given; the flow writes under build/flow.
+.PHONY: flow
+
+flow:
+	bash flow/run.sh
+
 # CROSSINGS
 # The preamp, latch and sequencer path at the crossings of the supply, temperature and process
 # ranges, once before the corners are closed and never in CI. make -j 2 crossings runs every bench
