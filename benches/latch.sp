@@ -7,7 +7,7 @@ rsup supply vdd 0.5
 * A replica of the preamp's load diode (xdiode) at the 20 uA of one side of its 40 uA tail puts the
 * inputs at the preamp's output level at every corner. It must follow the load's size.
 ibias vdd cm 20u
-xreplica cm cm 0 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48
+xreplica cm cm 0 0 sky130_fd_pr__nfet_01v8_lvt w=192 l=1 nf=8 ad=27.84 as=34.8 pd=98.32 ps=122.9
 
 * INPUT, +1 MV THEN -1 MV
 vpos sp cm pwl(0 0.5m 150n 0.5m 151n -0.5m)

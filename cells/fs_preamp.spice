@@ -11,8 +11,8 @@ xinf outr inf cs vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd
 xinr out inr cs vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8 $ as xinf
 
 * LOAD MIRROR
-xdiode outr outr vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48 $ 96 um2: 5.456 / sqrt(96) = 0.56 mV a device, dVT3 0.79 mV; W/L 24 holds V_GS near 0.51 V at tt, and its gate on outr recharges within a cycle
-xmirror out outr vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=10.44 pd=50.32 ps=75.48 $ as xdiode
+xdiode outr outr vss vss sky130_fd_pr__nfet_01v8_lvt w=192 l=1 nf=8 ad=27.84 as=34.8 pd=98.32 ps=122.9 $ 192 um2: 5.456 / sqrt(192) = 0.39 mV a device, dVT3 0.56 mV; W/L 192 keeps V_GS low enough for the pair to stay saturated at t1k at fs, 1.62 V, 125 C
+xmirror out outr vss vss sky130_fd_pr__nfet_01v8_lvt w=192 l=1 nf=8 ad=27.84 as=34.8 pd=98.32 ps=122.9 $ as xdiode
 
 * OFFSET BUDGET
 * Differential Amplifiers (lecture notes), section on input offset voltage:

@@ -5,8 +5,8 @@ set size {
     preamp.xtail     {pfet_01v8_lvt      32    3     4}
     preamp.xinf      {pfet_01v8_lvt      160   2     8}
     preamp.xinr      {pfet_01v8_lvt      160   2     8}
-    preamp.xdiode    {nfet_01v8_lvt      48    2     4}
-    preamp.xmirror   {nfet_01v8_lvt      48    2     4}
+    preamp.xdiode    {nfet_01v8_lvt      192   1     8}
+    preamp.xmirror   {nfet_01v8_lvt      192   1     8}
     latch.xclkp      {pfet_01v8          2     0.15  1}
     latch.xclkn      {nfet_01v8          1     0.15  1}
     latch.xtail      {pfet_01v8          4     0.15  2}
@@ -361,7 +361,8 @@ proc draw_preamp {} {
 
 # LOAD
 # Interdigitated ABBA units with a dummy at each end. Every active gate is on outr, the diode's drain.
-proc draw_load {y} {
+# The row hangs from the top of its guard ring, so a wider finger grows it downwards.
+proc draw_load {top} {
     global vss_trunk preamp load
 
     lassign [sizes preamp.xdiode] w l nf
@@ -373,7 +374,8 @@ proc draw_load {y} {
     set units $nf
     set row_fingers [expr {2 * $units + 2}]
     lassign [guard_half $wf $l $row_fingers $type] guard_x guard_y
-    set load(top) [expr {$y + $guard_y}]
+    set y [expr {$top - $guard_y}]
+    set load(top) $top
     set load(bottom) [expr {$y - $guard_y}]
     device xload $type 0 $y w [format %g $wf] l $l nf $row_fingers guard 1 viagl 100 viagr 100
 
@@ -842,7 +844,7 @@ proc draw_core {} {
     global preamp load latch pb_y vdd_trunk vss_trunk trunk_width
 
     draw_preamp
-    draw_load [expr {$pb_y - 8.3}]
+    draw_load [expr {$pb_y - 1.515}]
     draw_latch [expr {$load(bottom) - 5.1}]
     draw_equalizer
     draw_ladder
