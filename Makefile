@@ -45,6 +45,15 @@ signoff: rtl layout
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
+# DATASHEET CURVES
+# Drawn from the figures of a whole signoff run of $(CONFIG), by default the last one in build/.
+SPEC ?= build/signoff/fusesense/spec
+
+.PHONY: plots
+
+plots: venv
+	$(VENV)/bin/python model/plot_datasheet.py $(SPEC) doc
+
 # SEQUENCER THROUGH THE STOCK FLOW
 # One thread unless NUM_CORES is given; the flow writes under build/flow.
 .PHONY: flow

@@ -68,14 +68,19 @@ def needed(figures, *names):
 
 
 # KIT AND NETLIST FACTS
-def kit_avt(header_text, device):
-    """Threshold mismatch coefficient (V um) of a kit device, from the models that the header includes."""
-    pattern = re.compile(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*([-+0-9.eE]+)")
+def kit_mismatch(header_text, name):
+    """A mismatch coefficient of the kit (sw_mm_...), from the models that the header includes."""
+    pattern = re.compile(rf"{name}\s*=\s*([-+0-9.eE]+)")
     for include in re.findall(r"(?im)^\s*\.include\s+\"?([^\"\s]+)", header_text):
         if Path(include).name == "models_global.spice" and Path(include).is_file():
             if match := pattern.search(Path(include).read_text()):
                 return float(match[1])
-    raise ReadFailed(f"the header's models give no threshold mismatch for {device}")
+    raise ReadFailed(f"the header's models give no {name}")
+
+
+def kit_avt(header_text, device):
+    """Threshold mismatch coefficient (V um) of a kit MOS device."""
+    return kit_mismatch(header_text, f"sw_mm_vth0_sky130_fd_pr__{device}")
 
 
 def device_size(netlist_text, cell, device):
@@ -132,6 +137,13 @@ def block_parameters(folder):
                           r_tap={"t1k": r_t1k, "t2k": r_t2k, "top": r_top}, offset=offset)
     values["tap_noise_ratio"] = tap_noise ** 2 / model.thermal_density(r_t2k + r_dummy, temp)
 
+    # head and body of one ladder unit, for the ladder's matching
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    width, length = device_size(netlist, "fs_ladder", "xunit1")
+    unit = simulate(folder, "resistor", DECKS / "resistor.sp", {"i_ladder": i_ladder, "w_unit": width, "l_unit": length})
+    r_head, r_body = needed(unit, "r_head", "r_body")
+    values["unit"] = {"r_head": r_head, "r_body": r_body, "width": width, "length": length}
+
     # preamp at the three tap voltages
     preamp = simulate(folder, "preamp", DECKS / "preamp.sp", {f"v_{tap}": level for tap, level in tap_level.items()})
     small_signal = {}
@@ -146,6 +158,16 @@ def block_parameters(folder):
     noise_double, _ = model.input_noise(*spectrum(folder / "noise_double.txt"))
     values |= {"noise": noise, "noise_gain": noise_gain, "noise_double": noise_double}
     return path, small_signal, values
+
+
+def ladder_sigma(unit):
+    """Relative sigma of one unit and of R(t2k) / 2 R(t1k), from the kit's coefficients."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    sigma = model.unit_sigma(unit["r_body"], unit["r_head"],
+                             kit_mismatch(header, "sw_mm_sky130_fd_pr__res_high_po"),
+                             kit_mismatch(header, "sw_mm_sky130_fd_pr__res_generic_po_head"),
+                             unit["width"], unit["length"])
+    return sigma, model.ladder_ratio_sigma(sigma)
 
 
 def offset_budget(small_signal):
@@ -192,6 +214,9 @@ def report(folder):
         "model_mb_err_pct": model.margin_error_pct(path, "margin_blown"),
         "model_mi_err_pct": model.margin_error_pct(path, "margin_intact"),
     }
+    unit, ratio = ladder_sigma(values["unit"])
+    lines["model_unit_sigma_pct"] = unit * 100
+    lines["model_ladder_sigma_pct"] = ratio * 100
     for tap, terms in budget.items():
         lines[f"model_offset_sigma_{tap}_mv"] = model.offset_sigma(terms) * 1e3
     for name, term in budget["t2k"].items():

@@ -18,10 +18,11 @@ xmirror out outr vss vss sky130_fd_pr__nfet_01v8_lvt w=192 l=1 nf=8 ad=27.84 as=
 * Differential Amplifiers (lecture notes), section on input offset voltage:
 * Vos^2 = dVT1^2 + (gm3/gm1)^2 dVT3^2 + (I_D/gm1)^2 (dB1^2 + dB3^2) + (Vos,latch / A)^2
 * Kit A_VT (sw_mm_vth0): pfet_01v8_lvt 10.89, pfet_01v8 5.856, nfet_01v8 3.356, nfet_01v8_lvt 5.456 mV um.
-* Operating point at tt, normal tap, 21.5 uA a side (schematic): gm1 0.325 mS, gm3 0.379 mS, so
-* gm3/gm1 = 1.17, I_D/gm1 = 0.066 V, A = 52.
-* The kit draws no beta mismatch, so the beta term is zero in simulation; each 1 % of dB1 or dB3 would add 0.66 mV.
-* Vos = sqrt(0.86^2 + (1.17 x 0.79)^2 + 0 + (15 mV / 52)^2) = 1.29 mV sigma; 30 Monte Carlo samples give 1.36 mV
+* Operating point at tt, normal tap (model bench, schematic preamp): gm1 0.307 mS, gm3 0.477 mS, so
+* gm3/gm1 = 1.56 with the load deep in weak inversion, I_D/gm1 = 0.065 V, A = 35.
+* The kit draws no beta mismatch, so the beta term is zero in simulation; each 1 % of dB1 or dB3 would add 0.65 mV.
+* Vos = sqrt(0.86^2 + (1.56 x 0.56)^2 + 0 + (15.4 mV / 35)^2) = 1.30 mV sigma; 30 Monte Carlo samples of the
+* extracted core give 1.46 mV at tt
 * SPEED AGAINST OFFSET
 * The pair's gate area is capped by recovery, not offset: when the bitline steps by 0.6 V the common source
 * follows, and the gate charge of the pair pulls the reference tap, which settles through up to 4 kohm.

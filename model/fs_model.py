@@ -80,6 +80,19 @@ def offset_sigma(terms):
     return math.sqrt(sum(term ** 2 for term in terms.values()))
 
 
+# LADDER MATCHING
+# A res_high_po unit's sigma adds its body's, A_body / sqrt(W L) of the body resistance, and its
+# head's, A_head / sqrt(W) of the head resistance. The normal trip follows R(t2k) / 2 R(t1k), whose
+# error is half the difference of two units.
+def unit_sigma(r_body, r_head, a_body, a_head, width, length):
+    """Relative sigma of one unit, with the kit's coefficients as fractions and W, L in um."""
+    return math.hypot(r_body * a_body / math.sqrt(width * length), r_head * a_head / math.sqrt(width)) / (r_body + r_head)
+
+
+def ladder_ratio_sigma(unit):
+    return unit / math.sqrt(2)
+
+
 # NOISE ESTIMATE
 # ngspice's input-referred total grows with the stop frequency, because above the preamp's pole the
 # gain and the output noise fall together. The output noise is integrated instead and referred to

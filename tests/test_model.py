@@ -80,6 +80,20 @@ def test_beta_mismatch_enters_through_id_over_gm1():
     assert terms["beta"] == pytest.approx(2.5e-3)
 
 
+# LADDER
+def test_unit_sigma_adds_body_and_head_by_their_shares():
+    # body 900 ohm at 2 % / sqrt(4 x 25) = 0.2 %, head 100 ohm at 6 % / sqrt(4) = 3 %
+    sigma = model.unit_sigma(r_body=900.0, r_head=100.0, a_body=0.02, a_head=0.06, width=4.0, length=25.0)
+    assert sigma == pytest.approx(math.hypot(1.8, 3.0) / 1000)
+    assert model.ladder_ratio_sigma(sigma) == pytest.approx(sigma / math.sqrt(2))
+
+
+def test_a_wider_unit_matches_better():
+    narrow = model.unit_sigma(900.0, 100.0, 0.02, 0.06, 2.0, 25.0)
+    wide = model.unit_sigma(900.0, 100.0, 0.02, 0.06, 8.0, 25.0)
+    assert wide == pytest.approx(narrow / 2)
+
+
 # NOISE
 def one_pole(stop, white=20e-9, gain=50.0, pole=10e6, points=2000):
     frequency = np.logspace(3, math.log10(stop), points)
@@ -185,6 +199,8 @@ def test_kit_mismatch_is_read_from_the_header_models(tmp_path):
     assert bench.kit_avt(header, "nfet_01v8_lvt") == pytest.approx(5.456e-3)
     with pytest.raises(ReadFailed):
         bench.kit_avt(header, "pfet_01v8_lvt")
+    with pytest.raises(ReadFailed):
+        bench.kit_mismatch(header, "sw_mm_vth0_sky130_fd_pr__nfet_01v8")
     with pytest.raises(ReadFailed):
         bench.kit_avt(".include /nonexistent/models_global.spice\n", "nfet_01v8_lvt")
 
