@@ -152,6 +152,8 @@ def block_parameters(folder):
         small_signal[tap] = {"gain": gain, "gm1": gm1, "gm3": gm3, "id_over_gm1": id1 / gm1}
 
     # preamp noise of the core at the normal tap, to the stop frequency and to twice it
+    for name in ("noise_stop.txt", "noise_double.txt"):
+        (folder / name).unlink(missing_ok=True)
     simulate(folder, "noise", DECKS / "noise.sp",
              {"f_low": NOISE_LOW, "f_stop": NOISE_STOP, "f_double": 2 * NOISE_STOP})
     noise, noise_gain = model.input_noise(*spectrum(folder / "noise_stop.txt"))
@@ -171,7 +173,7 @@ def ladder_sigma(unit):
 
 
 def offset_budget(small_signal):
-    """The split budget at each tap, from the kit's mismatch and the drawn sizes."""
+    """The split budget at each tap, from the kit's mismatch and the schematic sizes, which LVS holds to the drawing."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     pair = model.pair_sigma(kit_avt(header, "pfet_01v8_lvt"), *device_size(netlist, "fs_preamp", "xinf"))
