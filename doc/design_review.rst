@@ -27,8 +27,9 @@ exactly that.
      - ``top``. Run once on copies, outside CI, at tt (27, -40 and 125 C), with the first-cut
        comparator (640 um2 pair): mode 10 decoded to the normal tap gave bit_errors = 2
        (margin-intact read 0x96); s1 and s2 swapped at the read path gave bit_errors = 4 (0x84 and
-       0x8B). Not rerun with the present 320 um2 pair. function_typ failed in both. The planted faults
-       themselves are not built yet.
+       0x8B). Not rerun with the present 320 um2 pair. function_typ failed in both. In CI the
+       planted ``tests/faults/mode10_normal_tap.patch`` is caught by ``logic_bench``, whose bench
+       compares sn and smi with its reference model in every mode 10 read.
    * - DR2
      - A bench-driven strobe measured about 45 ns while the sequencer strobed 100 ns after select.
      - Read-time row measured a timing the IP never runs
@@ -48,13 +49,17 @@ exactly that.
      - Margin rows can fail inside the budget
      - Budget the combinations 2 Vos(t1k) - Vos(t2k) + I_L R_dmy - I_F R_sw and
        Vos(top) - 2 Vos(t2k), over 83 to 490 mV of tap voltage.
-     - ``margin`` at tt, slow and fast in CI. The model's predicted errors are not built yet.
+     - ``margin`` at tt, slow and fast in CI. The model prints its predicted margin errors at each
+       corner's own tap voltages (``model_mb_err_pct``, ``model_mi_err_pct``).
    * - DR5
      - The ladder budget left out the res_high_po head term.
      - Costs margin
      - Units 5.73 um wide, each its own instance, with end dummies.
-     - ``trip`` Monte Carlo (30 samples a corner) holds the ladder inside the trip. The ladder-only
-       Monte Carlo against the model's ladder sigma is not run yet.
+     - ``trip`` Monte Carlo (30 samples a corner) holds the ladder inside the trip. The ``ladder``
+       bench's 30-sample Monte Carlo of R(t2k) / 2 R(t1k) on the drawn ladder is held at 0.2 %
+       (``ladder_ratio_sigma``), and the model prints its own prediction of that sigma from the
+       kit's body and head coefficients and the unit's simulated head and body resistances
+       (``model_ladder_sigma_pct``). The two are compared in the datasheet.
    * - DR6
      - A pfet_01v8 latch pair integrates below threshold at the load's V_GS at ss, -40 C.
      - Read time and function at slow, -40 C
@@ -66,16 +71,19 @@ exactly that.
      - pfet_01v8_lvt pair, a single-device tail, fs at -40 C named as the worst crossing.
      - ``margin`` prints ``tail_ua`` at every corner. ``make crossings`` ran the comparator at fs
        and sf, -40 and 125 C, 1.62 V (``doc/crossings.md``). fs at 125 C, not -40 C, is the worst
-       crossing: there the pair leaves saturation at the margin-intact tap and the offset row at
-       that tap is missed. It is listed in ``signoff/pending`` as ``crossing_fs_hot``.
+       crossing: there the pair left saturation at the margin-intact tap (X-1). With the load at
+       w = 192, l = 1 every crossing point meets its rows, and fs at 125 C is a corner of
+       ``signoff/fs_core.toml``.
    * - DR8
      - re as a raw asynchronous clear: glitches cleared trims, and flops powered up with re high
        may never read.
      - Trim loss in the field
      - Reset only after re is low at two clock edges; the datasheet asks for re low until vdd,
        I_REF and the clock are good.
-     - The whole-circuit benches release re after exactly four rising edges. ``seqreset`` and
-       ``seqbench`` are not built yet.
+     - The whole-circuit benches release re after exactly four rising edges. ``seqreset`` counts
+       unknown outputs from an all-x start with re low for exactly four edges, with 1 ns pulses
+       between edges (row ``logic_reset``). ``seqbench`` takes re low mid-read at every cycle and
+       then reads again, and sends short glitches in each state (row ``logic_bench``).
    * - DR9
      - en pulled pb to vdd, and waking took about 0.5 us.
      - First bit after wake at slow
@@ -90,8 +98,8 @@ exactly that.
        not 0.65 (the lvt pair at 20 uA a side is not in weak inversion), so the split was rebudgeted
        from the operating point: pair 0.86, load 0.92, latch 0.29 mV, written beside the preamp's
        devices.
-     - ``offset`` Monte Carlo at tt, slow and fast in CI. The comparison with the model's split
-       is not built yet.
+     - ``offset`` Monte Carlo at tt, slow and fast in CI. The model prints the split at every
+       corner (``model_offset_*_mv``); the datasheet sets it beside the Monte Carlo sigma.
    * - R2-1
      - Trip, offset and read-time rows are bound to extraction, but sit in the configuration of
        kind models, where they can pass on the schematic while routing adds delay or offset.
@@ -99,8 +107,8 @@ exactly that.
      - Once fs_core is drawn, its ``layout`` key makes ``trip``, ``offset`` and ``tread`` load the
        extracted core at every corner with the other blocks as schematics, and each figure names
        its source.
-     - Not built yet: there is no layout. ``signoff/pending`` holds the drawn core, and the rows
-       are reported as met on the schematic only.
+     - Built: fs_core has its ``layout`` key, and every bench that holds it simulates the Magic
+       extraction (R3-1 says how that was checked). The README labels each figure by source.
    * - R2-2
      - A trip search that changes the fuse by alterparam and reset would redraw the mismatch at
        every step.
@@ -123,8 +131,8 @@ exactly that.
      - Trims wrong after power-up
      - The datasheet asks for re low for at least four rising clock edges after the clock runs
        and vdd is valid.
-     - ``top`` and ``tread`` release re after exactly four rising edges. The reset test in Icarus
-       is not built yet.
+     - ``top`` and ``tread`` release re after exactly four rising edges. ``seqreset`` (row
+       ``logic_reset``) holds the outputs known from the edge after the third.
    * - R2-5
      - With every select low during the wake, the bitline charges toward vdd before bit 0, and the
        read-time row left bit 0 out.
@@ -152,8 +160,10 @@ exactly that.
        because above the preamp's pole gain and output noise fall together.
      - Model figure wrong
      - Integrate the output noise well past the pole and divide by the DC gain of the same run.
-     - Not built yet: the model comes with the next piece of work, and its test must show the
-       noise figure moving by under 5 % when the stop frequency doubles.
+     - The model integrates the output noise from 1 kHz to 10 GHz and divides by the DC gain of
+       the same run, and runs the sweep again to 20 GHz. The project row ``model_noise_band``
+       holds the change at most 5 % at every corner, and ``tests/test_model.py`` holds it on a
+       one-pole spectrum of known noise.
    * - R3-3
      - A pair finger on the wrong side of the centroid but wired right is caught by nothing,
        because LVS merges the fingers and the kit's mismatch has no gradient term.
@@ -169,13 +179,15 @@ exactly that.
      - ``make crossings`` runs a configuration outside ``signoff/`` that includes
        ``signoff/fusesense.toml`` and adds the crossing corners.
      - ``make crossings`` and ``doc/crossings.md``, one line a point and bench with its command.
-       The failing point, fs at 125 C, is listed in ``signoff/pending``.
+       The point that failed, fs at 125 C, is mended and kept as a corner of
+       ``signoff/fs_core.toml``.
    * - R3-5
      - Each CI corner runs at one temperature, so the sign-off values never hold one corner at
        two temperatures and a datasheet curve of trip against temperature has no data.
      - Datasheet curve unsupported
      - A stretch project row on ``margin.trip_normal_ohm`` with ``at = {temp = [-40, 27, 125]}``.
-     - Not built yet: the row and the plot come with the datasheet's curves.
+     - The stretch row ``trip_ohm_temperature`` and ``doc/trip_temperature.png``, drawn by
+       ``make plots`` from that row's values.
    * - F-1
      - The margin-intact tap switch copied from the normal one and left on t2k, in the netlist and
        the drawing alike, so LVS still matches.
@@ -193,7 +205,21 @@ exactly that.
      - fs, 1.62 V, 125 C: the pair leaves saturation at the margin-intact tap and the preamp's gain
        there falls to 2.0, so the latch's offset reaches the input almost undivided.
      - Offset row at the margin-intact tap missed at a crossing
-     - Not mended yet. A larger load (w = 192, l = 1, nf = 16) lowered its V_GS and gave 1.59 mV at
-       t1k on a copy; it is not yet run through the other rows or drawn.
-     - ``make crossings`` (``doc/crossings.md``); listed in ``signoff/pending`` as
-       ``crossing_fs_hot``.
+     - The load at w = 192, l = 1 (W/L 192) lowers its V_GS, so the pair keeps 36 mV of margin and
+       a gain of 9.1 at t1k there.
+     - ``make crossings`` on the extracted core (``doc/crossings.md``): nominal t1k offset
+       -0.59 mV, 30-sample sigma 2.32 mV. In CI, ``signoff/fs_core.toml`` runs the core bench at
+       fs, 1.62 V, 125 C: the two combination rows and ``core_offset_sigma_t1k`` (at most 3 mV).
+   * - F-3
+     - One of the five ladder-current units left on a net of its own, so I_L is 80 uA.
+     - Every trip 20 % low
+     - None needed in the design: the model's block decks follow the netlist, and its own trip
+       error moves by about -20 %.
+     - ``tests/faults/ladder_unit_open.patch``, a ``[[fault]]`` of ``signoff/fusesense.toml`` on
+       the project row ``model_trip_error``, in CI.
+   * - F-4
+     - Mode 10 decoded to the normal tap in the sequencer.
+     - Margin-intact reads at the normal trip
+     - None needed in the design.
+     - ``tests/faults/mode10_normal_tap.patch``, a ``[[fault]]`` of ``signoff/fusesense.toml`` on
+       ``logic_bench``, in CI.

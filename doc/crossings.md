@@ -54,8 +54,8 @@ of it.
 
 ## Results
 
-Every figure in this note is from the schematic. The core is drawn but not yet extracted into
-these benches, so none is from the extraction. The five tables come from one run of
+The figures of this section are from the schematic, before the core was drawn. The sections on the
+extracted core and on the present load further down hold the later runs. The five tables come from one run of
 `make -j 2 crossings` on a clean copy of commit 1769420, which holds the latch's output equalizer
 and a core schematic without its estimated wire loads (the extraction will carry them). Each row
 names the run that made it.
@@ -215,8 +215,8 @@ A native load (nfet_03v3_nvt, w = 96, l = 0.9, since its model bins stop at l = 
 the same way at tt, slow, fast, fs_cold and fs_hot. Its V_GS is 0.01 to 0.12 V, so the mirror itself
 leaves saturation and the gain is 0.2 to 6.6 at every tap.
 
-We propose the load at w = 192, l = 1, nf = 16 (192 um2 a device, W/L 192), with the tail
-unchanged. On a copy of 1769420 with that load (and the 30 mV search window):
+We chose the load at w = 192, l = 1 (192 um2 a device, W/L 192), with the tail unchanged. On a copy
+of 1769420 with that load, as 16 fingers (and the 30 mV search window):
 
 | Figure | tt | slow | fast | fs_hot | Run |
 |---|---|---|---|---|---|
@@ -234,9 +234,8 @@ equalizer, recovery no longer sets that area. Not yet run with this load: the tr
 whole-circuit reads at the CI corners, tread, the other crossing points and the drawn core, whose
 load grows by 192 um2. The latch bench's replica must follow the load.
 
-Until the mend lands, fs_hot stays open in `signoff/pending`. With the mend, fs_hot becomes a project
-corner for the offset rows and the core's margin-intact row. Its CI cost is one more corner of the
-offset Monte Carlo (30 samples took 8 min of CPU time with the 30 mV window) and one core bench run.
+This load is now the design, drawn and extracted. Its runs at every point are in the section
+"Load at w = 192, l = 1" below.
 
 ## Latch bench common mode
 
@@ -285,15 +284,48 @@ The latch and cosim figures did not change from the schematic run above, since n
 the core. At fs_hot the extracted core now finds a trip inside the offset search's window at t1k,
 but the nominal offset there is -2.68 mV, and the margin-intact combination of the tap offsets that
 the offset bench prints is -5.00 mV, against the 3.6 mV to which the core bench holds it at the CI
-corners. The point stays listed in `signoff/pending` as
-`crossing_fs_hot`. Note that a nominal offset of that size leaves no room for the 3 mV sigma row.
+corners. Note that a nominal offset of that size leaves no room for the 3 mV sigma row.
+
+## Load at w = 192, l = 1 (the mend)
+
+The load mirror was changed to the proposed size, w = 192, l = 1, drawn as eight fingers of 24 um a
+device (commit 3fc6bcc), and `make -j 5 crossings` was run again on that tree. Every bench that holds
+the core simulates its extraction, and the latch's equalizer switch is at w = 4 um. The run took
+5 min 16 s on five cores.
+
+| Point | top: bit_errors (words, idd_read_ua) | recovery t_settle_ns | offset t2k / t1k / top, nominal, mV | latch t_decide_ns, q_pos, q_neg | cosim word_errors, t_sel_strobe_ns | Status |
+|---|---|---|---|---|---|---|
+| ss_hot | 0 (0x96, 0x82, 0xDE, 0x8D, 371.0) | 11.52 | -0.12 / -0.12 / -0.12 | 1.05, 1, 0 | 0, 40.29 | met |
+| ff_hot_low | 0 (same words, 377.0) | 11.06 | -0.14 / -0.18 / -0.12 | 0.72, 1, 0 | 0, 40.30 | met |
+| ff_cold_low | 0 (same words, 367.2) | 9.70 | -0.02 / -0.02 / -0.02 | 0.88, 1, 0 | 0, 40.33 | met |
+| sf_cold | 0 (same words, 364.8) | 3.81 | 0.02 / 0.02 / 0.02 | 1.39, 1, 0 | 0, 40.36 | met |
+| sf_hot | 0 (same words, 370.7) | 10.61 | -0.10 / -0.10 / -0.10 | 0.86, 1, 0 | 0, 40.38 | met |
+| fs_cold | 0 (same words, 368.0) | 3.36 | -0.04 / -0.04 / -0.04 | 1.18, 1, 0 | 0, 40.35 | met |
+| fs_hot | 0 (same words, 379.2) | 14.23 | -0.23 / -0.59 / -0.16 | 0.86, 1, 0 | 0, 40.22 | met |
+| ss_res_low | 0 (same words, 366.8) | 5.17 | 0.00 / 0.00 / 0.00 | 1.89, 1, 0 | 0, 40.41 | met |
+| ff_res_high | 0 (same words, 385.0) | 13.33 | -0.14 / -0.16 / -0.14 | 0.50, 1, 0 | 0, 40.18 | met |
+
+The offset search resolves about 0.02 mV, so the nominal offsets of 0.00 mV at ss_res_low are below
+it. At fs_hot the margin-intact combination of the nominal offsets is -0.94 mV (3.6 mV allowed).
+
+The Monte Carlo at fs_hot, 30 samples, on the same tree:
+
+| Figure | fs_hot | Limit | Run |
+|---|---|---|---|
+| offset sigma at t2k, t1k, top (offset bench) | 1.53, 2.32, 1.44 mV | 3 mV | `signoff sim crossings/crossings.toml offset --corner fs_hot --at temp=125 -j 3` |
+| offset sigma at t1k (core bench) | 2.16 mV | 3 mV | `signoff sim signoff/fs_core.toml core --corner fs_hot -j 5` |
+| core margin-intact and margin-blown combinations, nominal | -0.94, 0.31 mV | 3.6, 7 mV | same |
+
+So every block works at every point and meets its rows. fs_hot is now a corner of
+`signoff/fs_core.toml`, where CI holds the core's two combination rows there and the project row
+`core_offset_sigma_t1k` (at most 3 mV, 30 samples). Its CI cost is one nominal core run and 30
+samples of the core bench, about 6.5 min of CPU time.
 
 ## Not run
 
-- The points after the latch's equalizer switch went from w = 1 to w = 4 um (commit b00b131). Every
-  figure above is from the narrower switch.
-- The Monte Carlo at the crossing points, except the diagnostic runs at fs_hot and ff_hot_low above.
-- The trip, margin, tread, seqtrip and core benches at the crossing points, except the margin runs
+- The Monte Carlo at the crossing points, except at fs_hot and the diagnostic runs at ff_hot_low
+  above.
+- The trip, margin, tread, seqtrip and model benches at the crossing points, except the margin runs
   above. The bias bench was run there earlier.
 - Crossings outside the list, for example fs at 125 C with resistors low, whose taps sit lower than
   at fs_hot.

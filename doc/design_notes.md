@@ -74,9 +74,14 @@ from the schematic unless an entry says otherwise.
   at t1k falls from 20 at fast to 2, so the latch's offset and kickback reach the input almost
   whole: -3.50 mV at nominal matching, a sigma of 5.19 mV over 30 samples (offset_sigma_t1k allows
   3 mV) and -6.22 mV for the core's margin-intact combination (3.6 mV allowed). fs at -40 C, which
-  the plan named as the worst crossing, keeps a gain of 32. Not fixed yet. Proposed fix: the load at
-  w = 192, l = 1 (W/L 192), which on a copy gave a gain of 9.1 at t1k, -0.40 mV nominal and 1.59 mV
-  sigma there, and 1.30 mV at tt. The runs are in `doc/crossings.md`.
+  the plan named as the worst crossing, keeps a gain of 32. The tail keeps only 77 mV at the top
+  tap at slow, so the pair's source can't be lifted, and the room has to come from the load's V_GS.
+  Fix: the load at w = 192, l = 1 (W/L 192, eight fingers of 24 um in the drawing). On the extracted
+  core at fs_hot the nominal t1k offset is now -0.59 mV, the 30-sample sigma there 2.32 mV and the
+  core's margin-intact combination -0.94 mV, and every crossing point meets its rows. The load in
+  weak inversion raises gm3/gm1 from 1.17 to 1.56 and lowers the preamp's gain at tt from 52 to 35,
+  so the split is now pair 0.86, load 0.87 and latch 0.44 mV (model bench at tt). fs_hot is kept as
+  a corner of `signoff/fs_core.toml`. The runs are in `doc/crossings.md`.
 
 - **Offset sigma on the extraction.** The extracted core gives an offset sigma of 1.27 to 1.38 mV
   at the normal tap over tt, slow and fast (`.ci/run` on commit abac1ed), against 1.35 to 1.41 mV
@@ -88,8 +93,12 @@ from the schematic unless an entry says otherwise.
   extraction moves the mean offset instead: out carries 56 fF of wiring and outr 72 fF, because
   outr also holds the diode's gate strap, and the latch's kickback then lands unequally.
   With the equalizer switch at w = 4 um (next entry) the sigma rose to 1.51 to 1.59 mV
-  (`.ci/run` on commit 244fe96), over the 1.5 mV stretch limit. We have not yet found which part
-  of the switch's charge or mismatch reaches the input.
+  (`.ci/run` on commit 244fe96), over the 1.5 mV stretch limit. We have not found which part of
+  the switch's charge or mismatch reaches the input. The model's split, which leaves out every
+  latch device but the input pair, gives 1.27 to 1.32 mV for that circuit, and the difference is
+  within two standard errors of a 30-sample sigma, so part of it may be the draw. With the present
+  load the sigma is 1.44 to 1.49 mV (the figures in the README), and the stretch row is met by a
+  small margin at fast. The runs are in `doc/attempts/offset_stretch.md`.
 
 - **Sequence trip missed on the extraction.** With the core extracted, the normal trip read 40 ns
   after a 4 kOhm fuse sat 1.29 % below the static one at slow, -40 C (schematic -0.27 %). Cause:
@@ -206,3 +215,35 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   8105.9 to 8165.7 um2 (`signoff run signoff/fs_core.toml`, layout). out and outr each gained
   2.0 fF of wiring capacitance, to 56.1 and 72.0 fF (`signoff extract signoff/fs_core.toml fs_core`,
   extraction).
+
+## Model
+
+- **Preamp gain read twice too high.** The model's preamp deck first printed a gain of 104 at tt,
+  against 52.5 from the noise run of the extracted core. Cause: the gain was taken from two
+  operating points with the input difference reversed, a 2 mV swing, and divided by 1 mV. Fix:
+  divided by the 2 mV swing. Both runs now agree within 1.5 % at every corner.
+- **Nominal offsets of a few picovolts.** At nominal matching the offset bench printed -9e-9 mV at
+  tt. Cause: the preamp's balance search (0.1 V in 10 steps) and the latch's search (20 mV in 10
+  steps) land on the same grid, so a systematic offset under the latch's 0.02 mV step comes out as
+  a rounding residue. The figure is right to that step, which the model uses as it is.
+- **Noise figure that depends on the band.** The input-referred total that `.noise` prints grows
+  with the sweep's stop frequency, because above the preamp's pole the gain and the output noise
+  fall together. The model integrates the output noise from 1 kHz to 10 GHz and divides by the DC
+  gain of the same run. The figure moves by 0.01 % when the stop frequency doubles (row
+  `model_noise_band`), and by about 1 % at tt when the lower end moves from 1 kHz to 100 kHz.
+- **A singular operating point in a block deck.** The model's ladder deck first left fs_core's pc
+  open, and ngspice fell back to a transient operating point with a warning only. Fix: pc joined to
+  pb, as in the core bench. Such a warning does not stop a run, so the logs of every block deck
+  were searched for it once (none in the CI run).
+
+## Layout of the larger load
+
+- **Load row over the pair.** The first drawing of the w = 192 load, sixteen fingers of 12 um,
+  made a row 51 um wide that ran into the supply trunks, and eight fingers of 24 um, placed about
+  their old centre, ran into the tail bias line. Fix: eight fingers of 24 um, hung from the old top
+  of the load's guard ring, so the row grows downwards and the latch moves down with it.
+- **Vias without room after the move.** Hanging the row from 1.52 um under the bias line moved
+  everything below by 6.005 um, off the 0.01 um grid, and Magic reported two VIA1 areas of the
+  equalizer's delay resistor with no room for a cut, so LVS failed. Fix: 1.515 um, the old top,
+  which keeps the coordinates on the grid. The core then passed DRC and LVS (9659.7 um2).
+
