@@ -97,7 +97,8 @@ exactly that.
      - Beta terms kept in the arithmetic with a kit sigma of zero. gm3/gm1 came out at 1.17 at tt,
        not 0.65 (the lvt pair at 20 uA a side is not in weak inversion), so the split was rebudgeted
        from the operating point: pair 0.86, load 0.92, latch 0.29 mV, written beside the preamp's
-       devices.
+       devices. With the load at w = 192, l = 1 (X-1) the model bench gives gm3/gm1 = 1.56 and pair
+       0.86, load 0.87, latch 0.44 mV at tt.
      - ``offset`` Monte Carlo at tt, slow and fast in CI. The model prints the split at every
        corner (``model_offset_*_mv``); the datasheet sets it beside the Monte Carlo sigma.
    * - R2-1
@@ -151,9 +152,9 @@ exactly that.
      - fs_core is a listed cell with its layout in ``signoff/fusesense.toml`` and stands in the
        ``cell`` list of ``top`` and ``tread``. The decks' own fs_core definitions are dropped by
        signoff, and ngspice keeps the first definition of a subcircuit, which is signoff's.
-     - ``.ci/run`` on clean clones of commits abac1ed and 244fe96: every run folder of top, trip, margin, offset,
-       tread, recovery and seqtrip (204 in all) has a ``cells.spice`` whose only fs_core is marked
-       "extracted by Magic", and no deck in them defines a second one. ``tests/test_reads.py``
+     - ``.ci/run`` on clean clones of commits abac1ed, 244fe96 and c6d20c7: every run folder of top, trip, margin, offset,
+       tread, recovery and seqtrip (204 in all), and in c6d20c7 also of ladder and model (306 in all), has a
+       ``cells.spice`` whose only fs_core is marked "extracted by Magic", and no deck in them defines a second one. ``tests/test_reads.py``
        holds the read script's leaving out of the schematic core.
    * - R3-2
      - The input-referred noise that ``.noise`` prints grows with the sweep's stop frequency,

@@ -24,64 +24,76 @@ and every bench that holds the core simulates its extraction.
 
 ## Results
 
-Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit 244fe96 on
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit c6d20c7 on
 2026-12-25, with an empty HOME on 8 cores. In `signoff/fusesense.toml` fs_core is simulated from its
 Magic extraction, while the mirror, the select switches and the kit's buffers stay schematic
 because they are not drawn. signoff labels a row "on the schematic" whenever any cell of its bench
-is schematic, so its table says so for every row; the Source column below says which part is
-extracted. The verdicts of that run are SIGNOFF PASS for `signoff/fs_core.toml` and SIGNOFF OPEN
-for `signoff/fusesense.toml`: every row that fails is in `signoff/pending`.
+is schematic, so its table says so for every transistor row; the Source column below says which
+part is extracted. The verdicts of that run are SIGNOFF PASS for `signoff/fs_core.toml` and
+SIGNOFF PASS for `signoff/fusesense.toml`, and `signoff/pending` is empty.
 
 | Row | Limit | Result (worst, and where) | Source | Status |
 |---|---|---|---|---|
 | function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | extracted core | met |
 | function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | extracted core | met |
-| read_current | at most 750 uA | 370.3 uA at tt | extracted core | met |
-| trip_normal | -12 to 12 %, 3 sigma | -2.94 to 2.94 % (fast), 30 samples a corner | extracted core | met |
-| margin_blown | -5 to 5 % | 0.16 to 0.31 % (fast) | extracted core | met |
-| margin_intact | -5 to 5 % | -0.07 to -0.18 % (fast) | extracted core | met |
-| trip_ohm | reported | 901.8 (fast), 997.9 (tt), 1103.3 (slow) Ohm | extracted core | reported |
-| offset_sigma | at most 3 mV | 1.51 to 1.59 mV (fast), 30 samples a corner | extracted core | met |
-| offset_sigma_stretch | at most 1.5 mV | 1.59 mV (fast) | extracted core | missed, listed |
-| read_time | at most 50 ns | 15.78 ns (slow, -40 C), 15.26 ns (slow, 125 C) | extracted core | met |
-| read_time_stretch | at most 20 ns | 15.78 ns (slow, -40 C) | extracted core | met |
-| core_area | reported | 8464.5 um2 | layout | reported |
-| model_trip | -3 to 3 % | model not built yet | | pending |
-| logic_bench, logic_reset | 0 | benches not built yet | | pending |
-| flow_route, flow_setup, flow_hold | 0, slack at least 0 | flow not built yet | | pending |
+| read_current | at most 750 uA | 370.4 uA at tt | extracted core | met |
+| trip_normal | -12 to 12 %, 3 sigma | -2.51 to 2.65 % (slow), 30 samples a corner | extracted core | met |
+| margin_blown | -5 to 5 % | 0.16 to 0.36 % (fast) | extracted core | met |
+| margin_intact | -5 to 5 % | -0.07 to -0.28 % (fast) | extracted core | met |
+| trip_ohm | reported | 901.4 (fast), 997.5 (tt), 1103.3 (slow) Ohm | extracted core | reported |
+| offset_sigma | at most 3 mV | 1.44 to 1.49 mV (fast), 30 samples a corner | extracted core | met |
+| offset_sigma_stretch | at most 1.5 mV | 1.49 mV (fast) | extracted core | met |
+| read_time | at most 50 ns | 15.55 ns (slow, -40 C), 15.17 ns (slow, 125 C) | extracted core | met |
+| read_time_stretch | at most 20 ns | 15.55 ns (slow, -40 C) | extracted core | met |
+| model_trip | -3 to 3 % | 0.04 to 0.08 % (fast) | model against transistors with the extracted core | met |
+| logic_bench | 0 failures | 0 of 55548 checks over 171 reads | RTL in Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus | met |
+| flow_route | 0 violations | 0 | stock OpenROAD flow | met |
+| flow_setup | slack at least 0 | 5.76 ns (ss and ff libraries, 5 % derate) | stock OpenROAD flow | met |
+| flow_hold | slack at least 0 | 0.20 ns | stock OpenROAD flow | met |
+| core_area | reported | 9659.7 um2 | layout | reported |
 
 Rows of the project's own configurations, from the same run:
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| offset_sigma_t1k | at most 3 mV | 1.50 to 1.78 mV (fast) | extracted core | met |
-| offset_sigma_top | at most 3 mV | 1.54 to 1.56 mV (fast) | extracted core | met |
-| recovery_settle | at most 30 ns | 2.91 to 13.33 ns (tt, 125 C) | extracted core | met |
+| offset_sigma_t1k | at most 3 mV | 1.44 to 1.53 mV (fast) | extracted core | met |
+| offset_sigma_top | at most 3 mV | 1.46 to 1.47 mV (fast) | extracted core | met |
+| recovery_settle | at most 30 ns | 3.36 to 13.33 ns (tt, 125 C) | extracted core | met |
 | trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner | extracted core | met |
-| offset_same_draw | at most 1 uV | at most 1.6e-5 uV | extracted core | met |
-| seqtrip_normal | -1 to 1 % | -0.04 to 0.04 % at every point | extracted core | met |
-| seqtrip_margin_blown | -1 to 1 % | -0.12 to 0.51 % (slow, 125 C) | extracted core | met |
-| seqtrip_margin_intact | -1 to 1 % | -0.20 to 0.04 % (tt, 125 C) | extracted core | met |
-| core_margin_blown_offset | -7 to 7 mV | -0.06 to 0.02 mV | extracted core alone | met |
-| core_margin_intact_offset | -3.6 to 3.6 mV | -0.10 to 0.06 mV | extracted core alone | met |
+| offset_same_draw | at most 1 uV | at most 3.1e-5 uV | extracted core | met |
+| seqtrip_normal | -1 to 1 % | -0.27 to 0.27 % | extracted core | met |
+| seqtrip_margin_blown | -1 to 1 % | -0.20 to 0.35 % (slow, 125 C) | extracted core | met |
+| seqtrip_margin_intact | -1 to 1 % | -0.82 to 0.04 % (fast, -40 C) | extracted core | met |
+| ladder_ratio_sigma | at most 0.2 % | 0.183 to 0.187 % (slow), 30 samples a corner | extracted core | met |
+| model_trip_error | -12 to 12 % | -0.17 to -0.36 % (fast) | model | met |
+| model_noise_band | at most 5 % | 0.009 to 0.012 % | model | met |
+| model_poly_noise | 0.8 to 1.25 | 0.989 to 0.990 | model's ladder deck | met |
+| trip_ohm_temperature | reported | 829.5 (fast, -40 C) to 1197.1 Ohm (slow, 125 C) | extracted core | reported |
+| core_margin_blown_offset | -7 to 7 mV | -0.02 to 0.31 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
+| core_margin_intact_offset | -3.6 to 3.6 mV | -0.94 to 0.02 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
+| core_offset_sigma_t1k | at most 3 mV | 2.16 mV at fs, 1.62 V, 125 C, 30 samples | extracted core alone | met |
 
-The seqtrip rows hold the trip of a fuse strobed 40 ns after a 4 kOhm or a 150 Ohm fuse against the
-static trip. The latch's output equalizer met them on the schematic, and on the extraction once its
-switch was made four times wider (`doc/attempts/seq_trip.md`). That switch raised the offset sigma
-from 1.27 to 1.38 mV to 1.51 to 1.59 mV, so the 1.5 mV stretch row is now missed; it gates nothing
-and is listed in `signoff/pending`. The planted faults of both configurations were caught: a
-margin-intact tap switch left on t2k fails margin_intact, and the pair's n-well on its common
-source fails LVS.
+The planted faults were all caught in that run: a margin-intact tap switch left on t2k fails
+margin_intact (+100 %), a ladder-current unit left unconnected moves the model's own trip error to
+-20.8 to -21.3 % and fails model_trip_error, mode 10 decoded to the normal tap gives 2666 failed
+checks in logic_bench, and the pair's n-well on its common source fails LVS.
 
 The extraction was checked in the run folders of that run: every folder of top, trip, margin,
-offset, tread, recovery and seqtrip (204 in all) has a `cells.spice` that holds
-"fs_core, extracted by Magic" as its only fs_core, and no deck or generated read deck in them
-defines a second one. The whole-circuit read script leaves out the schematic core's file when
-signoff's netlist already gives fs_core.
+offset, tread, recovery, seqtrip, ladder and model (306 in all) has a `cells.spice` that holds
+"fs_core, extracted by Magic" as its only fs_core, and no deck in them defines a second one. The
+whole-circuit read script leaves out the schematic core's file when signoff's netlist already
+gives fs_core.
+
+The model's parameters come from block decks that its bench runs at each corner, and every model
+figure is labelled as the model's; its noise figure is an estimate from `.noise`. The datasheet
+(`doc/datasheet.md`) holds the model's figures beside the transistors', the curves of trip against
+temperature and of misread probability against fuse resistance, and the sequencer's results.
 
 The crossings of process, supply, temperature and passives (`make crossings`, outside CI) are in
-`doc/crossings.md`. fs at 1.62 V and 125 C misses the offset rows at the margin-intact tap and is
-listed in `signoff/pending`.
+`doc/crossings.md`. Every point meets its rows with the present load mirror, and fs at 1.62 V and
+125 C, where the preamp pair has the least headroom, is kept as a corner of
+`signoff/fs_core.toml`.
 
 ## The drawn core
 
@@ -91,15 +103,18 @@ listed in `signoff/pending`.
 pair is common-centroid in two rows with end dummies, the load mirror is interdigitated, the ladder's
 four units and two end dummies sit in one row beside their tap switches, and out and outr run to the
 latch as mirror images. `signoff run signoff/fs_core.toml` finds no DRC error (the kit's KLayout
-deck and Magic's full rules), matches LVS over the whole hierarchy, and reports 8464.5 um2. The
-picture is generated from the GDS by `make layout-png`.
+deck and Magic's full rules), matches LVS over the whole hierarchy, and reports 9659.7 um2. The
+picture is generated from the GDS by `make layout-png` (here from the GDS of that CI run).
 
 ## Set-up
 
 The project needs the `signoff` command of this machine, with ngspice, Icarus Verilog, Yosys,
-Magic, netgen and KLayout, and the sky130A kit under `$PDK_ROOT`. It is the project's sign-off: its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the list of open items, `signoff/pending`.
+OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, Magic, netgen and KLayout, and the
+sky130A kit under `$PDK_ROOT`. signoff is the project's sign-off: its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of
+open items, `signoff/pending`. The model and the plots use numpy, scipy and matplotlib, and the
+tests pytest, installed from PyPI into `build/venv` by `make venv` at the versions that the Makefile
+names; no other package stood in for them.
 
 ```
 make read     # whole-circuit read at typical: prints the four words read and the bit errors
@@ -107,11 +122,13 @@ make check    # the project's tests (pytest)
 ```
 
 `make layout` draws the core into `build/layout`, `make sim BENCH=trip CORNER=slow` runs one bench
-at one corner, `make crossings` runs the preamp, latch and sequencer path at the crossing points,
-and `make signoff` runs the whole sign-off as CI does. `.ci/run` installs what it needs, builds the
-RTL and the layout, runs `signoff run` on every configuration in `signoff/`, prints
-`signoff/pending` and runs `make check`. On 8 cores, with an empty HOME on a clean clone of commit
-244fe96, it took 14 min 48 s on 2026-12-25 (the spec check of `signoff/fusesense.toml` 810 s of it).
+at one corner, `make flow` takes the sequencer through the stock OpenROAD flow, `make crossings`
+runs the preamp, latch and sequencer path at the crossing points, `make plots` draws the
+datasheet's curves from the last whole sign-off run, and `make signoff` runs the whole sign-off as
+CI does. `.ci/run` installs what it needs, builds the RTL, the layout and the Python environment,
+runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs
+`make check`. On 8 cores, with an empty HOME on a clean clone of commit c6d20c7, it took
+15 min 55 s on 2026-12-25 (the spec check of `signoff/fusesense.toml` 794 s of it).
 
 ## Modes
 
@@ -130,7 +147,9 @@ A bit of 1 means blown. The datasheet is `doc/datasheet.md`.
 |---|---|
 | `cells/` | hand-written SPICE, one block a file; `fs_core` and `fs_readpath` are the wrappers |
 | `rtl/` | the sequencer, `fs_seq.sv` |
-| `benches/` | ngspice decks, the shared sequencer interface and the whole-circuit read script |
+| `benches/` | ngspice decks, the shared sequencer interface, the whole-circuit read script, the model's bench and block decks, and the sequencer's Icarus benches (`benches/seq/`) |
+| `model/` | the error and noise model, `fs_model.py`, and the script that draws the datasheet's curves |
+| `flow/` | the script, settings and constraints that take the sequencer through the stock OpenROAD flow |
 | `layout/` | the Magic script that draws fs_core, and the script that plots it |
 | `signoff/` | configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing points, run by `make crossings` and never in CI |

@@ -12,7 +12,7 @@ is above the trip of the selected mode.
 | iref | input | bench reference current, 20 uA sunk from the pin |
 | clk | input | sequencer clock, 25 MHz nominal |
 | re | input | read enable, sampled by a two-flop synchroniser |
-| mode[1:0] | input | static mode pins, sampled when re is released |
+| mode[1:0] | input | static mode pins, taken when en rises and held through the read |
 | bl | analog | bitline, common to the top ends of the eight fuses |
 | f0 .. f7 | analog | bottom end of each fuse, grounded through its select switch |
 | shadow[7:0] | output | fuse i in bit i; holds while re stays high |
@@ -34,11 +34,14 @@ A weak 1.5 kOhm fuse reads blown in normal mode and intact in margin-blown mode.
 re must be held low until vdd is above 1.62 V, I_REF has settled and the clock runs, and then for at
 least four more rising clock edges. The sequencer clears itself only after re has been low at two
 edges, and from an unknown power-up state its outputs are known at the third, so a system that
-releases re as the clock starts may never reset. A glitch on re shorter than a clock cycle changes
-nothing.
+releases re as the clock starts may never reset. Once the sequencer has been cleared, a glitch on
+re shorter than a clock cycle changes nothing. During the power-up low time re must be low at four
+consecutive rising edges, because a glitch that lands on one of the first two while the state is
+still unknown delays the reset by up to two edges.
 
-When re has been high at two edges the mode is sampled and en rises, with the select of fuse 0.
-After 16 cycles of bias settling each fuse takes two cycles.
+When re has been high at two edges the mode is taken and en rises, with the select of fuse 0. The
+mode pins must be stable from re rising until done, since a change before en rises is used and a
+change after it is ignored. After 16 cycles of bias settling each fuse takes two cycles.
 
 | Event | Clock edge after en rises |
 |---|---|
@@ -54,35 +57,100 @@ aborts a read, and a later release starts a new one.
 ## Characteristics
 
 Figures from `signoff run signoff/fusesense.toml` and `signoff run signoff/fs_core.toml` in
-`.ci/run` on a clean clone of commit 244fe96 on 2026-12-25. The preamp, the latch and the reference
+`.ci/run` on a clean clone of commit c6d20c7 on 2026-12-25. The preamp, the latch and the reference
 ladder (fs_core) are simulated from their Magic extraction, and the mirror and the select switches
 from their schematics, since they are not drawn. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with
 high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 
 | Parameter | Condition | tt | Range over tt, slow, fast | Unit |
 |---|---|---|---|---|
-| Supply current while reading | whole circuit, pattern A | 370.3 | (tt only) | uA |
-| Normal trip | nominal matching | 997.9 | 901.8 to 1103.3 | Ohm |
-| Margin-blown trip | nominal matching | 2000.3 | 1809.1 to 2210.1 | Ohm |
-| Margin-intact trip | nominal matching | 498.5 | 450.1 to 551.3 | Ohm |
-| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.74 to 2.75 | -2.94 to 2.94 | % |
-| Margin-blown trip against 2 x normal trip | nominal matching | 0.23 | 0.16 to 0.31 | % |
-| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.08 | -0.07 to -0.18 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04 to 0.04 | -0.04 to 0.04 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | 0.04 to 0.27 | -0.12 to 0.51 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.20 to -0.04 | -0.20 to 0.04 | % |
-| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.53 | 1.51 to 1.59 | mV |
-| Comparator offset, sigma | margin-intact tap, 30 samples | 1.53 | 1.50 to 1.78 | mV |
-| Comparator offset, sigma | margin-blown tap, 30 samples | 1.55 | 1.54 to 1.56 | mV |
-| Select to latched bit at the shortest clock period | slow, -40 and 125 C | | 15.78, 15.26 | ns |
+| Supply current while reading | whole circuit, pattern A | 370.4 | (tt only) | uA |
+| Normal trip | nominal matching | 997.5 | 901.4 to 1103.3 | Ohm |
+| Margin-blown trip | nominal matching | 1999.9 | 1809.1 to 2210.1 | Ohm |
+| Margin-intact trip | nominal matching | 497.9 | 449.4 to 551.3 | Ohm |
+| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.39 to 2.54 | -2.51 to 2.65 | % |
+| Margin-blown trip against 2 x normal trip | nominal matching | 0.25 | 0.16 to 0.36 | % |
+| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.17 | -0.07 to -0.28 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04, -0.27 | -0.27 to 0.27 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | 0.04, -0.20 | -0.20 to 0.35 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.04, -0.51 | -0.82 to 0.04 | % |
+| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.46 | 1.44 to 1.49 | mV |
+| Comparator offset, sigma | margin-intact tap, 30 samples | 1.46 | 1.44 to 1.53 | mV |
+| Comparator offset, sigma | margin-blown tap, 30 samples | 1.47 | 1.46 to 1.47 | mV |
+| Ladder ratio R(t2k) / 2 R(t1k), sigma | 30 samples | 0.186 | 0.183 to 0.187 | % |
+| Select to latched bit at the shortest clock period | slow, -40 and 125 C | | 15.55, 15.17 | ns |
 | Shortest clock period that reads pattern C right in all modes | slow, -40 and 125 C | | 12.75, 12.75 | ns |
-| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 10.61, 13.33 | 2.91 to 13.33 | ns |
+| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 10.61, 13.33 | 3.36 to 13.33 | ns |
 | Preamp tail current | margin bench | 42.9 | 41.4 to 46.0 | uA |
-| Core area | preamp, latch and ladder, drawn | 8464.5 | | um2 |
+| Core area | preamp, latch and ladder, drawn | 9659.7 | | um2 |
 
-The trip is set by the ladder's res_high_po units, so in Ohm it moves with the resistor corner;
-against the ladder's own resistance it holds within 3 %. The sequencer's clock is 25 MHz nominal
-(40 ns from select to strobe). A fuse read 40 ns after a blown or an intact fuse trips within 0.6 %
-of the static trip in every mode at every corner run. At fs, 1.62 V, 125 C, a crossing outside the
-CI corners, the comparator's offset at the margin-intact tap is not yet within its limit (see
-`doc/crossings.md`).
+The trip is set by the ladder's res_high_po units, so in Ohm it moves with the resistor corner and
+with temperature; against the ladder's own resistance it holds within 3 %. A fuse read 40 ns after
+a blown or an intact fuse trips within 0.9 % of the static trip in every mode at every corner run.
+
+At fs, 1.62 V, 125 C, where the preamp pair has the least headroom at the margin-intact tap, the
+drawn core's offset sigma at that tap is 2.16 mV (30 samples) and the margin-intact combination of
+its nominal tap offsets -0.94 mV, from the same run of `signoff/fs_core.toml`. The other crossings
+of process, supply and temperature are in `doc/crossings.md`.
+
+### Trip against temperature
+
+![Normal trip against temperature](trip_temperature.png)
+
+The normal trip at nominal matching, on transistors with the extracted core, from the stretch row
+`trip_ohm_temperature` of the same run. It rises by 8 to 9 % from -40 to 125 C, with the
+res_high_po ladder.
+
+## Sequencer
+
+| Check | Result | Run |
+|---|---|---|
+| Self-checking bench against a reference model (171 reads, every output at every edge) | 0 failures | `seqbench` in Icarus |
+| Reset test, from an all-x start with re low for four edges | 0 unknown outputs | `seqreset` in Icarus |
+| Stock OpenROAD flow on sky130_fd_sc_hd, 10 ns clock | 0 routing violations | `flow` |
+| Worst setup slack, ss -40 C 1.60 V and ff -40 C 1.95 V libraries, 5 % derate | 5.76 ns | `flow` |
+| Worst hold slack, same corners and derate | 0.20 ns | `flow` |
+
+The flow places 191 cells (1606.5 um2 with tap cells) on a 64.2 um square die. It extracts
+parasitics with one nominal rule set for both corners, and its fast library is at -40 C, not the
+125 C of the analog fast corner.
+
+## Error and noise model
+
+`model/fs_model.py` predicts the trips, the margin errors, the offset sigma from the split budget,
+the ladder's matching and the misread probability. The model bench (`benches/model.py`) takes its
+parameters from block decks run at each corner through signoff's netlist, with the extracted core:
+the mirror's currents at each mode's bitline trip level, the tap and switch resistances at those
+currents, the comparator's systematic offset at each tap, and the preamp's noise from `.noise`.
+gm1, gm3 and I_D/gm1 come from the schematic preamp, whose devices LVS matches to the drawing. Every
+figure in this section is the model's unless it says otherwise.
+
+| Figure | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| Normal trip, model | 998.0 | 1103.8 | 902.1 | Ohm |
+| Normal trip, transistors (bisection in the same run) | 997.5 | 1103.3 | 901.4 | Ohm |
+| Model against transistors (row model_trip, within 3 %) | 0.05 | 0.04 | 0.08 | % |
+| Margin-blown and margin-intact errors, model | 0.25, -0.16 | 0.18, -0.08 | 0.32, -0.27 | % |
+| Offset split at the normal tap: pair, load, latch | 0.86, 0.87, 0.44 | 0.86, 0.84, 0.43 | 0.86, 0.82, 0.48 | mV |
+| Offset sigma, model, normal tap | 1.30 | 1.28 | 1.28 | mV |
+| Offset sigma, Monte Carlo, extracted core | 1.46 | 1.44 | 1.49 | mV |
+| Ladder ratio sigma, model | 0.179 | 0.178 | 0.180 | % |
+| Ladder ratio sigma, Monte Carlo, extracted core | 0.186 | 0.187 | 0.183 | % |
+| Input noise, estimate from `.noise`, 1 kHz to 10 GHz | 56 | 51 | 64 | uV rms |
+| Distance from the normal trip at a misread probability of 1e-9 | 38.5 | 38.2 | 37.4 | Ohm |
+
+The split leaves out every latch device but its input pair, which is why the Monte Carlo stays
+0.16 to 0.21 mV above it. The kit draws no beta mismatch, so the beta term is zero in both.
+
+The noise is an estimate: ngspice has no periodic noise analysis, so the preamp's noise is taken
+from `.noise` at the balanced operating point with the latch in reset. The output noise is
+integrated to 10 GHz, well past the preamp's pole, and divided by the DC gain of the same run; the
+figure moves by at most 0.012 % when the stop frequency doubles. The ladder's thermal noise in that
+run is 0.99 of 4kT(R_t2k + R_dmy), so the poly resistors are noisy there.
+
+![Misread probability against fuse resistance](misread.png)
+
+The model's misread probability against fuse resistance in each mode, at each corner,
+P = Phi(-|I_F (R + R_sw) - I_L (R_tap + R_dmy) - V_os| / sqrt(sigma_os^2 + sigma_n^2)). A fuse
+more than about 40 Ohm from its trip misreads less often than once in 1e9 reads, so the 700 Ohm
+and 1.5 kOhm fuses of the test patterns (dotted) sit far outside every curve.

@@ -221,7 +221,7 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
 - **Preamp gain read twice too high.** The model's preamp deck first printed a gain of 104 at tt,
   against 52.5 from the noise run of the extracted core. Cause: the gain was taken from two
   operating points with the input difference reversed, a 2 mV swing, and divided by 1 mV. Fix:
-  divided by the 2 mV swing. Both runs now agree within 1.5 % at every corner.
+  divided by the 2 mV swing. Both runs now agree within 0.1 % at every corner.
 - **Nominal offsets of a few picovolts.** At nominal matching the offset bench printed -9e-9 mV at
   tt. Cause: the preamp's balance search (0.1 V in 10 steps) and the latch's search (20 mV in 10
   steps) land on the same grid, so a systematic offset under the latch's 0.02 mV step comes out as
