@@ -32,7 +32,7 @@ vstrobe strobe_drive 0 pwl(0 0 4u 0 4.0005u {vdd} 4.04u {vdd} 4.0405u 0)
 rstrobe strobe_drive strobe 1k
 
 * BIAS AND REFERENCE SIDE
-xmirror vdd_mirror 0 iref en ifuse ilad pb pc fs_mirror
+xmirror vdd_mirror 0 iref en ifuse ilad pb pc pt fs_mirror
 vmeter_fuse ifuse bl 0
 vmeter_ladder ilad top 0
 xselect f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 bot en 0 fs_fusesel
@@ -50,12 +50,13 @@ rfuse6 bl f6 150
 rfuse7 bl f7 150
 
 * NEXT STAGE
-xpreamp vdd 0 bl vref pb pc out outr fs_preamp
+vmeter_preamp vdd vdd_preamp 0
+xpreamp vdd_preamp 0 bl vref pt pc out outr fs_preamp
 xlatch vdd 0 strobe out outr q qb fs_latch
 
 * ESTIMATED WIRE LOADS
 cbl bl 0 60f
-cpb pb 0 20f
+cpt pt 0 20f
 cen en 0 30f
 cs0 s0 0 30f
 cvref vref 0 20f
@@ -73,7 +74,7 @@ rforce_ladder top force {force_ohm}
 
 .control
 save v(top) v(t2k) v(t1k) v(bot) v(f0) v(iref)
-+ i(vmeter_fuse) i(vmeter_ladder) i(vmeter_f0) i(vmeter_mirror) i(vmeter_ref)
++ i(vmeter_fuse) i(vmeter_ladder) i(vmeter_f0) i(vmeter_mirror) i(vmeter_ref) i(vmeter_preamp)
 tran 0.5n 4.3u 0 2n
 
 * IDLE WITH EN LOW
@@ -84,6 +85,7 @@ let idle_ua = (i_mirror_idle - i_ref_idle) * 1e6
 * SETTLED READ
 meas tran i_fuse find i(vmeter_fuse) at=3.95u
 meas tran i_ladder find i(vmeter_ladder) at=3.95u
+meas tran i_tail find i(vmeter_preamp) at=3.95u
 meas tran i_f0 find i(vmeter_f0) at=3.95u
 meas tran v_t1k find v(t1k) at=3.95u
 meas tran v_t2k find v(t2k) at=3.95u
@@ -107,15 +109,21 @@ let drop_match_mv = (i_f0 * r_sw_ohm - i_ladder * r_dmy_ohm) * 1e3
 let ratio_err_pct = (i_fuse / i_ladder / 2 - 1) * 100
 
 * WAKE
-* The last sample outside 1 % of the settled current marks the wake, so no measure can fail.
-* The window closes before the strobe, whose kickback on bl is not part of the wake.
+* The last sample with the fuse current outside 0.1 % or the preamp's tail outside 1 % of its
+* settled value marks the wake, so no measure can fail. The window closes before the strobe, whose
+* kickback on bl is not part of the wake.
 let fuse_error = abs(i(vmeter_fuse) / i_fuse - 1)
+let tail_error = abs(i(vmeter_preamp) / i_tail - 1)
 let late = (time gt 3u) * (time lt 3.95u)
-let outside = (fuse_error gt 0.01) * late
-let wake_ns = (vecmax(time * outside) - 3u) * 1e9
+let fuse_outside = (fuse_error gt 0.001) * late
+let tail_outside = (tail_error gt 0.01) * late
+let fuse_wake_ns = (vecmax(time * fuse_outside) - 3u) * 1e9
+let tail_wake_ns = (vecmax(time * tail_outside) - 3u) * 1e9
+let wake_ns = max(fuse_wake_ns, tail_wake_ns)
+let i_tail_ua = i_tail * 1e6
 
 print i_fuse_ua i_lad_ua ratio_err_pct v_t1k_mv v_t2k_mv v_top_mv v_bot_mv r_sw_ohm r_dmy_ohm drop_match_mv
-print r_t1k_ohm r_t2k_ohm r_top_ohm wake_ns idle_ua v_iref_mv
+print r_t1k_ohm r_t2k_ohm r_top_ohm fuse_wake_ns tail_wake_ns wake_ns i_tail_ua idle_ua v_iref_mv
 
 * COMPLIANCE
 alterparam force_ohm=1m

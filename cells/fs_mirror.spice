@@ -1,4 +1,4 @@
-.subckt fs_mirror vdd vss iref en ifuse ilad pb pc
+.subckt fs_mirror vdd vss iref en ifuse ilad pb pc pt
 
 * REFERENCE BRANCH
 * The 20 uA returns through xbias, so pc sits 0.21 V under pb and every bias comes from iref.
@@ -42,10 +42,17 @@ xladder4 sladder4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 a
 xladderc4 ilad pco sladder4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
 
 * OUTPUT CASCODE GATES
-* en low lifts only pco to vdd, so pb stays biased and a wake recharges one small node.
-xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates only
-xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two gates only
+* en low lifts pco to vdd and leaves pb biased, so a wake recharges one small node.
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the two pmos pass gates
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the two pmos pass gates
 xpassn pco en pc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes pc at slow, 0.38 V
 xpassp pco enb pc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes pc at fast, 1.1 V
 xoff pco en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts 0.7 pF of cascode gates in a few ns
+
+* PREAMP TAIL GATE
+* pt follows pb while en is high and sits at vdd while it is low, so the preamp's tail is off after
+* the read while pb and the mirror units stay biased for the next wake.
+xtailpassn pt en pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes pb at slow, 0.6 V
+xtailpassp pt enb pb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes pb at fast, 1.3 V
+xtailoff pt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail's 96 um2 gate at vdd
 .ends fs_mirror

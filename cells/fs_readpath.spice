@@ -3,9 +3,10 @@
 .include fs_core.spice
 
 .subckt fs_readpath vdd vss iref bl f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 en sn smb smi strobe q qb
-xmirror vdd vss iref en bl top pb pc fs_mirror
+xmirror vdd vss iref en bl top pb pc pt fs_mirror
 xselect f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 bot en vss fs_fusesel
-xcore vdd vss bl pb pc top t2k t1k bot sn smb smi strobe q qb fs_core
+* The core's pb pin is the preamp's tail gate, so it takes pt, which en gates.
+xcore vdd vss bl pt pc top t2k t1k bot sn smb smi strobe q qb fs_core
 
 * ESTIMATED WIRE LOADS
 * bitline runs past eight fuses, about 300 um of metal 2
@@ -19,5 +20,5 @@ cs5 s5 vss 30f
 cs6 s6 vss 30f
 cs7 s7 vss 30f
 cen en vss 30f
-cpb pb vss 20f
+cpt pt vss 20f
 .ends fs_readpath

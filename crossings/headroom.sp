@@ -34,10 +34,10 @@ xstrobe strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_4
 cstrobe strobe 0 30f $ estimated wire load
 
 * READ PATH
-xmirror vdd 0 iref en ifuse ilad pb pc fs_mirror
+xmirror vdd 0 iref en ifuse ilad pb pc pt fs_mirror
 rsink ifuse 0 1k
 xselect 0 0 0 0 0 0 0 0 s0 s1 s2 s3 s4 s5 s6 s7 bot en 0 fs_fusesel
-xcore vdd 0 bl pb pc ilad t2k t1k bot sn smb smi strobe q qb fs_core
+xcore vdd 0 bl pt pc ilad t2k t1k bot sn smb smi strobe q qb fs_core
 
 * BITLINE SOURCE
 vbitline bitline_drive 0 0.2

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 PORTS = {
-    "fs_mirror": "vdd vss iref en ifuse ilad pb pc",
+    "fs_mirror": "vdd vss iref en ifuse ilad pb pc pt",
     "fs_fusesel": "f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 dd dg vss",
     "fs_ladder": "top t2k t1k bot sn smb smi vref vss",
     "fs_preamp": "vdd vss inf inr pb pc out outr",

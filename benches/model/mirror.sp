@@ -17,8 +17,8 @@ vbitline ifuse 0 {v_bitline_t2k}
 vtop ilad 0 {v_top}
 
 * MIRROR AND ITS TAIL LOAD
-xmirror vdd 0 iref en ifuse ilad pb pc fs_mirror
-xtail tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xmirror vdd 0 iref en ifuse ilad pb pc pt fs_mirror
+xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 rtail tail 0 20k
 
 .control
