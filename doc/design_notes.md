@@ -18,6 +18,20 @@ from the schematic unless an entry says otherwise.
 - **Wake is set by pb, not by the cascode gates.** When en rises the unit drains fall by about
   0.4 V and couple into pb, which dips about 40 mV and recovers through the reference diode. The
   wake still ends within 200 ns at every corner run, against 640 ns of bias settling.
+- **Preamp tail on after the read.** pb stays biased while en is low, so that a wake recharges
+  only the cascode gates, and the preamp's tail sat on pb. The read path then drew the tail's
+  40 uA besides I_REF for as long as the chip runs. Fix: the tail has its own gate node, pt, which
+  a transmission gate in the mirror passes from pb while en is high and a pull-up holds at vdd while
+  en is low, as pco is held. The idle bench (`signoff sim signoff/fusesense.toml idle --corner
+  tt,slow,fast`, extracted core, mirror and switches on the schematic) gives 0.02, 0.02 and
+  0.97 uA besides I_REF at tt, slow and fast, 1.5 us after en falls. The rest at fast is leakage at
+  125 C. The same bench with the core's tail pin back on pb (the planted fault) gives 42.5 uA at tt.
+- **Wake with the tail gated.** When en rises, pt falls from vdd to pb and the tail's 96 um2 gate
+  pushes its charge into pb, which recovers through the reference branch alone. The bias bench now
+  ends the wake when the fuse current is within 0.1 % and the tail current within 1 % of their
+  settled values: 258, 243 and 181 ns at tt, slow and fast (`signoff sim signoff/fusesense.toml
+  bias --corner tt,slow,fast`, schematic), against the 640 ns of the 16 wake cycles at 25 MHz
+  (row `bias_wake`). The tail alone settles within 150 ns.
 
 ## Comparator
 
