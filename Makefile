@@ -66,7 +66,7 @@ flow:
 # ranges, once before the corners are closed and never in CI. make -j 2 crossings runs every bench
 # at every point, prints the figures and fails at the end if any run failed.
 CROSSINGS_CONFIG  := crossings/crossings.toml
-CROSSINGS_BENCHES := top recovery offset latch cosim
+CROSSINGS_BENCHES := top recovery offset latch cosim bias idle
 CROSSINGS_POINTS  := ss_hot ff_hot_low ff_cold_low sf_cold sf_hot fs_cold fs_hot ss_res_low ff_res_high
 CROSSINGS_RUNS    := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach point,$(CROSSINGS_POINTS),build/crossings/$(bench)/$(point).log))
 
@@ -92,6 +92,8 @@ CROSSINGS_FIGURES_recovery := t_settle_ns
 CROSSINGS_FIGURES_offset   := offset_mv offset_top_mv offset_t1k_mv
 CROSSINGS_FIGURES_latch    := t_decide_ns q_pos q_neg
 CROSSINGS_FIGURES_cosim    := word_errors t_sel_strobe_ns
+CROSSINGS_FIGURES_bias     := wake_ns idle_ua i_fuse_ua
+CROSSINGS_FIGURES_idle     := idle_ua
 
 .PHONY: crossings $(CROSSINGS_RUNS)
 

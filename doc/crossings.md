@@ -321,11 +321,36 @@ So every block works at every point and meets its rows. fs_hot is now a corner o
 `core_offset_sigma_t1k` (at most 3 mV, 30 samples). Its CI cost is one nominal core run and 30
 samples of the core bench, about 6.5 min of CPU time.
 
+## Gated preamp tail
+
+Once the preamp's tail took its gate from pt, which en pulls to vdd after the read, the bias and idle
+benches were run at every point with `make -j 2` on their crossing targets (commit 3035e09, mirror
+and switches on the schematic, the idle bench with the extracted core), and top at fs_cold, where the
+wake is slowest. Each run is `signoff sim crossings/crossings.toml BENCH --corner POINT --at
+temp=TEMP -j 1 --out build/crossings/BENCH/POINT`.
+
+| Point | bias: fuse current within 0.1 %, ns | bias: tail within 1 %, ns | idle: supply less I_REF, uA | Status (640 ns, 2 uA) |
+|---|---|---|---|---|
+| ss_hot | 271 | 147 | 0.06 | met |
+| ff_hot_low | 196 | 29 | 0.53 | met |
+| ff_cold_low | 256 | 162 | 0.02 | met |
+| sf_cold | 234 | 148 | 0.02 | met |
+| sf_hot | 271 | 147 | 0.06 | met |
+| fs_cold | 504 | 586 | 0.02 | met |
+| fs_hot | 17 | 30 | 0.31 | met |
+| ss_res_low | 246 | 158 | 0.02 | met |
+| ff_res_high | 182 | 32 | 0.98 | met |
+
+fs_cold keeps the least margin: its wake is 586 ns against the 640 ns of the 16 wake cycles at
+25 MHz. With the tail on pb, as before, the same bench gives 228 ns there, so the extra time is the
+recovery of pb from the charge of the tail's gate. The whole-circuit reads at fs_cold, -40 C gave
+0 bit errors (words 0x96, 0x82, 0xDE, 0x8D, 362.7 uA).
+
 ## Not run
 
 - The Monte Carlo at the crossing points, except at fs_hot and the diagnostic runs at ff_hot_low
   above.
 - The trip, margin, tread, seqtrip and model benches at the crossing points, except the margin runs
-  above. The bias bench was run there earlier.
+  above. The bias bench was run there earlier, and again with the gated tail.
 - Crossings outside the list, for example fs at 125 C with resistors low, whose taps sit lower than
   at fs_hot.
