@@ -26,10 +26,13 @@ NOISE_LOW = 1e3
 NOISE_STOP = 10e9
 
 # MISREAD FIGURES
-# The weak fuse and the 700 ohm fuse of the test patterns sit closest to the trips; the guard band is
-# the distance from a trip inside which a fuse misreads more often than once in 1e9 reads.
+# The weak fuse and the 700 ohm fuse of the test patterns sit closest to the trips. The die guard
+# band is the distance from a trip inside which more than 1e-9 of dies misread a fuse. The read
+# guard band is the distance inside which a die whose offset is 3 sigma against the margin misreads
+# more often than once in 1e9 reads.
 MISREAD_POINTS = {"normal": (700, 1500), "margin_blown": (1500,), "margin_intact": (700,)}
 GUARD_PROBABILITY = 1e-9
+DIE_SIGMAS = 3
 
 
 # DECKS
@@ -227,10 +230,16 @@ def report(folder):
     lines["model_noise_band_change_pct"] = abs(values["noise_double"] / values["noise"] - 1) * 100
     for mode, resistances in MISREAD_POINTS.items():
         sigma = model.offset_sigma(budget[model.TAPS[mode]])
-        lines[f"model_guard_{mode}_ohm"] = model.guard_band(path, mode, sigma, values["noise"], GUARD_PROBABILITY)
+        die_offset = DIE_SIGMAS * sigma
+        lines[f"model_die_guard_{mode}_ohm"] = model.die_guard_band(path, mode, sigma, values["noise"], GUARD_PROBABILITY)
+        lines[f"model_read_guard_{mode}_ohm"] = model.read_guard_band(path, mode, die_offset, values["noise"],
+                                                                      GUARD_PROBABILITY)
         for resistance in resistances:
-            lines[f"model_misread_log10_{mode}_{resistance}"] = float(
-                model.misread_log10(path, mode, resistance, sigma, values["noise"]))
+            against = die_offset if model.read_margin(path, mode, resistance) > 0 else -die_offset
+            lines[f"model_die_misread_log10_{mode}_{resistance}"] = float(
+                model.die_misread_log10(path, mode, resistance, sigma, values["noise"]))
+            lines[f"model_read_misread_log10_{mode}_{resistance}"] = float(
+                model.read_misread_log10(path, mode, resistance, against, values["noise"]))
     lines["trip_ohm"] = transistor_trip
     lines["model_err_pct"] = (lines["model_trip_ohm"] / transistor_trip - 1) * 100
     return [f"{name} = {value:.6g}" for name, value in lines.items()]

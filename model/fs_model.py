@@ -117,7 +117,13 @@ def thermal_density(resistance, temp_celsius):
 
 
 # MISREAD PROBABILITY
-# P = Phi(-|I_F (R + R_sw) - I_L (R_tap + R_dmy) - V_os| / sqrt(sigma_os^2 + sigma_n^2))
+# The comparator's random offset v is drawn once on a die, and its noise n anew at every read. A
+# fuse is misread when m - v + n and m differ in sign, with m the margin at nominal matching:
+#   m = I_F (R + R_sw) - I_L (R_tap + R_dmy) - V_os
+# Share of dies that misread the fuse at a read, over offset and noise:
+#   P_die = Phi(-|m| / sqrt(sigma_os^2 + sigma_n^2))
+# Misread at each read on one die of offset v, noise alone:
+#   P_read = Phi(-(|m| - sign(m) v) / sigma_n)
 def read_margin(path, mode, resistance):
     """Bitline voltage past the trip, in V, for fuse resistances in ohm."""
     tap = TAPS[mode]
@@ -132,16 +138,44 @@ def spread(sigma_offset, sigma_noise):
     return total
 
 
-def misread_probability(path, mode, resistance, sigma_offset, sigma_noise):
-    return norm.cdf(-np.abs(read_margin(path, mode, resistance)) / spread(sigma_offset, sigma_noise))
+def noise_sigma(sigma_noise):
+    if not sigma_noise > 0:
+        raise ModelError("the noise sigma must be positive")
+    return sigma_noise
 
 
-def guard_band(path, mode, sigma_offset, sigma_noise, probability):
-    """Distance in ohm from the trip at which the misread probability falls to the given value."""
-    return -norm.ppf(probability) * spread(sigma_offset, sigma_noise) / path.i_fuse[TAPS[mode]]
+def die_distance(path, mode, resistance, sigma_offset, sigma_noise):
+    return np.abs(read_margin(path, mode, resistance)) / spread(sigma_offset, sigma_noise)
 
 
-def misread_log10(path, mode, resistance, sigma_offset, sigma_noise):
-    """log10 P, which stays finite far from the trip where P itself underflows."""
-    distance = np.abs(read_margin(path, mode, resistance)) / spread(sigma_offset, sigma_noise)
-    return norm.logcdf(-distance) / math.log(10)
+def read_distance(path, mode, resistance, die_offset, sigma_noise):
+    margin = read_margin(path, mode, resistance)
+    return (np.abs(margin) - np.sign(margin) * die_offset) / noise_sigma(sigma_noise)
+
+
+def die_misread_fraction(path, mode, resistance, sigma_offset, sigma_noise):
+    return norm.cdf(-die_distance(path, mode, resistance, sigma_offset, sigma_noise))
+
+
+def read_misread_probability(path, mode, resistance, die_offset, sigma_noise):
+    return norm.cdf(-read_distance(path, mode, resistance, die_offset, sigma_noise))
+
+
+# log10 of both stays finite far from the trip, where P itself underflows
+def die_misread_log10(path, mode, resistance, sigma_offset, sigma_noise):
+    return norm.logcdf(-die_distance(path, mode, resistance, sigma_offset, sigma_noise)) / math.log(10)
+
+
+def read_misread_log10(path, mode, resistance, die_offset, sigma_noise):
+    return norm.logcdf(-read_distance(path, mode, resistance, die_offset, sigma_noise)) / math.log(10)
+
+
+def die_guard_band(path, mode, sigma_offset, sigma_noise, fraction):
+    """Distance in ohm from the trip beyond which fewer than this fraction of dies misread."""
+    return -norm.ppf(fraction) * spread(sigma_offset, sigma_noise) / path.i_fuse[TAPS[mode]]
+
+
+def read_guard_band(path, mode, die_offset, sigma_noise, probability):
+    """Distance in ohm from the trip beyond which a die whose offset works against the margin
+    misreads less often than this probability per read."""
+    return (abs(die_offset) - norm.ppf(probability) * noise_sigma(sigma_noise)) / path.i_fuse[TAPS[mode]]

@@ -135,43 +135,99 @@ def test_thermal_density_is_four_k_t_r():
     assert model.thermal_density(1000.0, 26.85) == pytest.approx(1.6563e-17, rel=1e-3)
 
 
-# MISREAD PROBABILITY
-def test_misread_is_even_at_the_trip_and_falls_by_phi_of_the_distance():
+# MISREAD OVER DIES
+def test_a_fuse_at_the_trip_is_misread_by_half_the_dies_and_half_the_reads():
     path = path_with()
-    assert model.misread_probability(path, "normal", 1000.0, 1e-3, 0.0) == pytest.approx(0.5)
+    assert model.die_misread_fraction(path, "normal", 1000.0, 1e-3, 50e-6) == pytest.approx(0.5)
+    assert model.read_misread_probability(path, "normal", 1000.0, 0.0, 50e-6) == pytest.approx(0.5)
+
+
+def test_dies_spread_by_offset_and_noise_together():
     # 5 ohm at 200 uA is 1 mV, one sigma when offset and noise are 0.6 and 0.8 mV
-    assert model.misread_probability(path, "normal", 1005.0, 0.6e-3, 0.8e-3) == pytest.approx(0.158655, rel=1e-4)
-
-
-def test_misread_falls_on_both_sides_of_the_trip_in_either_order():
     path = path_with()
-    below, above = model.misread_probability(path, "normal", np.array([990.0, 1010.0]), 1e-3, 0)
+    assert model.die_misread_fraction(path, "normal", 1005.0, 0.6e-3, 0.8e-3) == pytest.approx(0.158655, rel=1e-4)
+    # twice the offset sigma, or twice the noise sigma
+    assert model.die_misread_fraction(path, "normal", 1005.0, 1.2e-3, 0.8e-3) == pytest.approx(0.244037, rel=1e-4)
+    assert model.die_misread_fraction(path, "normal", 1005.0, 0.6e-3, 1.6e-3) == pytest.approx(0.279205, rel=1e-4)
+
+
+def test_die_fraction_falls_on_both_sides_of_the_trip_in_either_order():
+    path = path_with()
+    below, above = model.die_misread_fraction(path, "normal", np.array([990.0, 1010.0]), 1e-3, 0)
     assert below == pytest.approx(above)
-    near, far = model.misread_probability(path, "normal", np.array([1004.0, 1012.0]), 1e-3, 0)
+    near, far = model.die_misread_fraction(path, "normal", np.array([1004.0, 1012.0]), 1e-3, 0)
     assert near > far
-    far, near = model.misread_probability(path, "normal", np.array([988.0, 996.0]), 1e-3, 0)
+    far, near = model.die_misread_fraction(path, "normal", np.array([988.0, 996.0]), 1e-3, 0)
     assert near > far
 
 
-def test_misread_sign_follows_the_offset():
+def test_die_fraction_follows_the_systematic_offset():
     path = path_with(2e-3)
-    assert model.misread_probability(path, "normal", 1010.0, 1e-3, 0) == pytest.approx(0.5)
-    assert model.misread_probability(path, "normal", 990.0, 1e-3, 0) == pytest.approx(3.1671e-5, rel=1e-4)
-    assert model.misread_probability(path_with(-2e-3), "normal", 990.0, 1e-3, 0) == pytest.approx(0.5)
+    assert model.die_misread_fraction(path, "normal", 1010.0, 1e-3, 0) == pytest.approx(0.5)
+    assert model.die_misread_fraction(path, "normal", 990.0, 1e-3, 0) == pytest.approx(3.1671e-5, rel=1e-4)
+    assert model.die_misread_fraction(path_with(-2e-3), "normal", 990.0, 1e-3, 0) == pytest.approx(0.5)
 
 
-def test_log_of_misread_matches_where_both_are_finite_and_guard_band_inverts_it():
+def test_die_guard_band_inverts_the_fraction_and_its_log_matches():
     path = path_with()
-    assert float(model.misread_log10(path, "margin_intact", 520.0, 1e-3, 0)) == pytest.approx(
-        math.log10(model.misread_probability(path, "margin_intact", 520.0, 1e-3, 0)))
-    band = model.guard_band(path, "normal", 1e-3, 0, 1e-9)
+    assert float(model.die_misread_log10(path, "margin_intact", 520.0, 1e-3, 0)) == pytest.approx(
+        math.log10(model.die_misread_fraction(path, "margin_intact", 520.0, 1e-3, 0)))
+    band = model.die_guard_band(path, "normal", 1e-3, 0, 1e-9)
     assert band == pytest.approx(5.998 * 5, rel=1e-3)
-    assert model.misread_probability(path, "normal", 1000 + band, 1e-3, 0) == pytest.approx(1e-9, rel=1e-6)
+    assert model.die_misread_fraction(path, "normal", 1000 + band, 1e-3, 0) == pytest.approx(1e-9, rel=1e-6)
 
 
 def test_zero_spread_is_refused():
     with pytest.raises(model.ModelError):
-        model.misread_probability(path_with(), "normal", 1000.0, 0, 0)
+        model.die_misread_fraction(path_with(), "normal", 1000.0, 0, 0)
+
+
+# MISREAD AT EACH READ ON ONE DIE
+def norm_tail_log10(distance):
+    """log10 Phi(-distance) far out, where Phi underflows, from the first terms of its asymptotic series."""
+    return (-distance ** 2 / 2 - math.log(distance * math.sqrt(2 * math.pi)) + math.log(1 - 1 / distance ** 2)) / math.log(10)
+
+
+# A die 3 sigma out, sigma 1 mV, sees noise of 0.1 mV. A fuse 16 ohm above the trip has a margin
+# of 3.2 mV, 0.2 mV past that die's own trip.
+def test_an_offset_against_the_margin_leaves_noise_alone_to_cover_the_rest():
+    path = path_with()
+    assert model.read_misread_probability(path, "normal", 1016.0, 3e-3, 0.1e-3) == pytest.approx(0.0227501, rel=1e-4)
+    assert model.read_misread_probability(path, "normal", 984.0, -3e-3, 0.1e-3) == pytest.approx(0.0227501, rel=1e-4)
+    # a die exactly at its own trip misreads every other read
+    assert model.read_misread_probability(path, "normal", 1015.0, 3e-3, 0.1e-3) == pytest.approx(0.5)
+
+
+def test_the_same_offset_with_the_margin_keeps_the_fuse_far_from_a_misread():
+    path = path_with()
+    assert float(model.read_misread_log10(path, "normal", 984.0, 3e-3, 0.1e-3)) == pytest.approx(
+        norm_tail_log10(62.0), rel=1e-6)
+    assert float(model.read_misread_log10(path, "normal", 1016.0, -3e-3, 0.1e-3)) < -800
+
+
+def test_the_offset_does_not_widen_the_noise_of_a_read():
+    # the root-sum-square of 3 and 0.1 mV would give 0.46 here, not 0.023
+    path = path_with()
+    assert model.read_misread_probability(path, "normal", 1016.0, 3e-3, 0.1e-3) < 0.03
+    assert model.read_misread_probability(path, "normal", 1016.0, 3e-3, 0.2e-3) == pytest.approx(0.158655, rel=1e-4)
+
+
+def test_a_die_inside_its_offset_misreads_at_almost_every_read():
+    path = path_with()
+    assert model.read_misread_probability(path, "normal", 1010.0, 3e-3, 0.1e-3) > 1 - 1e-9
+    assert model.read_misread_probability(path, "margin_blown", 2010.0, 3e-3, 0.1e-3) > 1 - 1e-9
+
+
+def test_read_guard_band_inverts_the_probability():
+    path = path_with()
+    band = model.read_guard_band(path, "normal", -3e-3, 0.1e-3, 1e-9)
+    assert band == pytest.approx(15.0 + 5.998 * 0.5, rel=1e-4)
+    assert model.read_misread_probability(path, "normal", 1000 - band, -3e-3, 0.1e-3) == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_a_read_without_noise_is_refused():
+    with pytest.raises(model.ModelError):
+        model.read_misread_probability(path_with(), "normal", 1010.0, 3e-3, 0.0)
 
 
 # BENCH READERS
