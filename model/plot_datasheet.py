@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ import fs_model as model  # noqa: E402
 CORNERS = ("slow", "tt", "fast")
 STYLE = {"slow": ("tab:blue", "s"), "tt": ("black", "o"), "fast": ("tab:red", "^")}
 MODE_NAMES = {"margin_intact": "margin-intact", "normal": "normal", "margin_blown": "margin-blown"}
+DIE_SIGMAS = 3
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -65,6 +67,56 @@ def read_path(figures):
         raise PlotFailed(f"the model bench printed no {error}") from error
 
 
+def sample_counts(values_csv, row):
+    """{corner: (samples, sigma)} of a sigma row, from its places such as 'fast, sigma of 30 samples'."""
+    counts = {}
+    with open(values_csv, newline="") as stream:
+        for record in csv.DictReader(stream):
+            if record["row"] != row:
+                continue
+            match = re.fullmatch(r"(\w+), sigma of (\d+) samples", record["where"].strip())
+            if not match:
+                raise PlotFailed(f"{row}: can't read the place '{record['where']}'")
+            counts[match[1]] = (int(match[2]), float(record["value"]))
+    if not counts:
+        raise PlotFailed(f"{values_csv} holds no value of {row}")
+    return counts
+
+
+def printed_once(text, name):
+    """The one number printed as 'name = number'; a second value or any other word fails."""
+    lines = [line for line in text.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
+    values = [float(match[2]) for line in lines if (match := FIGURE.match(line))]
+    if len(lines) != 1 or len(values) != 1:
+        raise PlotFailed(f"{name} is printed {len(lines)} times, {len(values)} as a number")
+    return values[0]
+
+
+def sample_offsets(spec):
+    """{corner: offset_mv of every sample}, from the offset bench's run folders of offset_sigma.
+    Each sample's sigma must come back to the row's own, so the samples read are those it judged."""
+    offsets = {}
+    for corner, (count, row_sigma) in sample_counts(spec / "values.csv", "offset_sigma").items():
+        values = []
+        for sample in range(1, count + 1):
+            log = spec / "offset" / f"{corner}_sample_{sample}" / "run.log"
+            if not log.is_file():
+                raise PlotFailed(f"{log} is missing")
+            try:
+                values.append(printed_once(log.read_text(errors="replace"), "offset_mv"))
+            except PlotFailed as error:
+                raise PlotFailed(f"{log}: {error}") from error
+        if count < 2 or not math.isclose(np.std(values, ddof=1), row_sigma, rel_tol=1e-6, abs_tol=1e-9):
+            raise PlotFailed(f"the {count} samples at {corner} don't give offset_sigma's {row_sigma:.6g} mV")
+        offsets[corner] = np.array(values)
+    return offsets
+
+
+def worst_corner(offsets):
+    """The corner whose samples have the largest sigma."""
+    return max(offsets, key=lambda corner: np.std(offsets[corner], ddof=1))
+
+
 # CURVES
 def plot_trip_temperature(spec, output, plt):
     points = row_points(spec / "values.csv", "trip_ohm_temperature")
@@ -84,8 +136,8 @@ def plot_trip_temperature(spec, output, plt):
 
 
 def plot_misread(spec, output, plt):
-    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=120)
-    resistance = np.linspace(300, 2600, 2000)
+    figure, (dies, reads) = plt.subplots(1, 2, figsize=(9.6, 3.6), dpi=120, sharey=True)
+    resistance = np.linspace(300, 2600, 23001)
     for corner in CORNERS:
         log = spec / "model" / corner / "command.log"
         if not log.is_file():
@@ -93,18 +145,45 @@ def plot_misread(spec, output, plt):
         path, sigma, noise = read_path(command_figures(log.read_text()))
         color, _ = STYLE[corner]
         for mode, tap in model.TAPS.items():
-            probability = 10 ** model.misread_log10(path, mode, resistance, sigma[tap], noise)
+            against = DIE_SIGMAS * sigma[tap] * np.sign(model.read_margin(path, mode, resistance))
             label = corner if mode == "normal" else None
-            axes.semilogy(resistance, probability, color=color, label=label, linewidth=1)
-    for fuse in (700, 1500):
-        axes.axvline(fuse, color="gray", linestyle=":", linewidth=0.8)
-    axes.set_ylim(1e-12, 1)
-    axes.set_xlabel("Fuse resistance (ohm)")
-    axes.set_ylabel("Misread probability")
-    axes.set_title("Model: misread at the 0.5, 1 and 2 kOhm trips", fontsize=9)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=8)
+            dies.semilogy(resistance, 10 ** model.die_misread_log10(path, mode, resistance, sigma[tap], noise),
+                          color=color, label=label, linewidth=1)
+            reads.semilogy(resistance, 10 ** model.read_misread_log10(path, mode, resistance, against, noise),
+                           color=color, label=label, linewidth=1)
+    for axes in (dies, reads):
+        for fuse in (700, 1500):
+            axes.axvline(fuse, color="gray", linestyle=":", linewidth=0.8)
+        axes.set_ylim(1e-12, 2)
+        axes.set_xlabel("Fuse resistance (ohm)")
+        axes.grid(alpha=0.3, which="both")
+        axes.legend(fontsize=8)
+    dies.set_ylabel("Misread probability")
+    dies.set_title("Model: share of dies that misread (offset and noise)", fontsize=9)
+    reads.set_title(f"Model: misread per read, die at {DIE_SIGMAS} sigma offset (noise)", fontsize=9)
     save(figure, output, spec)
+
+
+def plot_offset_histogram(spec, output, plt):
+    offsets = sample_offsets(spec)
+    corner = worst_corner(offsets)
+    values = offsets[corner]
+    mean, sigma = values.mean(), np.std(values, ddof=1)
+    figure, axes = plt.subplots(figsize=(5.2, 3.4), dpi=120)
+    edges = np.arange(math.floor(values.min() * 2) / 2, values.max() + 0.5, 0.5)
+    axes.hist(values, bins=edges, color=STYLE[corner][0], alpha=0.7, edgecolor="black", linewidth=0.6)
+    axes.axvline(mean, color="black", linewidth=1)
+    axes.text(0.02, 0.96, f"{corner}, {values.size} samples\nmean {mean:.2f} mV\nsigma {sigma:.2f} mV",
+              transform=axes.transAxes, va="top", fontsize=8)
+    axes.set_xlabel("Input-referred offset at the normal tap (mV)")
+    axes.set_ylabel("Samples")
+    axes.set_title(f"Offset at the worst corner, {corner} (transistors, extracted core)", fontsize=9)
+    axes.grid(alpha=0.3)
+    save(figure, output, spec)
+
+
+PLOTS = {"trip_temperature": plot_trip_temperature, "misread": plot_misread,
+         "offset_histogram": plot_offset_histogram}
 
 
 def save(figure, output, spec):
@@ -116,13 +195,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the run's spec folder, build/signoff/fusesense/spec")
     parser.add_argument("folder", type=Path, help="where the PNG files go")
+    parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS), help="draw only these")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     try:
-        plot_trip_temperature(args.spec, args.folder / "trip_temperature.png", plt)
-        plot_misread(args.spec, args.folder / "misread.png", plt)
+        for name in args.only:
+            PLOTS[name](args.spec, args.folder / f"{name}.png", plt)
     except (PlotFailed, OSError, model.ModelError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,11 @@
 """Readers of the datasheet's plot script against known and bad run figures."""
 
+import math
+import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,3 +46,80 @@ def test_a_log_without_figures_or_missing_one_fails():
     del figures["vos_t1k_mv"]
     with pytest.raises(plots.PlotFailed):
         plots.read_path(figures)
+
+
+# OFFSET HISTOGRAM
+# Four samples a corner: tt -1, 1, -1, 1 mV; slow 0.5 to 3.5 mV; fast -2, 1, 3, 0 mV
+OFFSET_SPEC = CASES / "offset_spec"
+
+
+def offset_copy(tmp_path):
+    spec = tmp_path / "spec"
+    shutil.copytree(OFFSET_SPEC, spec)
+    return spec
+
+
+def test_offsets_are_read_from_every_sample_folder():
+    offsets = plots.sample_offsets(OFFSET_SPEC)
+    assert offsets["tt"].tolist() == [-1.0, 1.0, -1.0, 1.0]
+    assert offsets["fast"].tolist() == [-2.0, 1.0, 3.0, 0.0]
+
+
+def test_the_worst_corner_has_the_largest_sigma():
+    offsets = plots.sample_offsets(OFFSET_SPEC)
+    corner = plots.worst_corner(offsets)
+    assert corner == "fast"
+    assert offsets[corner].mean() == pytest.approx(0.5)
+    assert np.std(offsets[corner], ddof=1) == pytest.approx(math.sqrt(13 / 3))
+
+
+def test_the_worst_corner_follows_the_data_in_either_order():
+    narrow, wide = np.array([-1.0, 1.0, 0.0]), np.array([-3.0, 3.0, 0.0])
+    assert plots.worst_corner({"tt": narrow, "fast": wide}) == "fast"
+    assert plots.worst_corner({"tt": wide, "fast": narrow}) == "tt"
+    assert plots.worst_corner({"fast": narrow, "tt": wide}) == "tt"
+    assert plots.worst_corner({"fast": wide, "tt": narrow}) == "fast"
+
+
+def test_a_missing_sample_fails(tmp_path):
+    spec = offset_copy(tmp_path)
+    shutil.rmtree(spec / "offset" / "slow_sample_2")
+    with pytest.raises(plots.PlotFailed, match="missing"):
+        plots.sample_offsets(spec)
+
+
+@pytest.mark.parametrize("change", ["none", "twice", "absent", "other_value"])
+def test_a_garbled_sample_fails(tmp_path, change):
+    spec = offset_copy(tmp_path)
+    log = spec / "offset" / "fast_sample_3" / "run.log"
+    if change == "none":
+        shutil.copy(CASES / "offset_none.log", log)
+    elif change == "twice":
+        log.write_text(log.read_text() + "offset_mv = 3\n")
+    elif change == "absent":
+        log.write_text(log.read_text().replace("offset_mv = 3\n", ""))
+    else:
+        log.write_text(log.read_text().replace("offset_mv = 3\n", "offset_mv = 1.5\n"))
+    with pytest.raises(plots.PlotFailed):
+        plots.sample_offsets(spec)
+
+
+def test_a_garbled_sample_count_fails(tmp_path):
+    spec = offset_copy(tmp_path)
+    values = spec / "values.csv"
+    values.write_text(values.read_text().replace("sigma of 4 samples", "sigma of four samples"))
+    with pytest.raises(plots.PlotFailed):
+        plots.sample_offsets(spec)
+
+
+def test_the_histogram_and_the_misread_panels_are_drawn(tmp_path):
+    spec = offset_copy(tmp_path)
+    for corner in plots.CORNERS:
+        (spec / "model" / corner).mkdir(parents=True)
+        shutil.copy(CASES / "command.log", spec / "model" / corner / "command.log")
+    assert plots.main([str(spec), str(tmp_path), "--only", "offset_histogram", "misread"]) == 0
+    assert (tmp_path / "offset_histogram.png").stat().st_size > 0
+    assert (tmp_path / "misread.png").stat().st_size > 0
+    assert not (tmp_path / "trip_temperature.png").exists()
+    shutil.rmtree(spec / "offset" / "tt_sample_1")
+    assert plots.main([str(spec), str(tmp_path), "--only", "offset_histogram"]) == 1
