@@ -160,7 +160,7 @@ def plot_misread(spec, output, plt):
         axes.legend(fontsize=8)
     dies.set_ylabel("Misread probability")
     dies.set_title("Model: share of dies that misread (offset and noise)", fontsize=9)
-    reads.set_title(f"Model: misread per read, die at {DIE_SIGMAS} sigma offset (noise)", fontsize=9)
+    reads.set_title(f"Model: misread per read, die {DIE_SIGMAS} sigma out (noise alone)", fontsize=9)
     save(figure, output, spec)
 
 
