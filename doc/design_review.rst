@@ -35,7 +35,10 @@ exactly that.
      - Read-time row measured a timing the IP never runs
      - Strobe one cycle after select, 25 MHz nominal clock. ``tread`` runs the sequencer in
        d_cosim and bisects the clock period.
-     - ``tread`` at slow, -40 and 125 C, in CI.
+     - ``tread`` at slow, -40 and 125 C, in CI. The project row ``select_to_strobe`` holds the
+       ``cosim`` bench's select-to-strobe time through the sequencer's buffers at 30 to 45 ns (30 ns
+       is the ``recovery_settle`` limit) at tt, slow and fast. Its first run, with ``signoff sim``
+       on commit 5107411, gave 40.18 to 40.41 ns.
    * - DR3
      - R(t1k) computed with the nominal 100 uA drops ilad's error and adds the reference's.
      - Trip row figure wrong
@@ -64,7 +67,11 @@ exactly that.
      - A pfet_01v8 latch pair integrates below threshold at the load's V_GS at ss, -40 C.
      - Read time and function at slow, -40 C
      - Latch input pair in pfet_01v8_lvt.
-     - ``latch`` at slow, -40 C (1 mV decided within 5 ns); ``tread`` at slow, -40 C.
+     - The project rows ``latch_decide`` (at most 5 ns), ``latch_sign_positive`` and
+       ``latch_sign_negative`` hold the ``latch`` bench's decisions of +1 mV and -1 mV at tt, slow
+       (ss, 1.62 V, -40 C) and fast, on the latch's schematic. Their first run, with ``signoff sim``
+       on commit 5107411, gave 1.90 ns at slow and q right at every corner. ``tread`` at slow,
+       -40 C.
    * - DR7
      - A pfet_01v8 preamp pair starves its tail at the margin-blown common mode at slow.
      - Margin-blown reads at slow
@@ -142,7 +149,9 @@ exactly that.
        ``tread`` checks bits 0 to 7.
      - ``tread`` reads pattern C (pattern A with 1.5 kOhm at f0) in all three modes, so the weak
        fuse at f0 must read 0 in margin-blown mode, from the state left by the wake, at the
-       shortest period.
+       shortest period. The project row ``select_wake`` holds s0 high from en rising to the first
+       strobe, at least 600 ns later, through the sequencer's buffers (``cosim`` bench, tt, slow
+       and fast).
    * - R3-1
      - ``top`` and ``tread`` are command benches, whose netlist signoff builds from their ``cell``
        lists only, while ``reads.py`` inlines ``fs_readpath.spice`` with the schematic

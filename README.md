@@ -74,6 +74,11 @@ Rows of the project's own configurations, from the same run:
 | core_margin_intact_offset | -3.6 to 3.6 mV | -0.94 to 0.02 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
 | core_offset_sigma_t1k | at most 3 mV | 2.16 mV at fs, 1.62 V, 125 C, 30 samples | extracted core alone | met |
 
+The rows latch_decide, latch_sign_positive and latch_sign_negative (the latch bench, on the
+latch's schematic) and select_to_strobe and select_wake (the cosim bench) were added after that run.
+Their first run, with `signoff sim` on commit 5107411, met every one of them at tt, slow and fast,
+and the datasheet gives its figures and commands.
+
 The planted faults were all caught in that run: a margin-intact tap switch left on t2k fails
 margin_intact (+100 %), a ladder-current unit left unconnected moves the model's own trip error to
 -20.8 to -21.3 % and fails model_trip_error, mode 10 decoded to the normal tap gives 2666 failed
@@ -87,8 +92,10 @@ gives fs_core.
 
 The model's parameters come from block decks that its bench runs at each corner, and every model
 figure is labelled as the model's; its noise figure is an estimate from `.noise`. The datasheet
-(`doc/datasheet.md`) holds the model's figures beside the transistors', the curves of trip against
-temperature and of misread probability against fuse resistance, and the sequencer's results.
+(`doc/datasheet.md`) holds the model's figures beside the transistors', the curve of trip against
+temperature, the offset histogram at the worst corner, the model's curves of misread against fuse
+resistance (the share of dies, and the probability at each read on a die 3 sigma out), and the
+sequencer's results.
 
 The crossings of process, supply, temperature and passives (`make crossings`, outside CI) are in
 `doc/crossings.md`. Every point meets its rows with the present load mirror, and fs at 1.62 V and

@@ -101,6 +101,35 @@ The normal trip at nominal matching, on transistors with the extracted core, fro
 `trip_ohm_temperature` of the same run. It rises by 8 to 9 % from -40 to 125 C, with the
 res_high_po ladder.
 
+### Offset at the worst corner
+
+![Offset at the worst corner](offset_histogram.png)
+
+The input-referred offset at the normal tap (offset_mv) of every sample of the row offset_sigma at
+the corner with the largest sigma, on transistors with the extracted core. `make plots` picks the
+corner from the samples and checks that they give the row's own sigma. The picture is from
+`signoff sim signoff/fusesense.toml offset --corner tt,slow,fast --samples 30 -j 2 --out
+build/signoff/offset_corners` on commit ceeafe4, drawn by `build/venv/bin/python
+model/plot_datasheet.py build/signoff/offset_corners/spec doc --only offset_histogram` on commit
+b0ba1b8. There fast has the largest sigma, 1.49 mV over 30 samples with a mean of 0.31 mV, against
+1.46 mV at tt and 1.44 mV at slow, as in the CI run of c6d20c7.
+
+### Latch and sequencer outputs
+
+The latch bench decides +1 mV and then -1 mV at the preamp's output common mode, on the latch's
+schematic. The cosim bench runs the sequencer's RTL behind the kit's buffers and the read path's
+loads, with q from a source, and times its outputs at 25 MHz. Their rows were added after the CI
+run of c6d20c7, and the figures below are from `signoff sim signoff/fusesense.toml latch --corner
+tt,slow,fast -j 2 --out build/signoff/latch_rows` and the same command for cosim (`--out
+build/signoff/cosim_rows`), both on commit 5107411.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| latch_decide | at most 5 | 0.71 | 1.90 | 0.49 | ns |
+| latch_sign_positive, latch_sign_negative | q = 1, q = 0 | 1, 0 | 1, 0 | 1, 0 | |
+| select_to_strobe | 30 to 45 | 40.29 | 40.41 | 40.18 | ns |
+| select_wake | 1 | 1 | 1 | 1 | |
+
 ## Sequencer
 
 | Check | Result | Run |
@@ -118,8 +147,9 @@ parasitics with one nominal rule set for both corners, and its fast library is a
 ## Error and noise model
 
 `model/fs_model.py` predicts the trips, the margin errors, the offset sigma from the split budget,
-the ladder's matching and the misread probability. The model bench (`benches/model.py`) takes its
-parameters from block decks run at each corner through signoff's netlist, with the extracted core:
+the ladder's matching, the share of dies that misread a fuse and the misread probability at each
+read on one die. The model bench (`benches/model.py`) takes its parameters from block decks run at
+each corner through signoff's netlist, with the extracted core:
 the mirror's currents at each mode's bitline trip level, the tap and switch resistances at those
 currents, the comparator's systematic offset at each tap, and the preamp's noise from `.noise`.
 gm1, gm3 and I_D/gm1 come from the schematic preamp, whose devices LVS matches to the drawing. Every
@@ -137,7 +167,8 @@ figure in this section is the model's unless it says otherwise.
 | Ladder ratio sigma, model | 0.179 | 0.178 | 0.180 | % |
 | Ladder ratio sigma, Monte Carlo, extracted core | 0.186 | 0.187 | 0.183 | % |
 | Input noise, estimate from `.noise`, 1 kHz to 10 GHz | 56 | 51 | 64 | uV rms |
-| Distance from the normal trip at a misread probability of 1e-9 | 38.5 | 38.2 | 37.4 | Ohm |
+| Distance from the normal trip beyond which fewer than 1e-9 of dies misread | 38.5 | 38.2 | 37.4 | Ohm |
+| Distance from the normal trip beyond which a die 3 sigma out misreads less than once in 1e9 reads | 20.9 | 20.6 | 20.6 | Ohm |
 
 The split leaves out every latch device but its input pair, which is why the Monte Carlo stays
 0.16 to 0.21 mV above it. The kit draws no beta mismatch, so the beta term is zero in both.
@@ -150,7 +181,25 @@ run is 0.99 of 4kT(R_t2k + R_dmy), so the poly resistors are noisy there.
 
 ![Misread probability against fuse resistance](misread.png)
 
-The model's misread probability against fuse resistance in each mode, at each corner,
-P = Phi(-|I_F (R + R_sw) - I_L (R_tap + R_dmy) - V_os| / sqrt(sigma_os^2 + sigma_n^2)). A fuse
-more than about 40 Ohm from its trip misreads less often than once in 1e9 reads, so the 700 Ohm
-and 1.5 kOhm fuses of the test patterns (dotted) sit far outside every curve.
+The comparator's offset is drawn once on a die, and its noise is new at every read, so the model
+gives two misread curves against fuse resistance, in each mode at each corner. Both use the margin
+at nominal matching, m = I_F (R + R_sw) - I_L (R_tap + R_dmy) - V_os.
+
+- Share of dies that misread the fuse at a read, from offset and noise together (left):
+  P_die = Phi(-|m| / sqrt(sigma_os^2 + sigma_n^2)).
+- Misread probability at each read on one die with offset v, from noise alone (right):
+  P_read = Phi(-(|m| - sign(m) v) / sigma_n). The curve takes v at 3 sigma of the model's offset,
+  on the side that works against the margin.
+
+Fewer than one die in 1e9 misreads a fuse more than 37 to 39 Ohm from the normal trip. On a die
+whose offset is 3 sigma against the margin, a fuse within about 19 Ohm of the normal trip is misread
+at almost every read, and one more than 20.6 to 20.9 Ohm away is misread less often than once in
+1e9 reads. The per-read curve falls from 1 to 1e-9 within 2 Ohm, since the noise (51 to 64 uV) is
+about 0.3 Ohm of fuse at 200 uA. The 700 Ohm and 1.5 kOhm fuses of the test patterns (dotted) sit
+far outside every curve.
+
+The per-read guard band and the picture are from `signoff sim signoff/fusesense.toml model
+--corner tt,slow,fast -j 2 --out build/signoff/model_corners` on commit 5107411, drawn by
+`build/venv/bin/python model/plot_datasheet.py build/signoff/model_corners/spec doc --only misread`
+on commit b0ba1b8. Every other model figure in the table is from the CI run of c6d20c7, and that
+run and this one give the same values for them.
