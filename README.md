@@ -77,7 +77,8 @@ Rows of the project's own configurations, from the same run:
 The rows latch_decide, latch_sign_positive and latch_sign_negative (the latch bench, on the
 latch's schematic) and select_to_strobe and select_wake (the cosim bench) were added after that run.
 Their first run, with `signoff sim` on commit 5107411, met every one of them at tt, slow and fast,
-and the datasheet gives its figures and commands.
+and the datasheet gives its figures and commands. `signoff run signoff/fusesense.toml --only spec
+-j 2` on commit e7e111d passed all 31 spec items with them, and ran every bench but bias.
 
 The planted faults were all caught in that run: a margin-intact tap switch left on t2k fails
 margin_intact (+100 %), a ladder-current unit left unconnected moves the model's own trip error to

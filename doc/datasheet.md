@@ -112,7 +112,9 @@ corner from the samples and checks that they give the row's own sigma. The pictu
 build/signoff/offset_corners` on commit ceeafe4, drawn by `build/venv/bin/python
 model/plot_datasheet.py build/signoff/offset_corners/spec doc --only offset_histogram` on commit
 b0ba1b8. There fast has the largest sigma, 1.49 mV over 30 samples with a mean of 0.31 mV, against
-1.46 mV at tt and 1.44 mV at slow, as in the CI run of c6d20c7.
+1.46 mV at tt and 1.44 mV at slow, as in the CI run of c6d20c7. `signoff run
+signoff/fusesense.toml --only spec -j 2` on commit e7e111d (every spec row met) gave the same
+samples, and the plot script draws the same histogram from it.
 
 ### Latch and sequencer outputs
 
@@ -121,7 +123,8 @@ schematic. The cosim bench runs the sequencer's RTL behind the kit's buffers and
 loads, with q from a source, and times its outputs at 25 MHz. Their rows were added after the CI
 run of c6d20c7, and the figures below are from `signoff sim signoff/fusesense.toml latch --corner
 tt,slow,fast -j 2 --out build/signoff/latch_rows` and the same command for cosim (`--out
-build/signoff/cosim_rows`), both on commit 5107411.
+build/signoff/cosim_rows`), both on commit 5107411. The spec run of e7e111d gave the same
+values.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
@@ -202,4 +205,5 @@ The per-read guard band and the picture are from `signoff sim signoff/fusesense.
 --corner tt,slow,fast -j 2 --out build/signoff/model_corners` on commit 5107411, drawn by
 `build/venv/bin/python model/plot_datasheet.py build/signoff/model_corners/spec doc --only misread`
 on commit b0ba1b8. Every other model figure in the table is from the CI run of c6d20c7, and that
-run and this one give the same values for them.
+run and this one give the same values for them. The spec run of e7e111d gave the same guard
+bands, and the plot script draws the same curves from it.
