@@ -94,9 +94,14 @@ exactly that.
    * - DR9
      - en pulled pb to vdd, and waking took about 0.5 us.
      - First bit after wake at slow
-     - en pulls only the output cascode gates; pb stays biased; 16 wake cycles.
-     - ``bias`` prints ``wake_ns`` (70 ns at slow, at most 199 ns over the crossings run);
-       ``top`` reads bit 0 after the wake at every corner.
+     - en pulls only the output cascode gates and, since R4-5, the preamp's tail gate; pb stays
+       biased; 16 wake cycles.
+     - The project row ``bias_wake`` holds the ``bias`` bench's wake (fuse current within 0.1 %
+       and the preamp's tail within 1 % of settled) at 640 ns, the 16 wake cycles at 25 MHz, at tt,
+       slow and fast. Its first run (``signoff sim signoff/fusesense.toml bias --corner
+       tt,slow,fast`` on commit 3035e09, schematic) gave 258, 243 and 181 ns; over the crossings the
+       slowest is fs_cold, 586 ns (``doc/crossings.md``). ``top`` reads bit 0 after the wake at
+       every corner.
    * - DR10
      - The offset split assumed gm3/gm1 = 0.5, at the weak-inversion limit; the kit draws no beta
        mismatch.
