@@ -238,3 +238,22 @@ exactly that.
      - None needed in the design.
      - ``tests/faults/mode10_normal_tap.patch``, a ``[[fault]]`` of ``signoff/fusesense.toml`` on
        ``logic_bench``, in CI.
+   * - R4-5
+     - After done the read path drew the preamp's tail current besides I_REF, because pb stays
+       biased while en is low (DR9) and the tail sat on pb. Gating pb itself would bring back
+       DR9's slow wake.
+     - Idle current for the life of the chip
+     - The tail takes its gate from pt, which a transmission gate in the mirror passes from pb
+       while en is high and a pull-up holds at vdd while en is low, beside pco's.
+     - The project row ``idle_current`` (``idle`` bench, read path after a strobed read, supply
+       less I_REF 1.5 us after en falls, at most 2 uA) at tt, slow and fast in CI; its first run
+       (``signoff sim signoff/fusesense.toml idle --corner tt,slow,fast`` on commit 5eb0907,
+       extracted core) gave 0.02, 0.02 and 0.97 uA. ``bias_wake`` (DR9), ``top`` and ``tread``
+       show the wake at every corner.
+   * - F-5
+     - The core's tail-gate pin wired to the mirror's pb instead of pt. Both carry the same
+       voltage while en is high, so every read, trip and offset row still passes.
+     - Idle current back to the tail's 40 uA
+     - None needed in the design.
+     - ``tests/faults/tail_gate_left_out.patch``, a ``[[fault]]`` of ``signoff/fusesense.toml``
+       on ``idle_current``, in CI (42.5 uA at tt when first run on a copy).
