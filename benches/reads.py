@@ -13,13 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 # PATTERNS AND MODES
 PATTERN_A = (150, 4000, 1500, 700, 1500, 150, 700, 4000)
 PATTERN_B = (4000, 150, 1500, 4000, 700, 150, 700, 1500)
-PATTERN_C = (1500, 4000, 1500, 700, 1500, 150, 700, 4000)  # pattern A with the weak fuse at f0
 MODE_PINS = {"normal": (0, 0), "margin_blown": (0, 1), "margin_intact": (1, 0), "reserved": (1, 1)}
 NOMINAL_TRIP = {"normal": 1000, "margin_blown": 2000, "margin_intact": 500, "reserved": 1000}
 EXPECTED = {("a", "normal"): 0x96, ("a", "margin_blown"): 0x82, ("a", "margin_intact"): 0xDE,
-            ("b", "reserved"): 0x8D, ("c", "normal"): 0x97, ("c", "margin_blown"): 0x82,
-            ("c", "margin_intact"): 0xDF}
-PATTERNS = {"a": PATTERN_A, "b": PATTERN_B, "c": PATTERN_C}
+            ("b", "reserved"): 0x8D}
+PATTERNS = {"a": PATTERN_A, "b": PATTERN_B}
 
 # SEQUENCER TIMING, IN CLOCK EDGES FROM THE FIRST
 # A read takes 41 cycles from release to release. Bit i's slot opens at edge 22 + 2i, its strobe
@@ -40,7 +38,12 @@ class ReadFailed(Exception):
 
 
 def expected_word(pattern, mode):
-    return sum(1 << bit for bit, ohms in enumerate(pattern) if ohms > NOMINAL_TRIP[mode])
+    return word_above(pattern, NOMINAL_TRIP[mode])
+
+
+def word_above(pattern, trip):
+    """The word that a pattern reads with a trip of trip ohms, fuse 0 in bit 0."""
+    return sum(1 << bit for bit, ohms in enumerate(pattern) if ohms > trip)
 
 
 def word_from_levels(levels, half):
@@ -139,23 +142,30 @@ def read_log(text):
     return values, failed
 
 
-def outcome(values, reads, pattern_name, tclk):
-    """Words, bit errors and select-to-q times of one power-up."""
+def expected_words(pattern_name, reads):
+    """Expected words of a named pattern, checked against the nominal trips."""
+    words = []
+    for mode in reads:
+        expected = EXPECTED[(pattern_name, mode)]
+        if expected != expected_word(PATTERNS[pattern_name], mode):
+            raise ReadFailed(f"expected word of pattern {pattern_name} in {mode} disagrees with the trips")
+        words.append(expected)
+    return words
+
+
+def outcome(values, expected, tclk):
+    """Words, bit errors and select-to-q times of one power-up, one expected word a read."""
     result = {"words": [], "errors": 0, "read_ns": [], "idd_ua": None}
     if "idd_read" in values:
         result["idd_ua"] = -values["idd_read"] * 1e6
-    pattern = PATTERNS[pattern_name]
-    for read, mode in enumerate(reads):
+    for read, wanted_word in enumerate(expected):
         wanted = [f"level{read}", f"done{read}"] + [f"shadow{read}_{bit}" for bit in range(8)]
         if missing := [name for name in wanted if name not in values]:
             raise ReadFailed(f"measures missing from the log: {', '.join(missing)}")
         half = values[f"level{read}"] / 2
         word = word_from_levels([values[f"shadow{read}_{bit}"] for bit in range(8)], half)
-        expected = EXPECTED[(pattern_name, mode)]
-        if expected != expected_word(pattern, mode):
-            raise ReadFailed(f"expected word of pattern {pattern_name} in {mode} disagrees with the trips")
         result["words"].append(word)
-        result["errors"] += bit_errors(word, expected, values[f"done{read}"] > half)
+        result["errors"] += bit_errors(word, wanted_word, values[f"done{read}"] > half)
         result["read_ns"] += select_to_q(values, read, tclk)
     return result
 
@@ -172,32 +182,91 @@ def select_to_q(values, read, tclk):
     return times
 
 
-def simulate(folder, name, reads, pattern_name, tclk):
+def run_deck(folder, name, text):
+    """Runs one deck in its own folder and returns its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    link_sequencer(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads,
-                              PATTERNS[pattern_name], tclk, name))
+    deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
     if done.returncode:
         raise ReadFailed(f"ngspice exited {done.returncode}; see {log}")
-    values, _ = read_log(text)
-    return outcome(values, reads, pattern_name, tclk)
+    return log.read_text(errors="replace")
+
+
+def simulate(folder, name, reads, pattern, expected, tclk):
+    folder.mkdir(parents=True, exist_ok=True)
+    link_sequencer(folder)
+    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads, pattern, tclk, name)
+    values, _ = read_log(run_deck(folder, name, text))
+    return outcome(values, expected, tclk)
+
+
+# STATIC TRIPS
+STATIC_FIGURES = {"normal": "static_normal_ohm", "margin_blown": "static_mb_ohm", "margin_intact": "static_mi_ohm"}
+
+
+def static_deck_text(header, netlist):
+    """One strobe a fuse value, select settled in the operating point, as in the seqtrip bench."""
+    return "\n".join(["fusesense static trips", f'.include "{header}"', f'.include "{netlist}"',
+                      inlined(ROOT / "benches/trips.inc", defined(Path(netlist).read_text())), ".end"]) + "\n"
+
+
+def trips_from(values):
+    """Static trip of each mode in ohms; a search that stayed at its bracket's end prints 0."""
+    trips = {}
+    for mode, name in STATIC_FIGURES.items():
+        trip = values.get(name)
+        if trip is None or trip <= 0:
+            raise ReadFailed(f"no static trip for {mode}")
+        trips[mode] = trip
+    return trips
+
+
+def static_trips(folder):
+    text = static_deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    values, _ = read_log(run_deck(folder, "static", text))
+    return trips_from(values)
+
+
+# NEAR-TRIP PATTERNS
+# 0.97 T follows a 4 kOhm fuse and 1.03 T a 150 Ohm fuse, the largest opposite step in each mode.
+NEAR_BELOW, NEAR_ABOVE = 0.97, 1.03
+FAR_FUSES = (150, 1500, 4000)
+
+
+def near_trip_pattern(trip):
+    """Weak fuse at f0 after the wake, then two near-trip fuses of each side."""
+    below, above = round(NEAR_BELOW * trip, 1), round(NEAR_ABOVE * trip, 1)
+    for ohms in FAR_FUSES:
+        if abs(ohms / trip - 1) <= NEAR_ABOVE - 1:
+            raise ReadFailed(f"a {ohms} ohm fuse is within 3 % of the {trip:.4g} ohm trip")
+    return (1500, 4000, below, 150, above, 4000, below, 150)
+
+
+def near_trip_reads(trips):
+    """(mode, pattern, expected word) of each mode's own power-up."""
+    runs = []
+    for mode, trip in trips.items():
+        pattern = near_trip_pattern(trip)
+        runs.append((mode, pattern, word_above(pattern, trip)))
+    return runs
 
 
 # BENCHES
 TOP_RUNS = (("a", ("normal", "margin_blown", "margin_intact")), ("b", ("reserved",)))
-TREAD_RUNS = (("c", ("normal", "margin_blown", "margin_intact")),)
+TREAD_FLOOR = 4e-9
+TREAD_CEILING = 60e-9
+TREAD_STEPS = 7
 
 
 def top(folder):
     """Pattern A in three modes, then a new power-up with pattern B in mode 11."""
     errors, lines, idd = 0, [], None
     for pattern_name, reads in TOP_RUNS:
-        result = simulate(folder / f"pattern_{pattern_name}", f"pattern_{pattern_name}", reads, pattern_name, 40e-9)
+        result = simulate(folder / f"pattern_{pattern_name}", f"pattern_{pattern_name}", reads,
+                          PATTERNS[pattern_name], expected_words(pattern_name, reads), 40e-9)
         errors += result["errors"]
         lines += [f"word_{pattern_name}_{mode} = {word}" for mode, word in zip(reads, result["words"])]
         idd = idd if idd is not None else result["idd_ua"]
@@ -206,31 +275,49 @@ def top(folder):
     return lines + [f"bit_errors = {errors}", f"idd_read_ua = {idd:.4g}"]
 
 
-def tread(folder, low=12e-9, high=60e-9, steps=6):
-    """Shortest clock period at which every bit of every read is right, by bisection."""
-    def reads_right(tclk, label):
-        outcomes = [simulate(folder / label, label, reads, pattern_name, tclk) for pattern_name, reads in TREAD_RUNS]
-        return all(result["errors"] == 0 for result in outcomes), outcomes
+def tread(folder, low=TREAD_FLOOR, high=TREAD_CEILING, steps=TREAD_STEPS):
+    """Shortest clock period at which fuses 3 % from each mode's static trip read right."""
+    trips = static_trips(folder / "static")
+    order = near_trip_reads(trips)
 
-    return bisect_period(reads_right, low, high, steps)
+    # A period fails at its first wrong read, so the mode that failed last is read first.
+    def reads_right(tclk, label):
+        outcomes = []
+        for run in list(order):
+            mode, pattern, expected = run
+            result = simulate(folder / label / mode, mode, (mode,), pattern, [expected], tclk)
+            outcomes.append(result)
+            if result["errors"]:
+                order.remove(run)
+                order.insert(0, run)
+                return False, outcomes
+        return True, outcomes
+
+    lines = [f"{STATIC_FIGURES[mode]} = {trip:.5g}" for mode, trip in trips.items()]
+    return lines + bisect_period(reads_right, low, high, steps)
 
 
 def bisect_period(reads_right, low, high, steps):
     right, outcomes = reads_right(high, "period_high")
     if not right:
         raise ReadFailed(f"bits are wrong even at a {high * 1e9:.3g} ns clock")
-    best = outcomes
+    best, floor, failed = outcomes, low, False
     for step in range(steps):
         middle = (low + high) / 2
         right, outcomes = reads_right(middle, f"period_{step}")
         if right:
             high, best = middle, outcomes
         else:
-            low = middle
+            low, failed = middle, True
     times = [time for result in best for time in result["read_ns"]]
     if not times:
         raise ReadFailed("q never moved inside a bit's slot, so no read time was seen")
-    return [f"t_clk_min_ns = {high * 1e9:.4g}", f"t_read_ns = {max(times):.4g}"]
+    if failed:
+        clock = f"t_clk_min_ns = {high * 1e9:.4g}"
+    else:
+        clock = (f"t_clk_min_ns = none: every period down to {high * 1e9:.4g} ns read right, "
+                 f"the floor of the search is {floor * 1e9:.4g} ns")
+    return [clock, f"t_read_ns = {max(times):.4g}"]
 
 
 def main(argv=None):
