@@ -42,7 +42,7 @@ xqbn2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 p
 * xeq shorts the preamp outputs from about 7 ns after clk rises, once the latch has decided, to about
 * 12 ns after clk falls. The next fuse's bitline step then starts from a balanced preamp and not from
 * the rail where the last fuse left out, with the tail and the pair's common source at their own levels.
-xeqdelay clkb eqdelay vss sky130_fd_pr__res_high_po w=0.35 l=108 $ about 105 kohm: with xeqcap, the release ends the wrong-way drift of out that a near-trip fuse shows after a blown one
+xeqdelay clkb eqdelay vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 145 kohm: with xeqcap, the release ends the wrong-way drift of out that a near-trip fuse shows after a blown one
 xeqcap vdd eqdelay vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 gate; inverted only below vdd - |V_T|, so the release is slower than the engage
 xeqinvp eq eqdelay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one small gate
 xeqinvn eq eqdelay vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xeqinvp

@@ -30,7 +30,7 @@ set size {
     latch.xqn2       {nfet_01v8          0.5   0.15  1}
     latch.xqbn1      {nfet_01v8          0.5   0.15  1}
     latch.xqbn2      {nfet_01v8          0.5   0.15  1}
-    latch.xeqdelay   {res_high_po_0p35   0.35  108   6}
+    latch.xeqdelay   {res_high_po_0p35   0.35  150   6}
     latch.xeqcap     {pfet_01v8          4     4     1}
     latch.xeqinvp    {pfet_01v8          1     0.15  1}
     latch.xeqinvn    {nfet_01v8          0.5   0.15  1}
