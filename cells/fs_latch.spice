@@ -39,10 +39,12 @@ xqbn1 qb on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 xqbn2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=2.16 ps=2.16 $ as xqn1
 
 * OUTPUT EQUALIZER
-* xeq shorts the preamp outputs from about 7 ns after clk rises, once the latch has decided, to about
-* 12 ns after clk falls. The next fuse's bitline step then starts from a balanced preamp and not from
-* the rail where the last fuse left out, with the tail and the pair's common source at their own levels.
-xeqdelay clkb eqdelay vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 145 kohm: with xeqcap, the release ends the wrong-way drift of out that a near-trip fuse shows after a blown one
+* xeq shorts the preamp outputs from shortly after clk rises, once the latch has decided, until after
+* clk falls and the next select. The next fuse's bitline step then starts from a balanced preamp and
+* not from the rail where the last fuse left out, with the tail and the pair's common source at their
+* own levels. The release sets the read time. An earlier one lets out drift the wrong way while a fuse
+* read after a 4 kohm one still settles, and a later one leaves the preamp too little time to build up.
+xeqdelay clkb eqdelay vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 145 kohm: with xeqcap, 6 to 9 ns to engage and 10 to 14 ns to release over corners
 xeqcap vdd eqdelay vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 gate; inverted only below vdd - |V_T|, so the release is slower than the engage
 xeqinvp eq eqdelay vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one small gate
 xeqinvn eq eqdelay vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xeqinvp
