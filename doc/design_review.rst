@@ -140,9 +140,9 @@ exactly that.
      - Slowest bit not measured
      - s0 rises with en and holds through the wake, so the bitline never floats up.
        ``tread`` checks bits 0 to 7.
-     - ``tread`` reads pattern C (pattern A with 1.5 kOhm at f0) in all three modes, so the weak
-       fuse at f0 must read 0 in margin-blown mode, from the state left by the wake, at the
-       shortest period.
+     - ``tread`` reads 1.5 kOhm at f0 in all three modes, so the weak fuse must read 0 in
+       margin-blown mode, from the state left by the wake, at the shortest period. Its other fuses
+       sit at 0.97 and 1.03 of each mode's static trip (read_time_stretch: attempts, "The bench").
    * - R3-1
      - ``top`` and ``tread`` are command benches, whose netlist signoff builds from their ``cell``
        lists only, while ``reads.py`` inlines ``fs_readpath.spice`` with the schematic

@@ -32,6 +32,14 @@ is schematic, so its table says so for every transistor row; the Source column b
 part is extracted. The verdicts of that run are SIGNOFF PASS for `signoff/fs_core.toml` and
 SIGNOFF PASS for `signoff/fusesense.toml`, and `signoff/pending` is empty.
 
+The two read-time rows are the exception. They come from `signoff sim signoff/fusesense.toml tread
+--corner slow --at temp=-40,125 -j 2` on commit 5ca64d3, where `tread` judges each clock period on
+fuses at 0.97 and 1.03 of each mode's static trip and the equalizer's delay resistor is 150 um long
+in place of 210 um. The same bench gives 18.61 and 19.97 ns on the circuit of c6d20c7, whose
+15.55 ns in CI was the floor of the earlier search on fuses far from the trip. CI has not run the
+150 um resistor yet. The runs made on it (seqtrip, recovery, offset at fast, top and
+`signoff/fs_core.toml`) meet every row and are listed in the read_time_stretch attempts record.
+
 | Row | Limit | Result (worst, and where) | Source | Status |
 |---|---|---|---|---|
 | function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | extracted core | met |
@@ -43,8 +51,8 @@ SIGNOFF PASS for `signoff/fusesense.toml`, and `signoff/pending` is empty.
 | trip_ohm | reported | 901.4 (fast), 997.5 (tt), 1103.3 (slow) Ohm | extracted core | reported |
 | offset_sigma | at most 3 mV | 1.44 to 1.49 mV (fast), 30 samples a corner | extracted core | met |
 | offset_sigma_stretch | at most 1.5 mV | 1.49 mV (fast) | extracted core | met |
-| read_time | at most 50 ns | 15.55 ns (slow, -40 C), 15.17 ns (slow, 125 C) | extracted core | met |
-| read_time_stretch | at most 20 ns | 15.55 ns (slow, -40 C) | extracted core | met |
+| read_time | at most 50 ns | 17.75 ns (slow, -40 C), 19.97 ns (slow, 125 C), see below | extracted core | met |
+| read_time_stretch | at most 20 ns | 19.97 ns (slow, 125 C), see below | extracted core | met |
 | model_trip | -3 to 3 % | 0.04 to 0.08 % (fast) | model against transistors with the extracted core | met |
 | logic_bench | 0 failures | 0 of 55548 checks over 171 reads | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus | met |

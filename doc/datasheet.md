@@ -78,8 +78,8 @@ high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and 
 | Comparator offset, sigma | margin-intact tap, 30 samples | 1.46 | 1.44 to 1.53 | mV |
 | Comparator offset, sigma | margin-blown tap, 30 samples | 1.47 | 1.46 to 1.47 | mV |
 | Ladder ratio R(t2k) / 2 R(t1k), sigma | 30 samples | 0.186 | 0.183 to 0.187 | % |
-| Select to latched bit at the shortest clock period | slow, -40 and 125 C | | 15.55, 15.17 | ns |
-| Shortest clock period that reads pattern C right in all modes | slow, -40 and 125 C | | 12.75, 12.75 | ns |
+| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 17.75, 19.97 | ns |
+| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 14.94, 17.56 | ns |
 | Recovery after the largest bitline step, select to strobe | -40 and 125 C | 10.61, 13.33 | 3.36 to 13.33 | ns |
 | Preamp tail current | margin bench | 42.9 | 41.4 to 46.0 | uA |
 | Core area | preamp, latch and ladder, drawn | 9659.7 | | um2 |
@@ -87,6 +87,14 @@ high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and 
 The trip is set by the ladder's res_high_po units, so in Ohm it moves with the resistor corner and
 with temperature; against the ladder's own resistance it holds within 3 %. A fuse read 40 ns after
 a blown or an intact fuse trips within 0.9 % of the static trip in every mode at every corner run.
+
+The read time is judged on near-trip fuses: each mode's static trip T is found first, and every
+fuse at 0.97 T follows a 4 kOhm fuse and every fuse at 1.03 T a 150 Ohm fuse. The two read-time
+rows come from `signoff sim signoff/fusesense.toml tread --corner slow --at temp=-40,125 -j 2` on
+commit 5ca64d3 (extracted core), with the equalizer's delay resistor at 150 um. The shortest
+period is limited by a fuse at 0.97 T read right after a 4 kOhm fuse, in margin-blown mode at
+slow, 125 C. The other figures of this table are from the CI run of c6d20c7, with the 210 um
+resistor.
 
 At fs, 1.62 V, 125 C, where the preamp pair has the least headroom at the margin-intact tap, the
 drawn core's offset sigma at that tap is 2.16 mV (30 samples) and the margin-intact combination of

@@ -163,6 +163,13 @@ from the schematic unless an entry says otherwise.
   the search printed no offset and four offset rows failed on a missing value. Fix: the latch
   window is 10 mV each side of the balance, in 10 steps (20 uV). That sample then reads 3.44 mV,
   and the sigma of the 30 samples is 1.38 mV.
+- **Read time judged on far fuses.** `tread` read pattern C, whose fuses sit at least 25 % from
+  every trip, and bisected the clock from 12 ns. Every step passed, so its 15.55 ns was the floor of
+  the search. Fuses 5 % below the trip read blown right after a 4 kOhm fuse at that clock, because
+  the equalizer was still on at the strobe. Fix: `tread` finds each mode's static trip first, in
+  the same run, and reads fuses at 0.97 and 1.03 of it, each right after the largest opposite step,
+  from a 4 ns floor. The present figure is 19.97 ns at slow, 125 C. The equalizer's delay resistor
+  went from 210 to 150 um. The runs are in the read_time_stretch attempts record.
 
 ## Layout
 
