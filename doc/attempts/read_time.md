@@ -61,18 +61,18 @@ period, then the select, then the strobe one period later) was probed at slow, -
 
 - bl - vref falls from +0.89 V at the select with a time constant near 2 ns and is still
   +2.9 mV (the wrong sign) 9 ns after it. It settles at -6.3 mV about 12 ns after the select.
-- The equalizer released about 9 ns after the select. From there out - outr drifted the wrong way,
-  to +86 mV 13 ns after the select, and came back with the preamp's slow output pole, crossing
-  zero only 25 ns after the select.
-- With a longer delay resistor (270 um, release 2.5 ns later) the drift was gone, but out - outr
-  grew only about 6.5 mV/ns after the release and the shortest period grew by 2.4 ns.
-- With xeq's gate held low every read after a 4 kOhm fuse failed even at 40 ns, as the seqtrip
-  rows did before the equalizer.
+- The equalizer released about 8 ns after the select. From there out - outr drifted the wrong way,
+  to +86 mV 13 ns after the select, and came back only with the preamp's slow output pole. It was
+  still +60 mV at the strobe of an 18 ns period, which read the fuse blown.
+- With a longer delay resistor (270 um, release 2.6 ns later) the drift stayed under +5 mV, but
+  out - outr then grew only about 6.5 mV/ns and the shortest period grew by 2.4 ns.
+- With xeq's gate held low, five of the six cases (each mode after 4 kOhm and after 150 Ohm)
+  failed at every period tried up to 39.9 ns.
 
 The read time is set by how soon after the select the equalizer lets go, and the preamp then needs
 several ns to build the output that the latch needs in the right direction (about 45 mV at the
-shortest passing period with the 270 um resistor). The same copy
-gave these shortest periods (ns) for the worst case of each temperature, all after a 4 kOhm fuse:
+shortest passing period with the 270 um resistor). The same copy gave these shortest periods (ns)
+for the worst case of each temperature, all after a 4 kOhm fuse:
 
 | Delay resistor | slow, -40 C | slow, 125 C |
 |---|---|---|
@@ -82,8 +82,8 @@ gave these shortest periods (ns) for the worst case of each temperature, all aft
 | 108 um | 16.23 | 18.06 |
 | 72 um | 15.67 | 18.20 |
 
-The copy needs periods 2.7 to 3.7 ns longer than `tread` on the same circuit, so only its trend is used.
-At 125 C the margin-blown case stops improving below about 108 um, where the top tap's own
+The copy needs periods 2.7 to 3.7 ns longer than `tread` on the same circuit, so only its trend
+is used. At 125 C the margin-blown case stops improving below about 108 um, where the top tap's own
 settling through the 4 kOhm ladder takes over.
 
 ## Attempt 1: delay resistor at 150 um
@@ -92,8 +92,9 @@ xeqdelay at l = 150 um (about 145 kOhm on the schematic), drawn as six 25 um seg
 six 35 um ones. No other device changes, and the core's area stays 9659.7 um2. The equalizer
 engages 6.0 to 8.6 ns after the strobe rises and releases 9.7 to 13.9 ns after it falls, against
 8.3 to 11.7 and 11.8 to 16.4 ns before (extracted core, tt, slow and fast at -40 and 125 C, a copy
-of the seqtrip circuit that measures eq against the strobe). The latch decides 1 mV within 2.01 ns
-at slow, so it has decided before the equalizer engages.
+of the seqtrip circuit that measures eq against the strobe). The latch bench decides 1 mV within
+2.01 ns at slow (seqtrip rows: attempts, attempt 1), so the latch has decided before the equalizer
+engages.
 
 Commit 5ca64d3, extracted core. Commands, each with its own `--out` folder under `build/signoff`:
 
