@@ -126,6 +126,16 @@ DRC and LVS pass. Every row is met, and the read time at slow, -40 C falls by 0.
 slow, 125 C margin-blown still fails at 17.13 ns and passes at 17.56 ns, so the stretch row's
 figure does not move within the search's step. The change is kept.
 
+The same bench at tt and fast (`signoff sim signoff/fusesense.toml tread --corner tt,fast -j 3`,
+commit 63e22fe, which holds attempt 1's circuit) gives a shorter read time at every point:
+
+| Point | t_clk_min_ns, present | t_read_ns, present | t_clk_min_ns, attempt 1 | t_read_ns, attempt 1 |
+|---|---|---|---|---|
+| tt, -40 C | 13.62 | 15.58 | 12.75 | 14.71 |
+| tt, 125 C | 16.69 | 18.62 | 16.25 | 18.19 |
+| fast, -40 C | 12.75 | 14.38 | 11.87 | 13.50 |
+| fast, 125 C | 16.25 | 17.93 | 15.81 | 17.49 |
+
 ## Attempt 2: delay resistor at 108 um
 
 xeqdelay at l = 108 um (about 105 kOhm on the schematic), six 18 um segments. The equalizer
@@ -155,7 +165,8 @@ margin-blown mode, and at slow, 125 C margin-blown reads fail at 17.56 ns, where
 A fuse at 0.97 T after 4 kOhm read blown (0x76). The earlier release leaves out free while the top
 tap still settles through the ladder's 4 kOhm, which is the drift described under Cause. The
 stretch row is missed, so the circuit went back to attempt 1 (commit 63e22fe) and only this record
-is kept.
+is kept. `signoff run signoff/fs_core.toml -j 3` on commit f2183de, with attempt 1's drawing, passes
+again with the core rows of attempt 1.
 
 ## Where this leaves the read time
 
