@@ -165,7 +165,7 @@ margin-blown mode, and at slow, 125 C margin-blown reads fail at 17.56 ns, where
 A fuse at 0.97 T after 4 kOhm read blown (0x76). The earlier release leaves out free while the top
 tap still settles through the ladder's 4 kOhm, which is the drift described under Cause. The
 stretch row is missed, so the circuit went back to attempt 1 (commit 63e22fe) and only this record
-is kept. `signoff run signoff/fs_core.toml -j 3` on commit f2183de, with attempt 1's drawing, passes
+is kept. `signoff run signoff/fs_core.toml -j 3` on commit 1432107, with attempt 1's drawing, passes
 again with the core rows of attempt 1.
 
 ## Where this leaves the read time
