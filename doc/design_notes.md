@@ -66,7 +66,8 @@ from the schematic unless an entry says otherwise.
   the latch (xeq, driven from clkb through a resistor, a MOS capacitor and an inverter) shorts out
   and outr from 6 to 8 ns after each strobe rises until 11 to 15 ns after it falls. The worst shift
   is now 0.51 % over tt, slow and fast at -40 and 125 C, and the recovery bench's worst settling fell
-  from 21.9 ns to 10.6 ns. The runs are in `doc/attempts/seq_trip.md`.
+  from 21.9 ns to 10.6 ns. The runs are in `doc/attempts/seq_trip.md`. The delay resistor is now
+  150 um (see "Read time judged on far fuses" under Benches).
 - **Pair in triode at the margin-intact tap at fs, 1.62 V, 125 C.** At this crossing the offset
   bench printed no figure: at t1k the latch trips more than 3 mV below the preamp's balance. Cause:
   the pair's V_SD is V(t1k) + V_SG(pair) - V_GS(load), and with a fast PMOS, a slow NMOS, 125 C and
@@ -218,7 +219,7 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   lowest channel track, which both equalizer lines cross. The MOS capacitor sits east of the latch
   under the supply trunks, its two columns strapped to its well ring. The 210 um resistor is six
   straight 35 um segments of the kit's res_high_po_0p35 generator, joined head to head under the
-  ladder, which LVS merges into one. The new track adds 0.6 um of height, so the core grew from
+  ladder, which LVS merges into one (now six 25 um segments, 150 um). The new track adds 0.6 um of height, so the core grew from
   8105.9 to 8165.7 um2 (`signoff run signoff/fs_core.toml`, layout). out and outr each gained
   2.0 fF of wiring capacitance, to 56.1 and 72.0 fF (`signoff extract signoff/fs_core.toml fs_core`,
   extraction).
