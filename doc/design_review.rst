@@ -257,3 +257,24 @@ exactly that.
      - None needed in the design.
      - ``tests/faults/tail_gate_left_out.patch``, a ``[[fault]]`` of ``signoff/fusesense.toml``
        on ``idle_current``, in CI (42.5 uA at tt when first run on a copy).
+   * - R4-4
+     - A sequencer-timed equalizer has no edge to release on: the select and the strobe's fall
+       share one rising edge and the strobe rises one cycle later, so a whole-cycle release lands
+       at the select or at the strobe, a third cycle per fuse doubles the read (DR2), and a
+       falling-edge release depends on a duty cycle that nothing bounds.
+     - Planned change breaks the read
+     - The equalizer stays timed by its own RC from the strobe. Its delay resistor went from 210 to
+       150 um, which releases it 9.7 to 13.9 ns after the strobe falls.
+     - ``tread``, ``seqtrip``, ``recovery`` and ``offset`` rows in CI; the runs of each delay
+       tried are in the read_time_stretch attempts record (``doc/attempts/read_time.md``).
+   * - T-1
+     - The read time was judged on pattern C, whose fuses sit at least 25 % from every trip, and
+       its bisection stopped at its own 12.75 ns floor. At that clock fuses 5 and 12 % below the
+       trip read blown right after a 4 kOhm fuse at slow, so 15.55 ns was not the time to a valid
+       bit.
+     - Signed-off figure that does not mean what it says
+     - ``tread`` finds each mode's static trip T in the same run, then reads fuses at 0.97 T right
+       after a 4 kOhm fuse and at 1.03 T right after a 150 Ohm fuse, with the weak 1.5 kOhm fuse at
+       f0, and bisects the period from a 4 ns floor, printing when the floor is reached.
+     - ``read_time`` and ``read_time_stretch`` at slow, -40 and 125 C, in CI. Every failing
+       period of the first runs failed on a fuse at 0.97 T after a 4 kOhm fuse.
