@@ -167,7 +167,8 @@ exactly that.
        ``cell`` list of ``top`` and ``tread``. The decks' own fs_core definitions are dropped by
        signoff, and ngspice keeps the first definition of a subcircuit, which is signoff's.
      - ``.ci/run`` on clean clones of commits abac1ed, 244fe96 and c6d20c7: every run folder of top, trip, margin, offset,
-       tread, recovery and seqtrip (204 in all), and in c6d20c7 also of ladder and model (306 in all), has a
+       tread, recovery and seqtrip (204 in all), in c6d20c7 also of ladder and model (306 in all), and in
+       1bb85bf also of idle (309 in all), has a
        ``cells.spice`` whose only fs_core is marked "extracted by Magic", and no deck in them defines a second one. ``tests/test_reads.py``
        holds the read script's leaving out of the schematic core.
    * - R3-2

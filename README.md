@@ -7,16 +7,17 @@ Each fuse is compared with a res_high_po reference ladder: a cascoded PMOS mirro
 through the selected fuse and its nfet_01v8 select switch, and 100 uA through the ladder and a
 half-width dummy switch, so the trip is half the selected tap's resistance. A PMOS-pair preamp,
 sized from a split offset budget, drives a StrongARM latch, and a SystemVerilog sequencer steps
-through the fuses. The preamp, the latch and the ladder are drawn in Magic as one core, fs_core,
+through the fuses. Once the read is done the preamp's tail is switched off with the mirror's
+outputs, and the read path draws little more than I_REF. The preamp, the latch and the ladder are drawn in Magic as one core, fs_core,
 and every bench that holds the core simulates its extraction.
 
 ```
  iref ─► fs_mirror ─ ifuse ─► bl ─── fuses f0..f7 ─► fs_fusesel (s0..s7) ─► vss
                    ─ ilad ──► top
-                   ─ pb, pc
+                   ─ pt (tail gate: pb while en is high, vdd while en is low)
  ┌─ fs_core, drawn ───────────────────────────────────────────────────────┐
  │ top ─► fs_ladder ─ bot ─► dummy switch in fs_fusesel (gate en)         │
- │          └─ vref (tap mux: sn, smb, smi) ─► fs_preamp ◄─ bl, pb        │
+ │          └─ vref (tap mux: sn, smb, smi) ─► fs_preamp ◄─ bl, pt        │
  │                             └─ out, outr ─► fs_latch (strobe) ─► q, qb │
  └────────────────────────────────────────────────────────────────────────┘
  clk, re, mode[1:0] ─► fs_seq ─► s0..s7, strobe, sn, smb, smi, en    q ─► shadow[7:0], done
@@ -24,36 +25,28 @@ and every bench that holds the core simulates its extraction.
 
 ## Results
 
-Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit c6d20c7 on
-2026-12-25, with an empty HOME on 8 cores. In `signoff/fusesense.toml` fs_core is simulated from its
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit 1bb85bf on
+2026-12-26, with an empty HOME on 8 cores. In `signoff/fusesense.toml` fs_core is simulated from its
 Magic extraction, while the mirror, the select switches and the kit's buffers stay schematic
 because they are not drawn. signoff labels a row "on the schematic" whenever any cell of its bench
 is schematic, so its table says so for every transistor row; the Source column below says which
 part is extracted. The verdicts of that run are SIGNOFF PASS for `signoff/fs_core.toml` and
 SIGNOFF PASS for `signoff/fusesense.toml`, and `signoff/pending` is empty.
 
-The two read-time rows are the exception. They come from `signoff sim signoff/fusesense.toml tread
---corner slow --at temp=-40,125 -j 2` on commit 5ca64d3, where `tread` judges each clock period on
-fuses at 0.97 and 1.03 of each mode's static trip and the equalizer's delay resistor is 150 um long
-in place of 210 um. The same bench gives 18.61 and 19.97 ns on the circuit of c6d20c7, whose
-15.55 ns in CI was the floor of the earlier search on fuses far from the trip. CI has not run the
-150 um resistor yet. The runs made on it (seqtrip, recovery, offset at fast, top and
-`signoff/fs_core.toml`) meet every row and are listed in the read_time_stretch attempts record.
-
 | Row | Limit | Result (worst, and where) | Source | Status |
 |---|---|---|---|---|
 | function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | extracted core | met |
 | function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | extracted core | met |
-| read_current | at most 750 uA | 370.4 uA at tt | extracted core | met |
-| trip_normal | -12 to 12 %, 3 sigma | -2.51 to 2.65 % (slow), 30 samples a corner | extracted core | met |
-| margin_blown | -5 to 5 % | 0.16 to 0.36 % (fast) | extracted core | met |
-| margin_intact | -5 to 5 % | -0.07 to -0.28 % (fast) | extracted core | met |
-| trip_ohm | reported | 901.4 (fast), 997.5 (tt), 1103.3 (slow) Ohm | extracted core | reported |
-| offset_sigma | at most 3 mV | 1.44 to 1.49 mV (fast), 30 samples a corner | extracted core | met |
-| offset_sigma_stretch | at most 1.5 mV | 1.49 mV (fast) | extracted core | met |
-| read_time | at most 50 ns | 17.75 ns (slow, -40 C), 19.97 ns (slow, 125 C), see below | extracted core | met |
-| read_time_stretch | at most 20 ns | 19.97 ns (slow, 125 C), see below | extracted core | met |
-| model_trip | -3 to 3 % | 0.04 to 0.08 % (fast) | model against transistors with the extracted core | met |
+| read_current | at most 750 uA | 367.6 uA at tt | extracted core | met |
+| trip_normal | -12 to 12 %, 3 sigma | -2.58 to 2.45 % (fast), 30 samples a corner | extracted core | met |
+| margin_blown | -5 to 5 % | 0.16 to 0.31 % (fast) | extracted core | met |
+| margin_intact | -5 to 5 % | -0.07 to -0.32 % (fast) | extracted core | met |
+| trip_ohm | reported | 901.8 (fast), 997.5 (tt), 1103.3 (slow) Ohm | extracted core | reported |
+| offset_sigma | at most 3 mV | 1.23 to 1.31 mV (fast), 30 samples a corner | extracted core | met |
+| offset_sigma_stretch | at most 1.5 mV | 1.31 mV (fast) | extracted core | met |
+| read_time | at most 50 ns | 17.75 ns (slow, -40 C), 19.97 ns (slow, 125 C) | extracted core | met |
+| read_time_stretch | at most 20 ns | 19.97 ns (slow, 125 C) | extracted core | met |
+| model_trip | -3 to 3 % | 0.03 to 0.05 % (tt) | model against transistors with the extracted core | met |
 | logic_bench | 0 failures | 0 of 55548 checks over 171 reads | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus | met |
 | flow_route | 0 violations | 0 | stock OpenROAD flow | met |
@@ -65,38 +58,59 @@ Rows of the project's own configurations, from the same run:
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| offset_sigma_t1k | at most 3 mV | 1.44 to 1.53 mV (fast) | extracted core | met |
-| offset_sigma_top | at most 3 mV | 1.46 to 1.47 mV (fast) | extracted core | met |
-| recovery_settle | at most 30 ns | 3.36 to 13.33 ns (tt, 125 C) | extracted core | met |
+| idle_current | at most 2 uA | 0.02 (tt), 0.02 (slow), 0.97 uA (fast) | extracted core | met |
+| bias_wake | at most 640 ns | 181 to 258 ns (tt) | schematic blocks | met |
+| offset_sigma_t1k | at most 3 mV | 1.22 to 1.36 mV (fast) | extracted core | met |
+| offset_sigma_top | at most 3 mV | 1.24 to 1.28 mV (fast) | extracted core | met |
+| recovery_settle | at most 30 ns | 3.36 to 11.52 ns (tt, 125 C) | extracted core | met |
 | trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner | extracted core | met |
-| offset_same_draw | at most 1 uV | at most 3.1e-5 uV | extracted core | met |
-| seqtrip_normal | -1 to 1 % | -0.27 to 0.27 % | extracted core | met |
-| seqtrip_margin_blown | -1 to 1 % | -0.20 to 0.35 % (slow, 125 C) | extracted core | met |
+| offset_same_draw | at most 1 uV | at most 3.6e-5 uV | extracted core | met |
+| seqtrip_normal | -1 to 1 % | -0.27 to 0.20 % (fast, 125 C) | extracted core | met |
+| seqtrip_margin_blown | -1 to 1 % | -0.35 to 0.12 % (slow, 125 C) | extracted core | met |
 | seqtrip_margin_intact | -1 to 1 % | -0.82 to 0.04 % (fast, -40 C) | extracted core | met |
 | ladder_ratio_sigma | at most 0.2 % | 0.183 to 0.187 % (slow), 30 samples a corner | extracted core | met |
-| model_trip_error | -12 to 12 % | -0.17 to -0.36 % (fast) | model | met |
+| latch_decide | at most 5 ns | 0.49 to 1.89 ns (slow) | latch schematic | met |
+| latch_sign_positive, latch_sign_negative | q = 1, q = 0 | 1, 0 at tt, slow and fast | latch schematic | met |
+| select_to_strobe | 30 to 45 ns | 40.18 to 40.41 ns | kit buffers, schematic | met |
+| select_wake | 1 | 1 at tt, slow and fast | kit buffers, schematic | met |
+| model_trip_error | -12 to 12 % | -0.18 to -0.37 % (fast) | model | met |
 | model_noise_band | at most 5 % | 0.009 to 0.012 % | model | met |
 | model_poly_noise | 0.8 to 1.25 | 0.989 to 0.990 | model's ladder deck | met |
 | trip_ohm_temperature | reported | 829.5 (fast, -40 C) to 1197.1 Ohm (slow, 125 C) | extracted core | reported |
-| core_margin_blown_offset | -7 to 7 mV | -0.02 to 0.31 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
-| core_margin_intact_offset | -3.6 to 3.6 mV | -0.94 to 0.02 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
+| core_margin_blown_offset | -7 to 7 mV | 0.02 to 0.31 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
+| core_margin_intact_offset | -3.6 to 3.6 mV | -0.98 to 0.00 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
 | core_offset_sigma_t1k | at most 3 mV | 2.16 mV at fs, 1.62 V, 125 C, 30 samples | extracted core alone | met |
 
-The rows latch_decide, latch_sign_positive and latch_sign_negative (the latch bench, on the
-latch's schematic) and select_to_strobe and select_wake (the cosim bench) were added after that run.
-Their first run, with `signoff sim` on commit 5107411, met every one of them at tt, slow and fast,
-and the datasheet gives its figures and commands. `signoff run signoff/fusesense.toml --only spec
--j 2` on commit e7e111d passed all 31 spec items with them, and ran every bench but bias.
+The read time is the time from a select to a valid latched bit at the shortest clock period that
+reads near-trip fuses right. `tread` first finds each mode's static trip T at its corner, then reads
+in each mode fuses at 0.97 T, each right after a 4 kOhm fuse, and at 1.03 T, each right after a
+150 Ohm fuse, with the weak 1.5 kOhm fuse first after the wake. It bisects the clock period from
+60 ns down towards a 4 ns floor and says so when the floor is reached. In this run every search
+found a failing period: the shortest good periods are 14.94 and 17.56 ns at slow, -40 and 125 C,
+limited by a fuse at 0.97 T right after a 4 kOhm fuse. The stretch row is met by 0.03 ns, less than
+one 0.44 ns step of the search. The attempts on the equalizer are in `doc/attempts/read_time.md`.
+
+The idle current is the read path's supply current less I_REF, 1.5 us after en falls at the end of
+a read, with every select low (`idle` bench). The preamp's tail is off then, because its gate pt is
+held at vdd while en is low, and what is left at fast is leakage at 125 C.
+
+The offset sigma is 1.23 to 1.31 mV here, against 1.44 to 1.49 mV in the previous CI run (commit
+c6d20c7), with no change to the comparator. The kit draws each device's mismatch in turn from a
+fixed seed, and the mirror's three new tail-gate devices give every later device other draws. The
+offset bench at fast with the core's tail back on pb and those devices kept gives 1.309 mV, the same
+as this run, and 1.487 mV without them. The two figures are two 30-sample estimates of one sigma,
+whose standard error is about 13 %.
 
 The planted faults were all caught in that run: a margin-intact tap switch left on t2k fails
 margin_intact (+100 %), a ladder-current unit left unconnected moves the model's own trip error to
 -20.8 to -21.3 % and fails model_trip_error, mode 10 decoded to the normal tap gives 2666 failed
-checks in logic_bench, and the pair's n-well on its common source fails LVS.
+checks in logic_bench, the preamp's tail gate left on pb gives an idle current of 42.5 uA at tt and
+39.4 uA at slow (1.6 uA at fast, which alone would pass), and the pair's n-well on its common source fails LVS.
 
 The extraction was checked in the run folders of that run: every folder of top, trip, margin,
-offset, tread, recovery, seqtrip, ladder and model (306 in all) has a `cells.spice` that holds
-"fs_core, extracted by Magic" as its only fs_core, and no deck in them defines a second one. The
-whole-circuit read script leaves out the schematic core's file when signoff's netlist already
+offset, tread, recovery, seqtrip, ladder, model and idle (309 in all) has a `cells.spice` that
+holds "fs_core, extracted by Magic" as its only fs_core, and no deck in them defines a second one.
+The whole-circuit read script leaves out the schematic core's file when signoff's netlist already
 gives fs_core.
 
 The model's parameters come from block decks that its bench runs at each corner, and every model
@@ -109,7 +123,8 @@ sequencer's results.
 The crossings of process, supply, temperature and passives (`make crossings`, outside CI) are in
 `doc/crossings.md`. Every point meets its rows with the present load mirror, and fs at 1.62 V and
 125 C, where the preamp pair has the least headroom, is kept as a corner of
-`signoff/fs_core.toml`.
+`signoff/fs_core.toml`. The bias and idle benches were run at every point after the tail was
+gated; the slowest wake is 586 ns at fs, 1.62 V, -40 C.
 
 ## The drawn core
 
@@ -143,8 +158,9 @@ runs the preamp, latch and sequencer path at the crossing points, `make plots` d
 datasheet's curves from the last whole sign-off run, and `make signoff` runs the whole sign-off as
 CI does. `.ci/run` installs what it needs, builds the RTL, the layout and the Python environment,
 runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs
-`make check`. On 8 cores, with an empty HOME on a clean clone of commit c6d20c7, it took
-15 min 55 s on 2026-12-25 (the spec check of `signoff/fusesense.toml` 794 s of it).
+`make check`. On 8 cores, with an empty HOME on a clean clone of commit 1bb85bf, it took
+18 min 5 s on 2026-12-26 (the spec check of `signoff/fusesense.toml` 935 s of it, most of that the
+two `tread` searches at slow).
 
 ## Modes
 

@@ -57,30 +57,32 @@ aborts a read, and a later release starts a new one.
 ## Characteristics
 
 Figures from `signoff run signoff/fusesense.toml` and `signoff run signoff/fs_core.toml` in
-`.ci/run` on a clean clone of commit c6d20c7 on 2026-12-25. The preamp, the latch and the reference
+`.ci/run` on a clean clone of commit 1bb85bf on 2026-12-26. The preamp, the latch and the reference
 ladder (fs_core) are simulated from their Magic extraction, and the mirror and the select switches
 from their schematics, since they are not drawn. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with
 high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 
 | Parameter | Condition | tt | Range over tt, slow, fast | Unit |
 |---|---|---|---|---|
-| Supply current while reading | whole circuit, pattern A | 370.4 | (tt only) | uA |
-| Normal trip | nominal matching | 997.5 | 901.4 to 1103.3 | Ohm |
+| Supply current while reading | whole circuit, pattern A | 367.6 | (tt only) | uA |
+| Supply current after the read, less I_REF | en low for 1.5 us, every select low | 0.02 | 0.02 to 0.97 | uA |
+| Wake, en rising to I_F within 0.1 % and the preamp tail within 1 % | bias bench, schematic blocks | 258 | 181 to 258 | ns |
+| Normal trip | nominal matching | 997.5 | 901.8 to 1103.3 | Ohm |
 | Margin-blown trip | nominal matching | 1999.9 | 1809.1 to 2210.1 | Ohm |
 | Margin-intact trip | nominal matching | 497.9 | 449.4 to 551.3 | Ohm |
-| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.39 to 2.54 | -2.51 to 2.65 | % |
-| Margin-blown trip against 2 x normal trip | nominal matching | 0.25 | 0.16 to 0.36 | % |
-| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.17 | -0.07 to -0.28 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04, -0.27 | -0.27 to 0.27 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | 0.04, -0.20 | -0.20 to 0.35 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.04, -0.51 | -0.82 to 0.04 | % |
-| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.46 | 1.44 to 1.49 | mV |
-| Comparator offset, sigma | margin-intact tap, 30 samples | 1.46 | 1.44 to 1.53 | mV |
-| Comparator offset, sigma | margin-blown tap, 30 samples | 1.47 | 1.46 to 1.47 | mV |
+| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.45 to 2.36 | -2.58 to 2.45 | % |
+| Margin-blown trip against 2 x normal trip | nominal matching | 0.25 | 0.16 to 0.31 | % |
+| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.17 | -0.07 to -0.32 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04, -0.20 | -0.27 to 0.20 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | -0.12, -0.27 | -0.35 to 0.12 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.04, -0.35 | -0.82 to 0.04 | % |
+| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.25 | 1.23 to 1.31 | mV |
+| Comparator offset, sigma | margin-intact tap, 30 samples | 1.25 | 1.22 to 1.36 | mV |
+| Comparator offset, sigma | margin-blown tap, 30 samples | 1.25 | 1.24 to 1.28 | mV |
 | Ladder ratio R(t2k) / 2 R(t1k), sigma | 30 samples | 0.186 | 0.183 to 0.187 | % |
 | Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 17.75, 19.97 | ns |
 | Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 14.94, 17.56 | ns |
-| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 10.61, 13.33 | 3.36 to 13.33 | ns |
+| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 9.25, 11.52 | 3.36 to 11.52 | ns |
 | Preamp tail current | margin bench | 42.9 | 41.4 to 46.0 | uA |
 | Core area | preamp, latch and ladder, drawn | 9659.7 | | um2 |
 
@@ -88,17 +90,19 @@ The trip is set by the ladder's res_high_po units, so in Ohm it moves with the r
 with temperature; against the ladder's own resistance it holds within 3 %. A fuse read 40 ns after
 a blown or an intact fuse trips within 0.9 % of the static trip in every mode at every corner run.
 
-The read time is judged on near-trip fuses: each mode's static trip T is found first, and every
-fuse at 0.97 T follows a 4 kOhm fuse and every fuse at 1.03 T a 150 Ohm fuse. The two read-time
-rows come from `signoff sim signoff/fusesense.toml tread --corner slow --at temp=-40,125 -j 2` on
-commit 5ca64d3 (extracted core), with the equalizer's delay resistor at 150 um. The shortest
-period is limited by a fuse at 0.97 T read right after a 4 kOhm fuse, in margin-blown mode at
-slow, 125 C. The other figures of this table are from the CI run of c6d20c7, with the 210 um
-resistor.
+The read time is the time from a select to a valid latched bit. `tread` finds each mode's static
+trip T first, in the same run, and then reads fuses at 0.97 T, each right after a 4 kOhm fuse, and
+at 1.03 T, each right after a 150 Ohm fuse, with the weak 1.5 kOhm fuse first after the wake. The
+clock period is bisected to the shortest at which every read is right, and the read time is select
+to q at that period. At slow the period is limited by a fuse at 0.97 T read right after a 4 kOhm
+fuse, in margin-blown mode at 125 C.
+
+The supply current after the read is taken 1.5 us after en falls, with every select low and re still
+high. The preamp's tail is then off, so besides I_REF only leakage is left, most of it at 125 C.
 
 At fs, 1.62 V, 125 C, where the preamp pair has the least headroom at the margin-intact tap, the
 drawn core's offset sigma at that tap is 2.16 mV (30 samples) and the margin-intact combination of
-its nominal tap offsets -0.94 mV, from the same run of `signoff/fs_core.toml`. The other crossings
+its nominal tap offsets -0.98 mV, from the same run of `signoff/fs_core.toml`. The other crossings
 of process, supply and temperature are in `doc/crossings.md`.
 
 ### Trip against temperature
@@ -114,29 +118,20 @@ res_high_po ladder.
 ![Offset at the worst corner](offset_histogram.png)
 
 The input-referred offset at the normal tap (offset_mv) of every sample of the row offset_sigma at
-the corner with the largest sigma, on transistors with the extracted core. `make plots` picks the
-corner from the samples and checks that they give the row's own sigma. The picture is from
-`signoff sim signoff/fusesense.toml offset --corner tt,slow,fast --samples 30 -j 2 --out
-build/signoff/offset_corners` on commit ceeafe4, drawn by `build/venv/bin/python
-model/plot_datasheet.py build/signoff/offset_corners/spec doc --only offset_histogram` on commit
-b0ba1b8. There fast has the largest sigma, 1.49 mV over 30 samples with a mean of 0.31 mV, against
-1.46 mV at tt and 1.44 mV at slow, as in the CI run of c6d20c7. `signoff run
-signoff/fusesense.toml --only spec -j 2` on commit e7e111d (every spec row met) gave the same
-samples, and the plot script draws the same histogram from it.
+the corner with the largest sigma, on transistors with the extracted core, from the same CI run,
+drawn by `make plots`. The plot script picks the corner from the samples and checks that they give
+the row's own sigma. Fast has the largest sigma there, 1.31 mV over 30 samples with a mean of
+0.20 mV, against 1.25 mV at tt and 1.23 mV at slow.
 
 ### Latch and sequencer outputs
 
 The latch bench decides +1 mV and then -1 mV at the preamp's output common mode, on the latch's
 schematic. The cosim bench runs the sequencer's RTL behind the kit's buffers and the read path's
-loads, with q from a source, and times its outputs at 25 MHz. Their rows were added after the CI
-run of c6d20c7, and the figures below are from `signoff sim signoff/fusesense.toml latch --corner
-tt,slow,fast -j 2 --out build/signoff/latch_rows` and the same command for cosim (`--out
-build/signoff/cosim_rows`), both on commit 5107411. The spec run of e7e111d gave the same
-values.
+loads, with q from a source, and times its outputs at 25 MHz. The figures are from the same CI run.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| latch_decide | at most 5 | 0.71 | 1.90 | 0.49 | ns |
+| latch_decide | at most 5 | 0.70 | 1.89 | 0.49 | ns |
 | latch_sign_positive, latch_sign_negative | q = 1, q = 0 | 1, 0 | 1, 0 | 1, 0 | |
 | select_to_strobe | 30 to 45 | 40.29 | 40.41 | 40.18 | ns |
 | select_wake | 1 | 1 | 1 | 1 | |
@@ -168,21 +163,23 @@ figure in this section is the model's unless it says otherwise.
 
 | Figure | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| Normal trip, model | 998.0 | 1103.8 | 902.1 | Ohm |
-| Normal trip, transistors (bisection in the same run) | 997.5 | 1103.3 | 901.4 | Ohm |
-| Model against transistors (row model_trip, within 3 %) | 0.05 | 0.04 | 0.08 | % |
-| Margin-blown and margin-intact errors, model | 0.25, -0.16 | 0.18, -0.08 | 0.32, -0.27 | % |
+| Normal trip, model | 998.0 | 1103.7 | 902.0 | Ohm |
+| Normal trip, transistors (bisection in the same run) | 997.5 | 1103.3 | 901.8 | Ohm |
+| Model against transistors (row model_trip, within 3 %) | 0.05 | 0.03 | 0.03 | % |
+| Margin-blown and margin-intact errors, model | 0.25, -0.16 | 0.18, -0.09 | 0.33, -0.26 | % |
 | Offset split at the normal tap: pair, load, latch | 0.86, 0.87, 0.44 | 0.86, 0.84, 0.43 | 0.86, 0.82, 0.48 | mV |
 | Offset sigma, model, normal tap | 1.30 | 1.28 | 1.28 | mV |
-| Offset sigma, Monte Carlo, extracted core | 1.46 | 1.44 | 1.49 | mV |
+| Offset sigma, Monte Carlo, extracted core | 1.25 | 1.23 | 1.31 | mV |
 | Ladder ratio sigma, model | 0.179 | 0.178 | 0.180 | % |
 | Ladder ratio sigma, Monte Carlo, extracted core | 0.186 | 0.187 | 0.183 | % |
 | Input noise, estimate from `.noise`, 1 kHz to 10 GHz | 56 | 51 | 64 | uV rms |
 | Distance from the normal trip beyond which fewer than 1e-9 of dies misread | 38.5 | 38.2 | 37.4 | Ohm |
 | Distance from the normal trip beyond which a die 3 sigma out misreads less than once in 1e9 reads | 20.9 | 20.6 | 20.6 | Ohm |
 
-The split leaves out every latch device but its input pair, which is why the Monte Carlo stays
-0.16 to 0.21 mV above it. The kit draws no beta mismatch, so the beta term is zero in both.
+The split leaves out every latch device but its input pair. The Monte Carlo sits 0.05 mV below it
+at tt and slow and 0.03 mV above it at fast in this run, and 0.16 to 0.21 mV above it in the CI run
+of c6d20c7, whose draws differed (README, Results); a 30-sample sigma is known to about 13 %.
+The kit draws no beta mismatch, so the beta term is zero in both.
 
 The noise is an estimate: ngspice has no periodic noise analysis, so the preamp's noise is taken
 from `.noise` at the balanced operating point with the latch in reset. The output noise is
@@ -209,9 +206,4 @@ at almost every read, and one more than 20.6 to 20.9 Ohm away is misread less of
 about 0.3 Ohm of fuse at 200 uA. The 700 Ohm and 1.5 kOhm fuses of the test patterns (dotted) sit
 far outside every curve.
 
-The per-read guard band and the picture are from `signoff sim signoff/fusesense.toml model
---corner tt,slow,fast -j 2 --out build/signoff/model_corners` on commit 5107411, drawn by
-`build/venv/bin/python model/plot_datasheet.py build/signoff/model_corners/spec doc --only misread`
-on commit b0ba1b8. Every other model figure in the table is from the CI run of c6d20c7, and that
-run and this one give the same values for them. The spec run of e7e111d gave the same guard
-bands, and the plot script draws the same curves from it.
+Every figure of this section and the picture are from the CI run named under Characteristics.

@@ -112,8 +112,17 @@ from the schematic unless an entry says otherwise.
   the switch's charge or mismatch reaches the input. The model's split, which leaves out every
   latch device but the input pair, gives 1.27 to 1.32 mV for that circuit, and the difference is
   within two standard errors of a 30-sample sigma, so part of it may be the draw. With the present
-  load the sigma is 1.44 to 1.49 mV (the figures in the README), and the stretch row is met by a
+  load the sigma was 1.44 to 1.49 mV (CI run of c6d20c7), and the stretch row was met by a
   small margin at fast. The runs are in `doc/attempts/offset_stretch.md`.
+
+- **Offset sigma moved by the mismatch draws.** With the preamp's tail gated (three more devices in
+  the mirror) the 30-sample offset sigma at fast fell from 1.487 to 1.309 mV, and over the corners
+  to 1.23 to 1.31 mV (`.ci/run` on commit 1bb85bf), with no device of the comparator changed. Cause:
+  the kit draws each device's mismatch in turn from a fixed seed, so the new devices give every
+  later device other draws. The offset bench at fast with the core's tail back on pb and the three
+  devices kept (`signoff sim signoff/fusesense.toml offset --corner fast --samples 30` on a copy of
+  1bb85bf) gave 1.309 mV again, so the gate itself moves nothing. The 13 % difference is one
+  standard error of a 30-sample sigma, so neither figure is the better estimate. No fix is needed.
 
 - **Sequence trip missed on the extraction.** With the core extracted, the normal trip read 40 ns
   after a 4 kOhm fuse sat 1.29 % below the static one at slow, -40 C (schematic -0.27 %). Cause:

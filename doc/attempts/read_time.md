@@ -177,3 +177,12 @@ fixed RC release has no length left that moves it. A third attempt was not made.
 follows the top tap's settling, rather than a fixed delay, would need a signal inside fs_core that
 marks it; the sequencer has none to offer, because the select and the strobe's fall share one
 clock edge.
+
+## In CI with the gated preamp tail
+
+`.ci/run` on a clean clone of commit 1bb85bf, which holds attempt 1 and the preamp tail gated by en,
+gave the same read times: 17.75 and 19.97 ns at slow, -40 and 125 C, at periods of 14.94 and
+17.56 ns. Beside them the seqtrip rows gave -0.27 to 0.20 % (normal), -0.35 to 0.12 %
+(margin-blown) and -0.82 to 0.04 % (margin-intact), recovery_settle 3.36 to 11.52 ns, and
+offset_sigma 1.23 to 1.31 mV. The offset figure differs from attempt 1's 1.49 mV at fast only by
+the mismatch draws, as the README's Results explain.
