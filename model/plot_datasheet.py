@@ -36,19 +36,27 @@ def command_figures(text):
     return figures
 
 
-def row_points(values_csv, row):
-    """{corner: [(temperature, value)]} of one row with an 'at' temperature list, sorted by temperature."""
-    points = {}
+def row_places(values_csv, row, place):
+    """[(match of the place pattern, value)] of every record of one row; a place it can't read fails."""
+    found = []
     with open(values_csv, newline="") as stream:
         for record in csv.DictReader(stream):
             if record["row"] != row:
                 continue
-            match = re.fullmatch(r"(\w+) temp=([-+0-9.]+)", record["where"].strip())
+            match = re.fullmatch(place, record["where"].strip())
             if not match:
                 raise PlotFailed(f"{row}: can't read the place '{record['where']}'")
-            points.setdefault(match[1], []).append((float(match[2]), float(record["value"])))
-    if not points:
+            found.append((match, float(record["value"])))
+    if not found:
         raise PlotFailed(f"{values_csv} holds no value of {row}")
+    return found
+
+
+def row_points(values_csv, row):
+    """{corner: [(temperature, value)]} of one row with an 'at' temperature list, sorted by temperature."""
+    points = {}
+    for match, value in row_places(values_csv, row, r"(\w+) temp=([-+0-9.]+)"):
+        points.setdefault(match[1], []).append((float(match[2]), value))
     return {corner: sorted(pairs) for corner, pairs in points.items()}
 
 
@@ -69,18 +77,8 @@ def read_path(figures):
 
 def sample_counts(values_csv, row):
     """{corner: (samples, sigma)} of a sigma row, from its places such as 'fast, sigma of 30 samples'."""
-    counts = {}
-    with open(values_csv, newline="") as stream:
-        for record in csv.DictReader(stream):
-            if record["row"] != row:
-                continue
-            match = re.fullmatch(r"(\w+), sigma of (\d+) samples", record["where"].strip())
-            if not match:
-                raise PlotFailed(f"{row}: can't read the place '{record['where']}'")
-            counts[match[1]] = (int(match[2]), float(record["value"]))
-    if not counts:
-        raise PlotFailed(f"{values_csv} holds no value of {row}")
-    return counts
+    return {match[1]: (int(match[2]), value)
+            for match, value in row_places(values_csv, row, r"(\w+), sigma of (\d+) samples")}
 
 
 def printed_once(text, name):
