@@ -25,13 +25,16 @@ from the schematic unless an entry says otherwise.
   en is low, as pco is held. The idle bench (`signoff sim signoff/fusesense.toml idle --corner
   tt,slow,fast`, extracted core, mirror and switches on the schematic) gives 0.02, 0.02 and
   0.97 uA besides I_REF at tt, slow and fast, 1.5 us after en falls. The rest at fast is leakage at
-  125 C. The same bench with the core's tail pin back on pb (the planted fault) gives 42.5 uA at tt.
+  125 C, and it still creeps: a copy of the fast run taken to 10 us gave 1.01 uA. The same bench
+  with the core's tail pin back on pb (the planted fault) gives 42.5 uA at tt.
 - **Wake with the tail gated.** When en rises, pt falls from vdd to pb and the tail's 96 um2 gate
   pushes its charge into pb, which recovers through the reference branch alone. The bias bench now
   ends the wake when the fuse current is within 0.1 % and the tail current within 1 % of their
   settled values: 258, 243 and 181 ns at tt, slow and fast (`signoff sim signoff/fusesense.toml
   bias --corner tt,slow,fast`, schematic), against the 640 ns of the 16 wake cycles at 25 MHz
-  (row `bias_wake`). The tail alone settles within 150 ns.
+  (row `bias_wake`). The tail alone settles within 150 ns. At the crossings the slowest is fs,
+  1.62 V, -40 C: 586 ns, against 228 ns there with the tail on pb (`doc/crossings.md`), so that
+  point keeps only 54 ns of the wake cycles.
 
 ## Comparator
 
@@ -189,11 +192,19 @@ from the schematic unless an entry says otherwise.
   and the sigma of the 30 samples is 1.38 mV.
 - **Read time judged on far fuses.** `tread` read pattern C, whose fuses sit at least 25 % from
   every trip, and bisected the clock from 12 ns. Every step passed, so its 15.55 ns was the floor of
-  the search. Fuses 5 % below the trip read blown right after a 4 kOhm fuse at that clock, because
-  the equalizer was still on at the strobe. Fix: `tread` finds each mode's static trip first, in
-  the same run, and reads fuses at 0.97 and 1.03 of it, each right after the largest opposite step,
-  from a 4 ns floor. The present figure is 19.97 ns at slow, 125 C. The equalizer's delay resistor
-  went from 210 to 150 um. The runs are in the read_time_stretch attempts record.
+  the search. At that clock fuses 5 % below the trip read blown right after a 4 kOhm fuse. Fix:
+  `tread` finds each mode's static trip first, in the same run, and reads fuses at 0.97 and 1.03 of
+  it, each right after the largest opposite step, from a 4 ns floor. Every failing period then
+  failed on a fuse at 0.97 T after a 4 kOhm fuse. Cause, from probed copies of the seqtrip circuit
+  at slow, -40 C (not committed): bl - vref keeps the wrong sign for about 9 ns after the select,
+  and the equalizer released about then, so out drifted the wrong way (to +86 mV) and the preamp's
+  slow output pole took until about 25 ns after the select to bring it back. A later release leaves
+  too little time before the strobe.
+- **Equalizer release too early at 125 C.** The delay resistor at 150 um (from 210 um) shortened
+  the read at slow, -40 C from 18.61 to 17.75 ns and left 19.97 ns at slow, 125 C. At 108 um
+  margin-blown reads after a 4 kOhm fuse failed at slow, 125 C up to 18.00 ns (20.42 ns read time,
+  over the 20 ns stretch), because the top tap still settles through the ladder's 4 kOhm when the
+  equalizer lets go. Fix: 150 um is kept. The runs are in the read_time_stretch attempts record.
 
 ## Layout
 
@@ -242,8 +253,8 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   lowest channel track, which both equalizer lines cross. The MOS capacitor sits east of the latch
   under the supply trunks, its two columns strapped to its well ring. The 210 um resistor is six
   straight 35 um segments of the kit's res_high_po_0p35 generator, joined head to head under the
-  ladder, which LVS merges into one (now six 25 um segments, 150 um). The new track adds 0.6 um of height, so the core grew from
-  8105.9 to 8165.7 um2 (`signoff run signoff/fs_core.toml`, layout). out and outr each gained
+  ladder, which LVS merges into one (now six 25 um segments, 150 um). The new track adds 0.6 um of
+  height, so the core grew from 8105.9 to 8165.7 um2 (`signoff run signoff/fs_core.toml`, layout). out and outr each gained
   2.0 fF of wiring capacitance, to 56.1 and 72.0 fF (`signoff extract signoff/fs_core.toml fs_core`,
   extraction).
 
