@@ -202,8 +202,8 @@ from the schematic unless an entry says otherwise.
   too little time before the strobe.
 - **Equalizer release too early at 125 C.** The delay resistor at 150 um (from 210 um) shortened
   the read at slow, -40 C from 18.61 to 17.75 ns and left 19.97 ns at slow, 125 C. At 108 um
-  margin-blown reads after a 4 kOhm fuse failed at slow, 125 C up to 18.00 ns (20.42 ns read time,
-  over the 20 ns stretch), because the top tap still settles through the ladder's 4 kOhm when the
+  margin-blown reads after a 4 kOhm fuse failed at slow, 125 C at a 17.56 ns period, so the shortest
+  period rose to 18.00 ns and the read time to 20.42 ns, over the 20 ns stretch, because the top tap still settles through the ladder's 4 kOhm when the
   equalizer lets go. Fix: 150 um is kept. The runs are in the read_time_stretch attempts record.
 
 ## Layout
