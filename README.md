@@ -160,7 +160,9 @@ CI does. `.ci/run` installs what it needs, builds the RTL, the layout and the Py
 runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs
 `make check`. On 8 cores, with an empty HOME on a clean clone of commit 1bb85bf, it took
 18 min 5 s on 2026-12-26 (the spec check of `signoff/fusesense.toml` 935 s of it, most of that the
-two `tread` searches at slow).
+two `tread` searches at slow). A second clean clone, of commit 9c6a457, which changes only the plot
+script and documents, passed in 17 min 38 s with every value of `spec/values.csv` the same. No copy of
+the locked limits stood beside that clone, so signoff's lock check was not applicable there.
 
 ## Modes
 
