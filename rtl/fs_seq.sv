@@ -1,7 +1,9 @@
 // Power-on sequencer that reads the eight fuses into the shadow register.
 `timescale 1ns / 1ps
 
-module fs_seq (
+module fs_seq #(
+    parameter int WAKE = 16  // bias settling cycles after en rises, at least 600 ns of clock
+) (
     input  logic       clk,
     input  logic       re,
     input  logic [1:0] mode,
@@ -25,15 +27,21 @@ module fs_seq (
     end
 
     // CONTROL
-    logic       busy;
-    logic [4:0] count;  // cycles since en rose
-    logic       clear, start, capture, last;
+    localparam int LAST = WAKE + 15;
+    localparam int COUNT_BITS = $clog2(LAST + 1);
+
+    logic                  busy;
+    logic [COUNT_BITS-1:0] count;  // cycles since en rose
+    logic [COUNT_BITS-1:0] slot;   // cycles since the wake ended
+    logic                  reading, clear, start, capture, last;
 
     // Clear only when both samples are low, so a glitch shorter than a cycle changes nothing.
     assign clear   = !re_sync1 && !re_sync2;
     assign start   = re_sync1 && re_sync2 && !busy && !done;
-    assign capture = busy && count[4] && count[0];
-    assign last    = busy && count == 5'd31;
+    assign slot    = count - COUNT_BITS'(WAKE);
+    assign reading = count >= COUNT_BITS'(WAKE);
+    assign capture = busy && reading && slot[0];
+    assign last    = busy && count == COUNT_BITS'(LAST);
 
     // SEQUENCE
     // The mode pins are sampled without a synchroniser because they are static while re is high.
@@ -41,7 +49,7 @@ module fs_seq (
     always_ff @(posedge clk) begin
         if (clear) begin
             busy   <= 1'b0;
-            count  <= 5'd0;
+            count  <= '0;
             s      <= 8'd0;
             strobe <= 1'b0;
             sn     <= 1'b0;
@@ -52,15 +60,15 @@ module fs_seq (
             done   <= 1'b0;
         end else if (start) begin
             busy  <= 1'b1;
-            count <= 5'd0;
+            count <= '0;
             s     <= 8'd1;
             en    <= 1'b1;
             sn    <= mode == 2'b00 || mode == 2'b11;
             smb   <= mode == 2'b01;
             smi   <= mode == 2'b10;
         end else if (busy) begin
-            count  <= count + 5'd1;
-            strobe <= count[4] && !count[0];
+            count  <= count + 1'b1;
+            strobe <= reading && !slot[0];
 
             if (capture) begin
                 shadow <= (shadow & ~s) | (s & {8{q}});
