@@ -1,4 +1,4 @@
-"""The sequencer's Icarus benches: their watchdogs, and their counts on changed sequencers."""
+"""The sequencer's Icarus benches: their watchdogs, their counts on changed sequencers, and the wake."""
 
 import re
 import shutil
@@ -10,6 +10,10 @@ SOURCE = ROOT / "rtl" / "fs_seq.sv"
 BENCHES = ROOT / "benches" / "seq"
 SEQBENCH = [BENCHES / "fs_seq_model.sv", BENCHES / "fuse_latch.sv", BENCHES / "seqbench.sv"]
 SEQRESET = [BENCHES / "fuse_latch.sv", BENCHES / "seqreset.sv"]
+FIXED_COUNT = ROOT / "tests" / "cases" / "seq" / "fixed_count.patch"
+
+# An odd wake long enough for an 8-bit count, as the sign-off benches run it
+ODD_WAKE = 151
 
 
 def changed_source(tmp_path, old, new):
@@ -20,10 +24,12 @@ def changed_source(tmp_path, old, new):
     return path
 
 
-def simulate(tmp_path, sequencer, bench, *plusargs):
+def simulate(tmp_path, sequencer, bench, *plusargs, wake=None):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not on PATH"
     image = tmp_path / "bench.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(sequencer), *map(str, bench)],
+    top = Path(bench[-1]).stem
+    override = [] if wake is None else [f"-P{top}.WAKE={wake}"]
+    built = subprocess.run(["iverilog", "-g2012", *override, "-o", str(image), str(sequencer), *map(str, bench)],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
     return subprocess.run(["vvp", "-n", str(image), *plusargs], cwd=tmp_path, capture_output=True, text=True)
@@ -31,6 +37,32 @@ def simulate(tmp_path, sequencer, bench, *plusargs):
 
 def figures(stdout):
     return {name: int(value) for name, value in re.findall(r"(?m)^(\w+) = (\d+)$", stdout)}
+
+
+def run_counts(stdout):
+    found = re.search(r"wake of (\d+) cycles: (\d+) reads, (\d+) edges, (\d+) checks", stdout)
+    assert found, stdout[-2000:]
+    return tuple(int(value) for value in found.groups())
+
+
+def patched_source(tmp_path, patch):
+    path = tmp_path / "rtl" / "fs_seq.sv"
+    path.parent.mkdir()
+    shutil.copy(SOURCE, path)
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return path
+
+
+def parity_fixed_source(tmp_path):
+    # the strobe and capture on the parity of count, which equals the slot's only for an even wake
+    path = changed_source(tmp_path, "assign capture = busy && reading && slot[0];",
+                          "assign capture = busy && reading && count[0];")
+    text = path.read_text()
+    old = "strobe <= reading && !slot[0];"
+    assert old in text
+    path.write_text(text.replace(old, "strobe <= reading && !count[0];"))
+    return path
 
 
 # WATCHDOGS
@@ -55,6 +87,14 @@ def test_seqreset_counts_shadow_bits_until_their_capture(tmp_path):
     assert done.returncode == 0, done.stdout
     # shadow[i] is unknown at 4 + 18 + 2i checks, 232 in each of the four cases
     assert figures(done.stdout) == {"unknown_outputs": 4 * 232}
+
+
+def test_seqreset_counts_shadow_bits_through_an_odd_wake(tmp_path):
+    sequencer = changed_source(tmp_path, "shadow <= 8'd0;", "")
+    done = simulate(tmp_path, sequencer, SEQRESET, wake=ODD_WAKE)
+    assert done.returncode == 0, done.stdout
+    # shadow[i] is unknown at 4 + 153 + 2i checks, 1312 in each of the four cases
+    assert figures(done.stdout) == {"unknown_outputs": 4 * 1312}
 
 
 def test_seqreset_counts_a_late_clear(tmp_path):
@@ -89,3 +129,87 @@ def test_seqbench_sees_a_clear_without_glitch_filter(tmp_path):
     done = simulate(tmp_path, sequencer, SEQBENCH)
     assert done.returncode == 0, done.stdout
     assert figures(done.stdout)["failures"] > 0
+
+
+# WAKE
+def test_seqbench_counts_at_the_default_wake(tmp_path):
+    for wake in (None, 16):
+        done = simulate(tmp_path, SOURCE, SEQBENCH, wake=wake)
+        assert done.returncode == 0, done.stdout
+        assert run_counts(done.stdout) == (16, 171, 5983, 55548)
+        assert figures(done.stdout) == {"failures": 0}
+
+
+def test_seqbench_passes_at_the_odd_wake(tmp_path):
+    done = simulate(tmp_path, SOURCE, SEQBENCH, wake=ODD_WAKE)
+    assert done.returncode == 0, done.stdout
+    # the reset sweep covers every cycle of the longer read: 2 x 166 reads more than at the default
+    assert run_counts(done.stdout) == (ODD_WAKE, 441, 62142, 563001)
+    assert figures(done.stdout) == {"failures": 0}
+
+
+def test_seqreset_passes_at_the_odd_wake(tmp_path):
+    done = simulate(tmp_path, SOURCE, SEQRESET, wake=ODD_WAKE)
+    assert done.returncode == 0, done.stdout
+    assert f"wake of {ODD_WAKE} cycles" in done.stdout
+    assert figures(done.stdout) == {"unknown_outputs": 0}
+
+
+def test_seqbench_watchdog_follows_the_wake(tmp_path):
+    # the default watchdog at 16 cycles is far short of a run at the odd wake
+    done = simulate(tmp_path, SOURCE, SEQBENCH, "+watchdog=18012", wake=ODD_WAKE)
+    assert done.returncode != 0
+    assert "watchdog" in done.stdout + done.stderr
+    assert figures(done.stdout) == {}
+
+
+def test_seqbench_catches_a_fixed_count_only_at_the_odd_wake(tmp_path):
+    sequencer = patched_source(tmp_path, FIXED_COUNT)
+    at_default = simulate(tmp_path, sequencer, SEQBENCH, wake=16)
+    assert at_default.returncode == 0, at_default.stdout
+    assert figures(at_default.stdout) == {"failures": 0}
+
+    at_odd = simulate(tmp_path, sequencer, SEQBENCH, wake=ODD_WAKE)
+    assert at_odd.returncode == 0, at_odd.stdout
+    assert figures(at_odd.stdout)["failures"] > 0
+
+
+def test_seqbench_catches_a_fixed_strobe_parity_only_at_the_odd_wake(tmp_path):
+    sequencer = parity_fixed_source(tmp_path)
+    at_default = simulate(tmp_path, sequencer, SEQBENCH, wake=16)
+    assert at_default.returncode == 0, at_default.stdout
+    assert figures(at_default.stdout) == {"failures": 0}
+
+    at_odd = simulate(tmp_path, sequencer, SEQBENCH, wake=ODD_WAKE)
+    assert at_odd.returncode == 0, at_odd.stdout
+    assert figures(at_odd.stdout)["failures"] > 0
+    assert "walking one at fuse 0 at edge 159: strobe is 0, expected 1" in at_odd.stdout
+
+
+def test_seqbench_catches_a_five_bit_count_at_the_odd_wake(tmp_path):
+    sequencer = changed_source(tmp_path, "localparam int COUNT_BITS = $clog2(LAST + 1);",
+                               "localparam int COUNT_BITS = 5;")
+    done = simulate(tmp_path, sequencer, SEQBENCH, wake=ODD_WAKE)
+    assert done.returncode == 0, done.stdout
+    assert figures(done.stdout)["failures"] > 0
+
+
+def test_seqreset_fails_a_fixed_strobe_parity_at_the_odd_wake(tmp_path):
+    sequencer = parity_fixed_source(tmp_path)
+    done = simulate(tmp_path, sequencer, SEQRESET, wake=ODD_WAKE)
+    assert done.returncode != 0
+    assert "did not finish" in done.stdout + done.stderr
+    assert figures(done.stdout) == {}
+
+
+def test_an_odd_wake_reference_model_is_needed(tmp_path):
+    # the model with its strobe parity fixed to the default's fails the sequencer at the odd wake
+    model = tmp_path / "fs_seq_model.sv"
+    text = SEQBENCH[0].read_text()
+    old = "(at - WAKE) % FUSE_CYCLES == 1"
+    assert old in text
+    model.write_text(text.replace(old, "at % FUSE_CYCLES == 1"))
+    bench = [model, *SEQBENCH[1:]]
+
+    assert figures(simulate(tmp_path, SOURCE, bench, wake=16).stdout) == {"failures": 0}
+    assert figures(simulate(tmp_path, SOURCE, bench, wake=ODD_WAKE).stdout)["failures"] > 0

@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module fs_seq_model (
+module fs_seq_model #(
+    parameter int WAKE = 16  // bias settling cycles after en rises
+) (
     input  logic       clk,
     input  logic       re,
     input  logic [1:0] mode,
@@ -16,9 +18,8 @@ module fs_seq_model (
     output logic       known   // cleared at least once since power-up
 );
 
-    localparam int WAKE_CYCLES = 16;
     localparam int FUSE_CYCLES = 2;
-    localparam int READ_CYCLES = WAKE_CYCLES + 8 * FUSE_CYCLES;
+    localparam int READ_CYCLES = WAKE + 8 * FUSE_CYCLES;
 
     typedef enum logic [1:0] {UNKNOWN, IDLE, READ, FINISHED} phase_t;
 
@@ -30,11 +31,12 @@ module fs_seq_model (
 
     // Fuse 0 is selected from en rising through the wake and its own slot.
     function automatic int selected_fuse(input int at);
-        return at < WAKE_CYCLES + FUSE_CYCLES ? 0 : (at - WAKE_CYCLES) / FUSE_CYCLES;
+        return at < WAKE + FUSE_CYCLES ? 0 : (at - WAKE) / FUSE_CYCLES;
     endfunction
 
+    // The strobe's parity follows the wake's, so an odd wake strobes on even cycles.
     function automatic logic strobe_cycle(input int at);
-        return at > WAKE_CYCLES && at % FUSE_CYCLES == 1;
+        return at > WAKE && (at - WAKE) % FUSE_CYCLES == 1;
     endfunction
 
     // PHASE

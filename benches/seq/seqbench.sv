@@ -1,11 +1,13 @@
 `timescale 1ns / 1ps
 
-module seqbench;
+module seqbench #(
+    parameter int WAKE = 16  // the sequencer's bias settling cycles
+);
 
     localparam real PERIOD      = 40.0;   // 25 MHz
     localparam real DRIVE       = 10.0;   // stimulus moves this long after a rising edge
     localparam int  START_EDGES = 3;      // re rising to en rising
-    localparam int  READ_CYCLES = 32;     // en rising to done rising
+    localparam int  READ_CYCLES = WAKE + 16;  // en rising to done rising
     localparam int  SHOWN       = 20;     // mismatches printed in full
     localparam int  SEED        = 20251;
 
@@ -24,11 +26,11 @@ module seqbench;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    fs_seq dut (
+    fs_seq #(.WAKE(WAKE)) dut (
         .clk, .re, .mode, .q, .s, .strobe, .sn, .smb, .smi, .en, .shadow, .done
     );
 
-    fs_seq_model model (
+    fs_seq_model #(.WAKE(WAKE)) model (
         .clk, .re, .mode, .q,
         .s(s_model), .strobe(strobe_model), .sn(sn_model), .smb(smb_model), .smi(smi_model),
         .en(en_model), .shadow(shadow_model), .done(done_model), .known
@@ -43,8 +45,10 @@ module seqbench;
     string label    = "power-up";
 
     // WATCHDOG
+    localparam int RUN_EDGES = (READ_CYCLES + 6) * (3 * READ_CYCLES / 2 + 110);  // within 1 % of a whole run
+
     int edge_count = 0;
-    int watchdog   = 20000;  // edges; about three times a full run
+    int watchdog   = 3 * RUN_EDGES;  // edges
 
     initial if ($value$plusargs("watchdog=%d", watchdog)) $display("watchdog at %0d edges", watchdog);
 
@@ -259,7 +263,7 @@ module seqbench;
         edges(1);
         check_cleared();
 
-        $display("seqbench: %0d reads, %0d edges, %0d checks", reads, edge_count, checks);
+        $display("seqbench, wake of %0d cycles: %0d reads, %0d edges, %0d checks", WAKE, reads, edge_count, checks);
         $display("failures = %0d", failures);
         $finish;
     end

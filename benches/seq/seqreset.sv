@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
 module reset_case #(
+    parameter int         WAKE        = 16,  // the sequencer's bias settling cycles
     parameter int         HIGH_EDGES  = 0,  // edges with re high before the low time
     parameter int         PULSE_AFTER = 0,  // low edge (1 to 3) followed by a 1 ns re pulse, 0 for none
     parameter logic [1:0] MODE        = 2'b00,
@@ -14,7 +15,7 @@ module reset_case #(
     localparam real DRIVE       = 10.0;
     localparam int  LOW_EDGES   = 4;   // the datasheet's minimum
     localparam int  START_EDGES = 3;
-    localparam int  READ_CYCLES = 32;
+    localparam int  READ_CYCLES = WAKE + 16;
 
     logic       re = HIGH_EDGES > 0;
     logic [1:0] mode = MODE;
@@ -25,7 +26,7 @@ module reset_case #(
     logic       strobe, sn, smb, smi, en, done;
     logic       checking = 1'b0;
 
-    fs_seq dut (
+    fs_seq #(.WAKE(WAKE)) dut (
         .clk, .re, .mode, .q, .s, .strobe, .sn, .smb, .smi, .en, .shadow, .done
     );
 
@@ -84,32 +85,35 @@ module reset_case #(
 endmodule
 
 
-module seqreset;
+module seqreset #(
+    parameter int WAKE = 16  // the sequencer's bias settling cycles
+);
 
-    localparam real PERIOD = 40.0;   // 25 MHz
+    localparam real PERIOD     = 40.0;       // 25 MHz
+    localparam int  CASE_EDGES = WAKE + 34;  // at least the longest case
 
     logic clk = 1'b0;
     int   unknown_low, unknown_pulse, unknown_high, unknown_high_pulse;
     logic finished_low, finished_pulse, finished_high, finished_high_pulse;
     int   edge_count = 0;
-    int   watchdog = 200;  // edges; each case takes under 50
+    int   watchdog = 4 * CASE_EDGES;  // edges
 
     always #(PERIOD / 2) clk = ~clk;
 
     // CASES
-    reset_case #(.HIGH_EDGES(0), .PULSE_AFTER(0), .MODE(2'b00), .FUSES(8'hA5)) low_from_start (
+    reset_case #(.WAKE(WAKE), .HIGH_EDGES(0), .PULSE_AFTER(0), .MODE(2'b00), .FUSES(8'hA5)) low_from_start (
         .clk, .unknown_bits(unknown_low), .finished(finished_low)
     );
 
-    reset_case #(.HIGH_EDGES(0), .PULSE_AFTER(2), .MODE(2'b01), .FUSES(8'h3C)) pulse_while_low (
+    reset_case #(.WAKE(WAKE), .HIGH_EDGES(0), .PULSE_AFTER(2), .MODE(2'b01), .FUSES(8'h3C)) pulse_while_low (
         .clk, .unknown_bits(unknown_pulse), .finished(finished_pulse)
     );
 
-    reset_case #(.HIGH_EDGES(3), .PULSE_AFTER(0), .MODE(2'b10), .FUSES(8'h96)) high_at_start (
+    reset_case #(.WAKE(WAKE), .HIGH_EDGES(3), .PULSE_AFTER(0), .MODE(2'b10), .FUSES(8'h96)) high_at_start (
         .clk, .unknown_bits(unknown_high), .finished(finished_high)
     );
 
-    reset_case #(.HIGH_EDGES(3), .PULSE_AFTER(1), .MODE(2'b11), .FUSES(8'h69)) high_then_pulse (
+    reset_case #(.WAKE(WAKE), .HIGH_EDGES(3), .PULSE_AFTER(1), .MODE(2'b11), .FUSES(8'h69)) high_then_pulse (
         .clk, .unknown_bits(unknown_high_pulse), .finished(finished_high_pulse)
     );
 
@@ -124,8 +128,8 @@ module seqreset;
 
     initial begin
         wait (finished_low && finished_pulse && finished_high && finished_high_pulse);
-        $display("seqreset: unknown output bits %0d, %0d, %0d and %0d in the four cases",
-                 unknown_low, unknown_pulse, unknown_high, unknown_high_pulse);
+        $display("seqreset, wake of %0d cycles: unknown output bits %0d, %0d, %0d and %0d in the four cases",
+                 WAKE, unknown_low, unknown_pulse, unknown_high, unknown_high_pulse);
         $display("unknown_outputs = %0d", unknown_low + unknown_pulse + unknown_high + unknown_high_pulse);
         $finish;
     end
