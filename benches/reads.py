@@ -2,11 +2,14 @@
 """Whole-circuit reads through the sequencer in d_cosim, for the top and tread benches."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -20,13 +23,31 @@ EXPECTED = {("a", "normal"): 0x96, ("a", "margin_blown"): 0x82, ("a", "margin_in
 PATTERNS = {"a": PATTERN_A, "b": PATTERN_B}
 
 # SEQUENCER TIMING, IN CLOCK EDGES FROM THE FIRST
-# A read takes 41 cycles from release to release. Bit i's slot opens at edge 22 + 2i, its strobe
-# rises at 23 + 2i and shadow takes q at 24 + 2i; done rises at edge 38.
-READ_CYCLES = 41
+# re rises at edge 3.5 and en at edge 6. With a wake of W cycles, bit i's slot opens at edge
+# 6 + W + 2i, its strobe rises one edge later and shadow takes q at the next; done rises at edge
+# 22 + W. re falls 2.5 cycles after done and is low at four rising edges, so a read takes W + 25
+# cycles from release to release.
+WAKE = 16  # the sequencer's default, 640 ns at 25 MHz
+WAKE_TIME = 600e-9  # least bias settling before fuse 0 is strobed
 RELEASE = 3.5
-SLOT = 22
-SAMPLE = 39.5
-IDD_WINDOW = (7, 37)
+
+
+class Timing(NamedTuple):
+    wake: int
+    read_cycles: int
+    slot: int
+    sample: float
+    idd_window: tuple
+
+
+def timing(wake=WAKE):
+    return Timing(wake, wake + 25, wake + 6, wake + 23.5, (7, wake + 21))
+
+
+def wake_for(tclk):
+    """Wake cycles for a clock period: at least WAKE_TIME of bias settling, never under the default."""
+    return max(WAKE, math.ceil(WAKE_TIME / tclk - 1e-6))
+
 
 TRAMP = 1.0e-6
 TSTART = 1.5e-6
@@ -59,14 +80,15 @@ def bit_errors(word, expected, done):
 
 
 # DECK
-def deck_text(header, netlist, reads, pattern, tclk, name):
+def deck_text(header, netlist, reads, pattern, tclk, name, wake=WAKE):
     """The deck of one power-up: reads is a list of mode names, read in order."""
+    steps = timing(wake)
     modes = list(reads) + [reads[-1]] * (3 - len(reads))
-    params = {"tclk": tclk, "tstart": TSTART, "tramp": TRAMP, "tedge": TEDGE}
+    params = {"tclk": tclk, "tstart": TSTART, "tramp": TRAMP, "tedge": TEDGE, "read_cycles": steps.read_cycles}
     params |= {f"fuse{bit}": ohms for bit, ohms in enumerate(pattern)}
     for read, mode in enumerate(modes):
         params[f"mode1_read{read}"], params[f"mode0_read{read}"] = MODE_PINS[mode]
-    stop = TSTART + ((len(reads) - 1) * READ_CYCLES + SAMPLE + 0.5) * tclk
+    stop = TSTART + ((len(reads) - 1) * steps.read_cycles + steps.sample + 0.5) * tclk
 
     def edge(count):
         return TSTART + count * tclk
@@ -75,15 +97,16 @@ def deck_text(header, netlist, reads, pattern, tclk, name):
              ".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()),
              inlined(ROOT / "benches/reads.inc", defined(Path(netlist).read_text())), f".tran 0.1n {stop:.6g}"]
     for read in range(len(reads)):
-        base = read * READ_CYCLES
-        lines.append(f".meas tran level{read} find v(vdd) at={edge(base + SAMPLE):.6g}")
-        lines.append(f".meas tran done{read} find v(done) at={edge(base + SAMPLE):.6g}")
+        base = read * steps.read_cycles
+        lines.append(f".meas tran level{read} find v(vdd) at={edge(base + steps.sample):.6g}")
+        lines.append(f".meas tran done{read} find v(done) at={edge(base + steps.sample):.6g}")
         for bit in range(8):
-            lines.append(f".meas tran shadow{read}_{bit} find v(shadow{bit}) at={edge(base + SAMPLE):.6g}")
+            lines.append(f".meas tran shadow{read}_{bit} find v(shadow{bit}) at={edge(base + steps.sample):.6g}")
             if bit:
                 lines.append(f".meas tran select{read}_{bit} when v(s{bit})={{vdd/2}} rise={read + 1}")
-            lines.append(f".meas tran q{read}_{bit} when v(q)={{vdd/2}} cross=1 td={edge(base + SLOT + 2 * bit):.6g}")
-    lines.append(f".meas tran idd_read avg i(vsupply) from={edge(IDD_WINDOW[0]):.6g} to={edge(IDD_WINDOW[1]):.6g}")
+            lines.append(f".meas tran q{read}_{bit} when v(q)={{vdd/2}} cross=1 td={edge(base + steps.slot + 2 * bit):.6g}")
+    first, last = steps.idd_window
+    lines.append(f".meas tran idd_read avg i(vsupply) from={edge(first):.6g} to={edge(last):.6g}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
@@ -110,14 +133,44 @@ def inlined(path, given=frozenset()):
     return "\n".join(lines)
 
 
-def link_sequencer(folder):
+def link_sequencer(folder, compiled=None):
     """d_cosim takes the compiled RTL by a lower-case path, so it is linked into the run folder."""
-    compiled = ROOT / "build/rtl/fs_seq.vvp"
+    compiled = compiled or ROOT / "build/rtl/fs_seq.vvp"
     if not compiled.is_file():
         raise ReadFailed(f"{compiled} is missing: run make rtl")
     place = folder / "fs_seq.vvp"
     place.unlink(missing_ok=True)
     place.symlink_to(compiled)
+
+
+COMPILED_WAKE = re.compile(r'^\S+ \.param/l "WAKE" .*\+C4<([01]+)>;', re.M)
+
+
+def compiled_wake(path):
+    """The wake that a compiled sequencer holds, or None."""
+    try:
+        match = COMPILED_WAKE.search(Path(path).read_text(errors="replace"))
+    except OSError:
+        return None
+    return int(match[1], 2) if match else None
+
+
+def compile_sequencer(folder, wake):
+    """The sequencer compiled with its own wake, in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    compiled = folder / f"fs_seq_wake{wake}.vvp"
+    compiled.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", f"-Pfs_seq.WAKE={wake}", "-o", str(compiled), str(ROOT / "rtl/fs_seq.sv")]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise ReadFailed(f"iverilog did not start: {error}") from None
+
+    # iverilog exits 0 when -P names no parameter or gives a bad value, so the wake is read back.
+    if done.returncode or compiled_wake(compiled) != wake:
+        said = " ".join((done.stdout + done.stderr).split())[:200]
+        raise ReadFailed(f"the sequencer with a wake of {wake} cycles did not compile: {said or 'no WAKE in the output'}")
+    return compiled
 
 
 # LOG
@@ -153,7 +206,7 @@ def expected_words(pattern_name, reads):
     return words
 
 
-def outcome(values, expected, tclk):
+def outcome(values, expected, tclk, wake=WAKE):
     """Words, bit errors and select-to-q times of one power-up, one expected word a read."""
     result = {"words": [], "errors": 0, "read_ns": [], "idd_ua": None}
     if "idd_read" in values:
@@ -166,15 +219,16 @@ def outcome(values, expected, tclk):
         word = word_from_levels([values[f"shadow{read}_{bit}"] for bit in range(8)], half)
         result["words"].append(word)
         result["errors"] += bit_errors(word, wanted_word, values[f"done{read}"] > half)
-        result["read_ns"] += select_to_q(values, read, tclk)
+        result["read_ns"] += select_to_q(values, read, tclk, wake)
     return result
 
 
-def select_to_q(values, read, tclk):
+def select_to_q(values, read, tclk, wake=WAKE):
     """Select to q of every bit whose q moved inside its own slot. Bit 0 counts from its slot's edge."""
+    steps = timing(wake)
     times = []
     for bit in range(8):
-        slot = TSTART + (read * READ_CYCLES + SLOT + 2 * bit) * tclk
+        slot = TSTART + (read * steps.read_cycles + steps.slot + 2 * bit) * tclk
         start = values.get(f"select{read}_{bit}", slot) if bit else slot
         moved = values.get(f"q{read}_{bit}")
         if moved is not None and start <= moved < slot + 2 * tclk:
@@ -195,12 +249,12 @@ def run_deck(folder, name, text):
     return log.read_text(errors="replace")
 
 
-def simulate(folder, name, reads, pattern, expected, tclk):
+def simulate(folder, name, reads, pattern, expected, tclk, wake=WAKE, compiled=None):
     folder.mkdir(parents=True, exist_ok=True)
-    link_sequencer(folder)
-    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads, pattern, tclk, name)
+    link_sequencer(folder, compiled)
+    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads, pattern, tclk, name, wake)
     values, _ = read_log(run_deck(folder, name, text))
-    return outcome(values, expected, tclk)
+    return outcome(values, expected, tclk, wake)
 
 
 # STATIC TRIPS
@@ -231,27 +285,70 @@ def static_trips(folder):
 
 
 # NEAR-TRIP PATTERNS
-# 0.97 T follows a 4 kOhm fuse and 1.03 T a 150 Ohm fuse, the largest opposite step in each mode.
+# Fuse 0's select is high through the wake, so f1 follows a bitline and tap settled at f0's value.
+# Each mode gets two power-ups, one with each far fuse at f0, and every near-trip fuse follows the
+# largest opposite step of its mode.
 NEAR_BELOW, NEAR_ABOVE = 0.97, 1.03
-FAR_FUSES = (150, 1500, 4000)
+FAR_FUSES = (150, 4000)
 
 
-def near_trip_pattern(trip):
-    """Weak fuse at f0 after the wake, then two near-trip fuses of each side."""
+class NearTripRead(NamedTuple):
+    mode: str
+    power_up: str
+    pattern: tuple
+    expected: int
+
+    @property
+    def name(self):
+        return f"{self.mode}_{self.power_up}"
+
+
+def near_trip_patterns(trip):
+    """The two power-ups of one mode, by the fuse at f0."""
     below, above = round(NEAR_BELOW * trip, 1), round(NEAR_ABOVE * trip, 1)
     for ohms in FAR_FUSES:
         if abs(ohms / trip - 1) <= NEAR_ABOVE - 1:
             raise ReadFailed(f"a {ohms} ohm fuse is within 3 % of the {trip:.4g} ohm trip")
-    return (1500, 4000, below, 150, above, 4000, below, 150)
+    return {"f0_4k": (4000, below, 150, above) * 2, "f0_150": (150, above, 4000, below) * 2}
 
 
 def near_trip_reads(trips):
-    """(mode, pattern, expected word) of each mode's own power-up."""
+    """Every power-up of every mode, each read once in its own mode."""
     runs = []
     for mode, trip in trips.items():
-        pattern = near_trip_pattern(trip)
-        runs.append((mode, pattern, word_above(pattern, trip)))
+        for power_up, pattern in near_trip_patterns(trip).items():
+            runs.append(NearTripRead(mode, power_up, pattern, word_above(pattern, trip)))
     return runs
+
+
+def read_period(runs, read_one, jobs):
+    """(run, result) of the runs read, in the order they finished. Runs start in the given order, at
+    most jobs at a time, and none starts after a wrong read or an error. An error is raised once
+    every run that started has ended."""
+    waiting, running, finished, errors = list(enumerate(runs)), {}, [], []
+    with ThreadPoolExecutor(jobs) as pool:
+        while waiting or running:
+            stopped = errors or any(result["errors"] for _, result in finished)
+            while waiting and not stopped and len(running) < jobs:
+                index, run = waiting.pop(0)
+                running[pool.submit(read_one, run)] = (index, run)
+            if not running:
+                break
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in sorted(done, key=lambda future: running[future][0]):
+                _, run = running.pop(future)
+                try:
+                    finished.append((run, future.result()))
+                except Exception as error:
+                    errors.append(error)
+    if errors:
+        raise errors[0]
+    return finished
+
+
+def failure_line(tclk, wake, run, result):
+    return (f"period {tclk * 1e9:.4g} ns, wake {wake} cycles: {run.mode} power-up {run.power_up} "
+            f"read {result['words'][0]:#04x} for {run.expected:#04x}, {result['errors']} of 8 bits wrong")
 
 
 # BENCHES
@@ -259,6 +356,7 @@ TOP_RUNS = (("a", ("normal", "margin_blown", "margin_intact")), ("b", ("reserved
 TREAD_FLOOR = 4e-9
 TREAD_CEILING = 60e-9
 TREAD_STEPS = 7
+TREAD_JOBS = 3  # ngspice runs side by side, one thread each
 
 
 def top(folder):
@@ -275,23 +373,33 @@ def top(folder):
     return lines + [f"bit_errors = {errors}", f"idd_read_ua = {idd:.4g}"]
 
 
-def tread(folder, low=TREAD_FLOOR, high=TREAD_CEILING, steps=TREAD_STEPS):
+def tread(folder, low=TREAD_FLOOR, high=TREAD_CEILING, steps=TREAD_STEPS, jobs=TREAD_JOBS):
     """Shortest clock period at which fuses 3 % from each mode's static trip read right."""
     trips = static_trips(folder / "static")
     order = near_trip_reads(trips)
+    sequencers = {}
 
-    # A period fails at its first wrong read, so the mode that failed last is read first.
+    # A period stops at its first wrong read, so the power-up that failed last is read first.
     def reads_right(tclk, label):
+        wake = wake_for(tclk)
+        if wake not in sequencers:
+            sequencers[wake] = compile_sequencer(folder, wake)
+
+        def read_one(run):
+            return simulate(folder / label / run.name, run.name, (run.mode,), run.pattern, [run.expected],
+                            tclk, wake, sequencers[wake])
+
         outcomes = []
-        for run in list(order):
-            mode, pattern, expected = run
-            result = simulate(folder / label / mode, mode, (mode,), pattern, [expected], tclk)
+        for run, result in read_period(order, read_one, jobs):
             outcomes.append(result)
             if result["errors"]:
                 order.remove(run)
                 order.insert(0, run)
-                return False, outcomes
-        return True, outcomes
+                print(failure_line(tclk, wake, run, result), flush=True)
+        right = not any(result["errors"] for result in outcomes)
+        if right:
+            print(f"period {tclk * 1e9:.4g} ns, wake {wake} cycles: every read right", flush=True)
+        return right, outcomes
 
     lines = [f"{STATIC_FIGURES[mode]} = {trip:.5g}" for mode, trip in trips.items()]
     return lines + bisect_period(reads_right, low, high, steps)
@@ -317,7 +425,7 @@ def bisect_period(reads_right, low, high, steps):
     else:
         clock = (f"t_clk_min_ns = none: every period down to {high * 1e9:.4g} ns read right, "
                  f"the floor of the search is {floor * 1e9:.4g} ns")
-    return [clock, f"t_read_ns = {max(times):.4g}"]
+    return [clock, f"t_read_ns = {max(times):.4g}", f"wake_cycles = {wake_for(high)}"]
 
 
 def main(argv=None):

@@ -1,6 +1,8 @@
 """The whole-circuit read script: words, bit errors, select-to-q times and the period search."""
 
+import re
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -12,15 +14,16 @@ CASES = Path(__file__).resolve().parent / "cases" / "reads"
 TCLK = 40e-9
 
 
-def log_of(words, done=True, supply=1.8, read_ns=None):
+def log_of(words, done=True, supply=1.8, read_ns=None, wake=reads.WAKE):
     """A log as ngspice prints it for reads of the given words, q moving read_ns after each select."""
+    steps = reads.timing(wake)
     lines = []
     for read, word in enumerate(words):
         lines.append(f"level{read}              =  {supply:.6e}")
         lines.append(f"done{read}               =  {supply if done else 0.0:.6e}")
         for bit in range(8):
             lines.append(f"shadow{read}_{bit}           =  {supply if word >> bit & 1 else 0.0:.6e}")
-            slot = reads.TSTART + (read * reads.READ_CYCLES + reads.SLOT + 2 * bit) * TCLK
+            slot = reads.TSTART + (read * steps.read_cycles + steps.slot + 2 * bit) * TCLK
             select = slot + 0.3e-9
             if bit:
                 lines.append(f"select{read}_{bit}          =  {select:.6e}")
@@ -102,6 +105,12 @@ def test_select_to_q_takes_the_slowest_bit_in_either_order():
         assert min(times) == pytest.approx(41.0, abs=0.01)
 
 
+def test_select_to_q_follows_the_wake():
+    values, _ = reads.read_log(log_of([0x99], read_ns=[12.0] * 7 + [14.5], wake=35))
+    assert max(reads.select_to_q(values, 0, TCLK, 35)) == pytest.approx(14.5, abs=0.01)
+    assert reads.select_to_q(values, 0, TCLK, 16) == []
+
+
 def test_q_moving_after_its_slot_is_not_a_read_time():
     values, _ = reads.read_log(log_of([0x96], read_ns=[41.0] * 7 + [90.0]))
     assert len(reads.select_to_q(values, 0, TCLK)) == 7
@@ -137,43 +146,57 @@ def test_missing_compiled_rtl_fails(tmp_path, monkeypatch):
 
 
 # NEAR-TRIP PATTERNS
-def test_near_trip_pattern_of_a_known_trip():
-    assert reads.near_trip_pattern(1000) == (1500, 4000, 970, 150, 1030, 4000, 970, 150)
-    assert reads.near_trip_pattern(2000) == (1500, 4000, 1940, 150, 2060, 4000, 1940, 150)
-    assert reads.near_trip_pattern(551.135) == (1500, 4000, 534.6, 150, 567.7, 4000, 534.6, 150)
+TRIPS = {"normal": 1103.32, "margin_blown": 2210.14, "margin_intact": 551.135}
+
+
+def test_near_trip_patterns_of_a_known_trip():
+    assert reads.near_trip_patterns(1000) == {"f0_4k": (4000, 970, 150, 1030, 4000, 970, 150, 1030),
+                                              "f0_150": (150, 1030, 4000, 970, 150, 1030, 4000, 970)}
+    assert reads.near_trip_patterns(551.135) == {"f0_4k": (4000, 534.6, 150, 567.7, 4000, 534.6, 150, 567.7),
+                                                 "f0_150": (150, 567.7, 4000, 534.6, 150, 567.7, 4000, 534.6)}
+
+
+def test_near_trip_reads_give_every_mode_two_power_ups_and_their_words():
+    runs = reads.near_trip_reads(TRIPS)
+    assert [(run.mode, run.power_up, run.expected) for run in runs] == [
+        ("normal", "f0_4k", 0x99), ("normal", "f0_150", 0x66),
+        ("margin_blown", "f0_4k", 0x99), ("margin_blown", "f0_150", 0x66),
+        ("margin_intact", "f0_4k", 0x99), ("margin_intact", "f0_150", 0x66)]
+    assert runs[2].pattern == (4000, 2143.8, 150, 2276.4, 4000, 2143.8, 150, 2276.4)
+    assert runs[5].pattern == (150, 567.7, 4000, 534.6, 150, 567.7, 4000, 534.6)
+    assert len({run.name for run in runs}) == 6
 
 
 def test_near_trip_words_follow_the_trip():
-    assert reads.word_above(reads.near_trip_pattern(1000), 1000) == 0x33
-    assert reads.word_above(reads.near_trip_pattern(2000), 2000) == 0x32
-    assert reads.word_above(reads.near_trip_pattern(500), 500) == 0x33
-    assert reads.word_above(reads.near_trip_pattern(1000), 2000) == 0x22
+    patterns = reads.near_trip_patterns(1000)
+    assert reads.word_above(patterns["f0_4k"], 1000) == 0x99
+    assert reads.word_above(patterns["f0_150"], 1000) == 0x66
+    assert reads.word_above(patterns["f0_4k"], 2000) == 0x11
+    assert reads.word_above(patterns["f0_150"], 500) == 0x66 | 0x88
 
 
 def test_each_near_trip_fuse_follows_the_largest_opposite_step():
-    for trip in (480.0, 1103.3, 2210.1):
-        pattern = reads.near_trip_pattern(trip)
-        near = [bit for bit, ohms in enumerate(pattern) if abs(ohms / trip - 1) < 0.05]
-        assert near == [2, 4, 6]
-        for bit in near:
-            below = pattern[bit] < trip
-            assert pattern[bit - 1] == (4000 if below else 150)
-            assert (reads.word_above(pattern, trip) >> bit & 1) == (0 if below else 1)
-
-
-def test_near_trip_reads_give_each_mode_its_own_pattern_and_word():
-    runs = reads.near_trip_reads({"normal": 1000, "margin_blown": 2000, "margin_intact": 500})
-    assert [(mode, word) for mode, _, word in runs] == [("normal", 0x33), ("margin_blown", 0x32),
-                                                         ("margin_intact", 0x33)]
-    assert runs[1][1][2] == 1940
+    for trip in TRIPS.values():
+        patterns = reads.near_trip_patterns(trip)
+        assert {pattern[0] for pattern in patterns.values()} == {150, 4000}
+        for pattern in patterns.values():
+            near = [bit for bit, ohms in enumerate(pattern) if abs(ohms / trip - 1) < 0.05]
+            assert near == [1, 3, 5, 7]
+            for bit in near:
+                below = pattern[bit] < trip
+                assert pattern[bit] == pytest.approx((0.97 if below else 1.03) * trip, abs=0.05)
+                assert pattern[bit - 1] == (4000 if below else 150)
+                assert (reads.word_above(pattern, trip) >> bit & 1) == (0 if below else 1)
 
 
 def test_trip_next_to_a_far_fuse_fails():
+    for trip in (152, 145.7, 3890, 4120):
+        with pytest.raises(reads.ReadFailed):
+            reads.near_trip_patterns(trip)
+    for trip in (3880, 4130, 1500):
+        assert reads.near_trip_patterns(trip)["f0_4k"][1] == round(0.97 * trip, 1)
     with pytest.raises(reads.ReadFailed):
-        reads.near_trip_pattern(1480)
-    with pytest.raises(reads.ReadFailed):
-        reads.near_trip_pattern(3900)
-    assert reads.near_trip_pattern(1400)[2] == 1358
+        reads.near_trip_reads({"normal": 1000, "margin_blown": 3950, "margin_intact": 500})
 
 
 # STATIC TRIPS
@@ -230,6 +253,7 @@ def test_period_search_finds_the_threshold():
     figures = dict(line.split(" = ") for line in lines)
     assert 23.3 <= float(figures["t_clk_min_ns"]) <= 23.3 + 48 / 64 + 1e-6
     assert float(figures["t_read_ns"]) == pytest.approx(float(figures["t_clk_min_ns"]) + 3.0, abs=1e-3)
+    assert int(figures["wake_cycles"]) == 25
 
 
 def test_period_search_reaches_below_the_old_floor():
@@ -260,32 +284,266 @@ def test_period_search_without_a_read_time_fails():
         reads.bisect_period(reads_right, 12e-9, 60e-9, 6)
 
 
-def test_tread_fails_a_period_on_any_mode_and_reads_that_mode_first(tmp_path, monkeypatch):
-    limits = {"normal": 14e-9, "margin_blown": 17e-9, "margin_intact": 9e-9}
-    calls = []
+# WAKE
+def test_wake_for_known_periods():
+    assert reads.wake_for(60e-9) == 16
+    assert reads.wake_for(40e-9) == 16
+    assert reads.wake_for(37.5e-9) == 16
+    assert reads.wake_for(35e-9) == 18
+    assert reads.wake_for(17.56e-9) == 35
+    assert reads.wake_for(7e-9) == 86
+    assert reads.wake_for(6e-9) == 100
+    assert reads.wake_for(4e-9) == 150
 
-    def simulate(folder, name, modes, pattern, expected, tclk):
-        calls.append((name, tclk))
-        right = tclk >= limits[name]
-        return {"errors": 0 if right else 1, "read_ns": [tclk * 1e9 + 2.0], "words": [], "idd_ua": None}
+
+def test_timing_follows_the_wake():
+    assert reads.timing(16) == (16, 41, 22, 39.5, (7, 37))
+    assert reads.timing(35) == (35, 60, 41, 58.5, (7, 56))
+
+
+def test_sequencer_compiles_with_its_wake(tmp_path):
+    compiled = reads.compile_sequencer(tmp_path / "bench", 35)
+    assert compiled.parent == tmp_path / "bench" and compiled.name == compiled.name.lower()
+    assert reads.compiled_wake(compiled) == 35
+    assert reads.compiled_wake(reads.compile_sequencer(tmp_path / "bench", 150)) == 150
+
+
+def test_sequencer_whose_wake_did_not_take_fails(tmp_path, monkeypatch):
+    (tmp_path / "rtl").mkdir()
+    source = (reads.ROOT / "rtl/fs_seq.sv").read_text()
+    (tmp_path / "rtl/fs_seq.sv").write_text(source.replace("module fs_seq", "module fs_sequencer"))
+    monkeypatch.setattr(reads, "ROOT", tmp_path)
+    with pytest.raises(reads.ReadFailed):
+        reads.compile_sequencer(tmp_path / "bench", 35)
+
+
+def test_sequencer_without_its_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(reads, "ROOT", tmp_path)
+    with pytest.raises(reads.ReadFailed):
+        reads.compile_sequencer(tmp_path / "bench", 35)
+
+
+def test_compiled_wake_of_a_garbled_file_is_none(tmp_path):
+    (tmp_path / "garbled.vvp").write_text('P_0x1 .param/l "WAKE" 0 3 5, +C4<0010x>;\n')
+    assert reads.compiled_wake(tmp_path / "garbled.vvp") is None
+    assert reads.compiled_wake(tmp_path / "missing.vvp") is None
+
+
+def test_sequencer_is_linked_under_a_lower_case_name(tmp_path):
+    compiled = tmp_path / "Bench" / "fs_seq_wake35.vvp"
+    compiled.parent.mkdir()
+    compiled.write_text("vvp")
+    reads.link_sequencer(tmp_path, compiled)
+    assert (tmp_path / "fs_seq.vvp").resolve() == compiled.resolve()
+
+
+# DECK TIMING
+def timing_lines(text):
+    """The deck's parameters, transient, measures and re and mode sources, each expression evaluated."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        if re.match(r"(?i)^v(re|mode[01])\s", line):
+            inside = True
+        elif not (inside and line.startswith("+")):
+            inside = False
+            if not re.match(r"(?i)^\.(param|tran|meas)\b", line):
+                continue
+        lines.append(line)
+    scope = {"vdd": 1.8}
+    for line in lines:
+        if line.startswith(".param"):
+            scope |= {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", line)}
+    evaluated = [re.sub(r"\{([^}]*)\}", lambda match: repr(eval(match[1], {}, scope)), line)
+                 for line in lines if not line.startswith(".param")]
+    return scope, evaluated
+
+
+def numbers_of(line):
+    return [float(word) for word in re.findall(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", line)]
+
+
+def test_deck_at_the_default_wake_keeps_the_present_timing(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n")
+    text = reads.deck_text("/corner/header.spice", str(netlist), ("normal", "margin_blown", "margin_intact"),
+                           reads.PATTERN_A, 40e-9, "pattern_a")
+    scope, lines = timing_lines(text)
+    present_scope, present = timing_lines((CASES / "pattern_a_wake16.sp").read_text())
+    assert scope.pop("read_cycles") == 41 and scope == present_scope
+    assert len(lines) == len(present) == 89
+    for line, expected in zip(lines, present):
+        assert re.sub(r"[-+\d.eE]+", "#", line) == re.sub(r"[-+\d.eE]+", "#", expected)
+        assert numbers_of(line) == pytest.approx(numbers_of(expected), rel=1e-12, abs=0)
+
+
+def test_deck_timing_follows_the_wake(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n")
+    tclk = 17.56e-9
+    text = reads.deck_text("/corner/header.spice", str(netlist), ("margin_blown",),
+                           (4000, 2143.8, 150, 2276.4, 4000, 2143.8, 150, 2276.4), tclk, "margin_blown_f0_4k", 35)
+    scope, lines = timing_lines(text)
+    assert scope["read_cycles"] == 60
+
+    def edge(count):
+        return reads.TSTART + count * tclk
+
+    def measure(name):
+        return numbers_of(next(line for line in lines if re.match(rf"\.meas tran {name} ", line)))[-1]
+
+    assert numbers_of(next(line for line in lines if line.startswith(".tran")))[-1] == pytest.approx(edge(59), rel=1e-5)
+    assert measure("q0_0") == pytest.approx(edge(41), rel=1e-5)
+    assert measure("q0_7") == pytest.approx(edge(55), rel=1e-5)
+    assert measure("shadow0_3") == pytest.approx(edge(58.5), rel=1e-5)
+    idd = next(line for line in lines if line.startswith(".meas tran idd_read"))
+    assert numbers_of(idd)[-2:] == pytest.approx([edge(7), edge(56)], rel=1e-5)
+    release = next(line for line in lines if line.startswith("+") and "1.8" in line.split()[-1] and
+                   numbers_of(line)[0] > edge(10))
+    assert numbers_of(release)[0] == pytest.approx(edge(63.5), rel=1e-9)
+
+
+def test_simulate_runs_the_deck_and_reads_the_log_at_its_wake(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n")
+    compiled = tmp_path / "fs_seq_wake35.vvp"
+    compiled.write_text("vvp")
+    decks = []
+
+    def run_deck(folder, name, text):
+        decks.append(text)
+        return log_of([0x99], read_ns=[12.0] * 7 + [14.5], wake=35)
+
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(reads, "run_deck", run_deck)
+    result = reads.simulate(tmp_path / "run", "margin_blown_f0_4k", ("margin_blown",), (4000,) * 8, [0x99],
+                            TCLK, 35, compiled)
+    assert result["errors"] == 0 and max(result["read_ns"]) == pytest.approx(14.5, abs=0.01)
+    assert timing_lines(decks[0])[0]["read_cycles"] == 60
+    assert (tmp_path / "run/fs_seq.vvp").resolve() == compiled.resolve()
+
+
+# ONE PERIOD, SIDE BY SIDE
+def fake_result(wrong=0):
+    return {"errors": wrong, "words": [0x99 ^ ((1 << wrong) - 1)], "read_ns": [19.0], "idd_ua": None}
+
+
+def test_one_at_a_time_stops_at_the_first_wrong_read():
+    started = []
+
+    def read_one(run):
+        started.append(run)
+        return fake_result(wrong=2 if run == "b" else 0)
+
+    finished = reads.read_period(["a", "b", "c", "d"], read_one, 1)
+    assert started == ["a", "b"]
+    assert [(run, result["errors"]) for run, result in finished] == [("a", 0), ("b", 2)]
+
+
+def test_running_reads_finish_after_a_wrong_read_and_no_new_one_starts(monkeypatch):
+    started, release, calls = [], threading.Event(), []
+    real_wait = reads.wait
+
+    # The right reads are held until the wrong one has been seen, so the order is fixed.
+    def wait(futures, return_when):
+        calls.append(len(futures))
+        if len(calls) > 1:
+            release.set()
+        return real_wait(futures, return_when=return_when)
+
+    def read_one(run):
+        started.append(run)
+        if run != "a":
+            release.wait()
+        return fake_result(wrong=1 if run == "a" else 0)
+
+    monkeypatch.setattr(reads, "wait", wait)
+    finished = reads.read_period(list("abcdef"), read_one, 3)
+    assert sorted(started) == ["a", "b", "c"]
+    assert finished[0][0] == "a" and sorted(run for run, _ in finished) == ["a", "b", "c"]
+
+
+def test_an_error_fails_the_period_after_the_running_reads_end():
+    started = []
+
+    def read_one(run):
+        started.append(run)
+        if run == "b":
+            raise reads.ReadFailed("ngspice exited 1")
+        return fake_result()
+
+    with pytest.raises(reads.ReadFailed, match="ngspice"):
+        reads.read_period(list("abcdef"), read_one, 1)
+    assert started == ["a", "b"]
+
+
+def test_failure_line_names_the_read():
+    run = reads.NearTripRead("margin_blown", "f0_4k", (4000,) * 8, 0x99)
+    line = reads.failure_line(17.56e-9, 35, run, {"errors": 1, "words": [0x9B]})
+    assert line == ("period 17.56 ns, wake 35 cycles: margin_blown power-up f0_4k read 0x9b for 0x99, "
+                    "1 of 8 bits wrong")
+    assert "=" not in line
+
+
+# WHOLE SEARCH
+LIMITS = {("normal", "f0_4k"): 14e-9, ("normal", "f0_150"): 11e-9, ("margin_blown", "f0_4k"): 17e-9,
+          ("margin_blown", "f0_150"): 12e-9, ("margin_intact", "f0_4k"): 9e-9, ("margin_intact", "f0_150"): 15.5e-9}
+
+
+def fake_tread(tmp_path, monkeypatch, jobs):
+    calls, compiled = [], []
+
+    def simulate(folder, name, modes, pattern, expected, tclk, wake, sequencer):
+        mode, power_up = name.split("_f0_")[0], "f0_" + name.split("_f0_")[1]
+        assert modes == (mode,) and wake == reads.wake_for(tclk) and sequencer == f"wake{wake}"
+        assert expected == [reads.word_above(pattern, {"normal": 1000, "margin_blown": 2000, "margin_intact": 500}[mode])]
+        calls.append(((mode, power_up), tclk))
+        right = tclk >= LIMITS[(mode, power_up)]
+        return {"errors": 0 if right else 1, "words": [expected[0] ^ (0 if right else 2)],
+                "read_ns": [tclk * 1e9 + (2.0 if power_up == "f0_4k" else 1.0)], "idd_ua": None}
+
+    def compile_sequencer(folder, wake):
+        compiled.append(wake)
+        return f"wake{wake}"
 
     monkeypatch.setattr(reads, "static_trips", lambda folder: {"normal": 1000, "margin_blown": 2000,
                                                                "margin_intact": 500})
     monkeypatch.setattr(reads, "simulate", simulate)
-    figures = dict(line.split(" = ", 1) for line in reads.tread(tmp_path))
+    monkeypatch.setattr(reads, "compile_sequencer", compile_sequencer)
+    figures = dict(line.split(" = ", 1) for line in reads.tread(tmp_path, jobs=jobs) if " = " in line)
+    return figures, calls, compiled
+
+
+def test_tread_fails_a_period_on_any_read_and_reads_that_one_first(tmp_path, monkeypatch, capsys):
+    figures, calls, compiled = fake_tread(tmp_path, monkeypatch, 1)
     assert 17 <= float(figures["t_clk_min_ns"]) <= 17 + 56 / 128 + 1e-6
+    assert float(figures["t_read_ns"]) == pytest.approx(float(figures["t_clk_min_ns"]) + 2.0, abs=1e-3)
+    assert int(figures["wake_cycles"]) == reads.wake_for(float(figures["t_clk_min_ns"]) * 1e-9) == 36
     assert float(figures["static_mb_ohm"]) == 2000
+    assert len(compiled) == len(set(compiled))
+
     periods = {}
-    for name, tclk in calls:
-        periods.setdefault(tclk, []).append(name)
-    blown_failed = False
-    for tclk, names in periods.items():
-        if blown_failed:
-            assert names[0] == "margin_blown"
-        failed = [name for name in names if tclk < limits[name]]
-        assert failed == ([names[-1]] if tclk < 17e-9 else [])
-        blown_failed = blown_failed or "margin_blown" in failed
-    assert blown_failed
+    for run, tclk in calls:
+        periods.setdefault(tclk, []).append(run)
+    last_failed = None
+    for tclk, runs in periods.items():
+        if last_failed:
+            assert runs[0] == last_failed
+        failed = [run for run in runs if tclk < LIMITS[run]]
+        assert failed == ([runs[-1]] if failed else [])
+        assert len(runs) == 6 or failed
+        last_failed = failed[-1] if failed else last_failed
+    assert last_failed == ("margin_blown", "f0_4k")
+
+    printed = capsys.readouterr().out
+    assert "margin_blown power-up f0_4k" in printed and "1 of 8 bits wrong" in printed
+
+
+def test_tread_side_by_side_gives_the_same_figures(tmp_path, monkeypatch):
+    serial, _, _ = fake_tread(tmp_path / "serial", monkeypatch, 1)
+    parallel, _, _ = fake_tread(tmp_path / "parallel", monkeypatch, reads.TREAD_JOBS)
+    assert parallel == serial
+    assert reads.TREAD_JOBS == 3
 
 
 # INLINED DECK
