@@ -47,12 +47,14 @@ signoff: rtl layout
 
 # DATASHEET CURVES
 # Drawn from the figures of a whole signoff run of $(CONFIG), by default the last one in build/.
-SPEC ?= build/signoff/fusesense/spec
+# It also prints the offset sigmas with their 95 % upper bounds, the core's from CORE_SPEC.
+SPEC      ?= build/signoff/fusesense/spec
+CORE_SPEC ?= build/signoff/fs_core/spec
 
 .PHONY: plots
 
 plots: venv
-	$(VENV)/bin/python model/plot_datasheet.py $(SPEC) doc
+	$(VENV)/bin/python model/plot_datasheet.py $(SPEC) doc --bounds $(SPEC) $(CORE_SPEC)
 
 # SEQUENCER THROUGH THE STOCK FLOW
 # One thread unless NUM_CORES is given; the flow writes under build/flow.

@@ -14,6 +14,14 @@ xinr out inr cs vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=
 xdiode outr outr vss vss sky130_fd_pr__nfet_01v8_lvt w=192 l=1 nf=8 ad=27.84 as=34.8 pd=98.32 ps=122.9 $ 192 um2: 5.456 / sqrt(192) = 0.39 mV a device, dVT3 0.56 mV; W/L 192 keeps V_GS low enough for the pair to stay saturated at t1k at fs, 1.62 V, 125 C
 xmirror out outr vss vss sky130_fd_pr__nfet_01v8_lvt w=192 l=1 nf=8 ad=27.84 as=34.8 pd=98.32 ps=122.9 $ as xdiode
 
+* OUTPUT CLAMP
+* A far fuse drives out up to the common source, and the equalizer's engage then pulls it down
+* through xinr, whose gate charge kicks the reference tap by up to 0.29 V. The anti-parallel diodes
+* hold out - outr near 0.45 V instead. Near the trip they are off: at fs, 1.62 V, 125 C, tap t1k the
+* gain at balance is 9.24 with and without them (schematic, DC sweep of bl).
+xclampup out out outr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ W/L 16: at slow, 125 C W/L 4 needs a 1.2 ns longer period and W/L 32 gains 0.14 ns
+xclampdown outr outr out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ as xclampup
+
 * OFFSET BUDGET
 * Differential Amplifiers (lecture notes), section on input offset voltage:
 * Vos^2 = dVT1^2 + (gm3/gm1)^2 dVT3^2 + (I_D/gm1)^2 (dB1^2 + dB3^2) + (Vos,latch / A)^2

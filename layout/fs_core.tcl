@@ -7,6 +7,8 @@ set size {
     preamp.xinr      {pfet_01v8_lvt      160   2     8}
     preamp.xdiode    {nfet_01v8_lvt      192   1     8}
     preamp.xmirror   {nfet_01v8_lvt      192   1     8}
+    preamp.xclampup  {nfet_01v8_lvt      8     0.5   2}
+    preamp.xclampdown {nfet_01v8_lvt     8     0.5   2}
     latch.xclkp      {pfet_01v8          2     0.15  1}
     latch.xclkn      {nfet_01v8          1     0.15  1}
     latch.xtail      {pfet_01v8          4     0.15  2}
@@ -398,7 +400,9 @@ proc draw_load {top} {
     set bus_offset [expr {0.3 * $wf}]
     set outr_y [expr {$y + $bus_offset}]
     set vss_y [expr {$y - $bus_offset}]
+    set load(outr_y) $outr_y
     set west [expr {[column 0 $row_fingers $l 0] - 0.5}]
+    set load(east) [expr {-$west}]
     hwire metal2 $outr_y [expr {$preamp(outr_x) - 0.4}] [expr {-$west}] $bus_width
     hwire metal2 $y $west [expr {$preamp(out_x) + 0.4}] $bus_width
     hwire metal2 $vss_y [expr {-$vss_trunk}] $vss_trunk $bus_width
@@ -423,6 +427,57 @@ proc draw_load {top} {
         [expr {$preamp(outr_x) + 0.25}] [expr {$outr_y + $half}]
     via2_area [expr {$preamp(out_x) - 0.25}] [expr {$y - $half}] \
         [expr {$preamp(out_x) + 0.25}] [expr {$y + $half}]
+}
+
+
+# OUTPUT CLAMP
+# Both clamp devices share one four-finger row east of the load, where out comes down on metal3.
+# Columns alternate outr, out, outr, out, outr: fingers 0 and 1 are xclampup with their gates on
+# out, fingers 2 and 3 xclampdown with their gates on outr. The row's outr bus continues the load's.
+proc draw_clamp {} {
+    global preamp load vss_trunk
+
+    lassign [sizes preamp.xclampup] w l nf
+    if {[sizes preamp.xclampdown] ne [sizes preamp.xclampup] || $nf != 2} {
+        error "the clamp is drawn for two equal devices of two fingers"
+    }
+    set type [model preamp.xclampup]
+    set wf [expr {$w / double($nf)}]
+    set fingers [expr {2 * $nf}]
+    lassign [guard_half $wf $l $fingers $type] guard_x guard_y
+    set x [expr {$preamp(out_x) + 0.4 + 1.0 + $guard_x}]
+    set outr_y $load(outr_y)
+    set out_y [expr {$outr_y + 1.0}]
+    set y [expr {$outr_y + 0.5}]
+    device xclamp $type $x $y w [format %g $wf] l $l nf $fingers guard 1 viagl 100 viagr 100
+
+    # xclampup gates to its drain column, on top
+    set top_y [expr {$y + [pad_offset $wf $type]}]
+    gate_strap $x $top_y $fingers $l 0 1
+    set drain_x [column $x $fingers $l 1]
+    rect metal1 [expr {$drain_x - 0.115}] [expr {$y + $wf / 2.0 - 0.2}] [expr {$drain_x + 0.115}] $top_y
+
+    # xclampdown gates to its drain column at the east end, underneath
+    set bottom_y [expr {$y - [pad_offset $wf $type]}]
+    set drain_x [column $x $fingers $l $fingers]
+    gate_strap $x $bottom_y $fingers $l 2 3
+    rect metal1 [expr {[gate $x $fingers $l 3]}] [expr {$bottom_y - 0.115}] [expr {$drain_x + 0.115}] [expr {$bottom_y + 0.115}]
+    rect metal1 [expr {$drain_x - 0.115}] [expr {$y - $wf / 2.0 + 0.2}] [expr {$drain_x + 0.115}] $bottom_y
+
+    # buses
+    for {set k 0} {$k <= $fingers} {incr k} {
+        via1 [column $x $fingers $l $k] [expr {$k % 2 ? $out_y : $outr_y}]
+    }
+    set east [expr {[column $x $fingers $l $fingers] + 0.2}]
+    hwire metal2 $outr_y $load(east) $east 0.4
+    hwire metal2 $out_y [expr {$preamp(out_x) - 0.2}] $east 0.4
+    via2 $preamp(out_x) $out_y
+
+    # guard to the vss trunk
+    set guard_y [expr {$y - 1.0}]
+    via1 [expr {$x + $guard_x}] $guard_y
+    hwire metal2 $guard_y [expr {$x + $guard_x}] [expr {$vss_trunk + 0.3}] 0.4
+    via2 $vss_trunk $guard_y
 }
 
 
@@ -845,6 +900,7 @@ proc draw_core {} {
 
     draw_preamp
     draw_load [expr {$pb_y - 1.515}]
+    draw_clamp
     draw_latch [expr {$load(bottom) - 5.1}]
     draw_equalizer
     draw_ladder

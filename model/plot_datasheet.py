@@ -81,6 +81,39 @@ def sample_counts(values_csv, row):
             for match, value in row_places(values_csv, row, r"(\w+), sigma of (\d+) samples")}
 
 
+# OFFSET SIGMA BOUNDS
+# A 30-sample sigma is known only to about 13 %, so the datasheet prints the one-sided upper bound
+# beside it: sigma sqrt((n - 1) / chi2(1 - confidence, n - 1)), 1.28 times the sample sigma at 30.
+SIGMA_ROWS = ("offset_sigma", "offset_sigma_t1k", "offset_sigma_top", "core_offset_sigma_t1k")
+CONFIDENCE = 0.95
+
+
+def sigma_upper_bound(sigma, samples, confidence=CONFIDENCE):
+    """Upper confidence bound of a normal population's sigma from the sigma of samples draws."""
+    from scipy.stats import chi2
+    if samples < 2 or not sigma >= 0 or not 0 < confidence < 1:
+        raise PlotFailed(f"no bound from a sigma of {sigma} over {samples} samples")
+    return sigma * math.sqrt((samples - 1) / chi2.ppf(1 - confidence, samples - 1))
+
+
+def sigma_bounds(values_files, rows=SIGMA_ROWS):
+    """[(row, corner, samples, sigma, bound)] of every sigma row, from one or more values.csv files.
+    A row found in none of them fails."""
+    table = []
+    for row in rows:
+        found = []
+        for values_csv in values_files:
+            try:
+                found += sorted(sample_counts(values_csv, row).items())
+            except PlotFailed as error:
+                if "holds no value" not in str(error):
+                    raise
+        if not found:
+            raise PlotFailed(f"no values of {row} in {', '.join(map(str, values_files))}")
+        table += [(row, corner, count, sigma, sigma_upper_bound(sigma, count)) for corner, (count, sigma) in found]
+    return table
+
+
 def printed_once(text, name):
     """The one number printed as 'name = number'; a second value or any other word fails."""
     lines = [line for line in text.splitlines() if re.match(rf"^\s*{name}\s*=", line)]
@@ -195,6 +228,8 @@ def main(argv=None):
     parser.add_argument("spec", type=Path, help="the run's spec folder, build/signoff/fusesense/spec")
     parser.add_argument("folder", type=Path, help="where the PNG files go")
     parser.add_argument("--only", nargs="+", choices=PLOTS, default=list(PLOTS), help="draw only these")
+    parser.add_argument("--bounds", nargs="+", type=Path, default=[],
+                        help="also print the offset sigmas with their upper bounds from these spec folders")
     args = parser.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")
@@ -202,6 +237,11 @@ def main(argv=None):
     try:
         for name in args.only:
             PLOTS[name](args.spec, args.folder / f"{name}.png", plt)
+        if args.bounds:
+            print(f"| Row | Corner | Samples | Sigma (mV) | {CONFIDENCE:.0%} upper bound (mV) |")
+            print("|---|---|---|---|---|")
+            for row, corner, count, sigma, bound in sigma_bounds([spec / "values.csv" for spec in args.bounds]):
+                print(f"| {row} | {corner} | {count} | {sigma:.3g} | {bound:.3g} |")
     except (PlotFailed, OSError, model.ModelError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

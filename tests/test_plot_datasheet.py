@@ -123,3 +123,36 @@ def test_the_histogram_and_the_misread_panels_are_drawn(tmp_path):
     assert not (tmp_path / "trip_temperature.png").exists()
     shutil.rmtree(spec / "offset" / "tt_sample_1")
     assert plots.main([str(spec), str(tmp_path), "--only", "offset_histogram"]) == 1
+
+
+# OFFSET SIGMA BOUNDS
+def test_the_upper_bound_of_a_30_sample_sigma_is_1_28_times_it():
+    # chi2(0.05, 29) = 17.708
+    assert math.isclose(plots.sigma_upper_bound(1.0, 30), math.sqrt(29 / 17.7084), rel_tol=1e-4)
+    assert math.isclose(plots.sigma_upper_bound(2.0, 30), 2.5594, rel_tol=1e-3)
+    # two samples, one degree of freedom: chi2(0.05, 1) = 0.0039321
+    assert math.isclose(plots.sigma_upper_bound(1.0, 2), math.sqrt(1 / 0.0039321), rel_tol=1e-4)
+
+
+def test_a_bound_without_samples_or_with_a_bad_sigma_fails():
+    for sigma, samples in ((1.0, 1), (1.0, 0), (-1.0, 30), (float("nan"), 30)):
+        with pytest.raises(plots.PlotFailed):
+            plots.sigma_upper_bound(sigma, samples)
+
+
+def test_sigma_bounds_are_read_from_each_row_and_corner():
+    table = plots.sigma_bounds([CASES / "values.csv", CASES / "offset_spec" / "values.csv"], rows=("offset_sigma",))
+    assert [(row, corner, count) for row, corner, count, _, _ in table] == \
+        [("offset_sigma", "fast", 4), ("offset_sigma", "slow", 4), ("offset_sigma", "tt", 4)]
+    # three degrees of freedom: chi2(0.05, 3) = 0.35185
+    for _, _, _, sigma, bound in table:
+        assert math.isclose(bound, sigma * math.sqrt(3 / 0.35185), rel_tol=1e-4)
+
+
+def test_a_sigma_row_in_no_file_or_a_garbled_place_fails(tmp_path):
+    with pytest.raises(plots.PlotFailed, match="no values of offset_sigma_top"):
+        plots.sigma_bounds([CASES / "offset_spec" / "values.csv"], rows=("offset_sigma", "offset_sigma_top"))
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\noffset_sigma,\"tt, sigma of some samples\",1.2,mV,schematic\n")
+    with pytest.raises(plots.PlotFailed, match="can't read the place"):
+        plots.sigma_bounds([garbled], rows=("offset_sigma",))
