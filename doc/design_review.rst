@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had only the requireme
 DR1 to DR10 are the first review's findings. R2-1 to R2-5 come from a second review of the plan,
 made by reading it and the specification, with nothing simulated; each was then run or checked
 against the design as built. R3-1 to R3-5 come from a review of the plan for the drawn core, the
-model and the logic, which ran small experiments on the kit. "Not run yet" and "not built yet" mean
-exactly that.
+model and the logic, which ran small experiments on the kit. R4 and R5 rows come from reviews of
+the plans that go beyond the specification, the R5 rows from the read time over every history. F
+rows are planted faults, and T rows are cases that a bench's own runs showed. "Not run yet" and
+"not built yet" mean exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -152,10 +154,9 @@ exactly that.
      - Slowest bit not measured
      - s0 rises with en and holds through the wake, so the bitline never floats up.
        ``tread`` checks bits 0 to 7.
-     - ``tread`` reads 1.5 kOhm at f0 in all three modes, so the weak fuse must read 0 in
-       margin-blown mode, from the state left by the wake, at the shortest period. Its other fuses
-       sit at 0.97 and 1.03 of each mode's static trip (read_time_stretch: attempts, "The bench").
-       The project row ``select_wake`` holds s0 high from en rising to the first strobe, at least
+     - ``top`` reads the weak 1.5 kOhm fuse in every mode at 25 MHz. ``tread`` puts a 4 kOhm and,
+       in a second power-up, a 150 Ohm fuse at f0, so the first near-trip fuse follows the extreme
+       that settled through the wake (R5 rows below). The project row ``select_wake`` holds s0 high from en rising to the first strobe, at least
        600 ns later, through the sequencer's buffers (``cosim`` bench, tt, slow and fast).
    * - R3-1
      - ``top`` and ``tread`` are command benches, whose netlist signoff builds from their ``cell``
@@ -279,3 +280,62 @@ exactly that.
        f0, and bisects the period from a 4 ns floor, printing when the floor is reached.
      - ``read_time`` and ``read_time_stretch`` at slow, -40 and 125 C, in CI. Every failing
        period of the first runs failed on a fuse at 0.97 T after a 4 kOhm fuse.
+   * - R5-1
+     - The sequencer strobes fuse 0 at edge 17 after en rises, and the slowest bias wake over the
+       crossings is 586 ns (fs, 1.62 V, -40 C). With 16 wake cycles no clock above 29 MHz reads
+       fuse 0 after the bias has settled everywhere, while ``tread`` reported its time at 57 MHz.
+     - Read time reported at a clock the IP does not allow
+     - ``fs_seq`` takes the wake as a parameter in cycles, 16 by default for 25 MHz. ``tread``
+       compiles the sequencer with max(16, ceil(600 ns / period)) cycles for every period it tries.
+       The datasheet gives the clock's range and the wake that each clock needs.
+     - ``logic_bench`` and ``logic_reset`` run at 16 and at 151 cycles in CI; ``tread`` prints
+       the wake of its shortest period (``wake_cycles``); datasheet, "Clock and wake".
+   * - T-2
+     - Fuse 0's select is high through the whole wake, so fuse 1 follows a bitline, a reference tap
+       and a preamp settled for 640 ns at fuse 0's value. ``tread`` had the weak 1.5 kOhm fuse
+       there, and on the extracted core of 1e66dcf a 0.97 T fuse after a wake-settled 4 kOhm fuse
+       read blown at the 17.56 ns period where ``tread`` passed (slow, -40 and 125 C).
+     - Signed-off figure that does not mean what it says
+     - ``tread`` reads two power-ups a mode, [4k, 0.97 T, 150, 1.03 T] twice and [150, 1.03 T, 4k,
+       0.97 T] twice, so both extremes settle through the wake at f0.
+     - ``read_time`` and ``read_time_stretch`` in CI. On the circuit of 1e66dcf the new histories
+       gave 18.00 and 19.31 ns periods (20.73 and 21.7 ns read time) at slow, -40 and 125 C, every
+       failure on bit 1 after a wake-settled 4 kOhm fuse (``doc/attempts/read_time.md``).
+   * - R5-2
+     - The top tap's kick comes from the equalizer's engage: out, driven to the common source by a
+       far fuse, is pulled towards outr, and xinr's gate charge pulls the 4 kOhm tap by up to
+       0.29 V. A decoupling capacitor on the tap leaves the tap low at the first strobes after a
+       wake or a mode change, or more error at a short period.
+     - Read time limited by the tap's recovery
+     - The swing is limited where it starts: an anti-parallel pair of nfet_01v8_lvt diodes (W/L 16)
+       between out and outr holds their difference near 0.45 V, so the engage moves the tap by tens
+       of mV. No capacitor is added to the tap.
+     - The attempt record's table (``doc/attempts/read_time.md``, attempt 3): read time, first bits
+       after a wake (``top`` at every corner), seqtrip at 25 MHz, recovery, offset at the CI
+       corners and ``core_offset_sigma_t1k``, and the margin rows, all in CI.
+   * - R5-3
+     - A permanent linear clamp that halves the +68 mV wrong-way swing halves the preamp's gain,
+       and at fs, 1.62 V, 125 C, tap t1k the latch term alone would then exceed 3 mV. A
+       bitline-to-tap switch would hide a same-side history.
+     - Offset row broken, or a history not read
+     - The diode clamp conducts only beyond about 0.3 V across out and outr, far outside the
+       swing near the trip. At fs, 1.62 V, 125 C, tap t1k the gain at balance is 9.24 with and
+       without it (schematic DC sweep of bl). No precharge is added, so no same-side history is new.
+     - ``core_offset_sigma_t1k`` in ``signoff/fs_core.toml`` in CI; the offset bench at fast with
+       the clamp appended after every other device (same draws) gave 1.124 mV against 1.126 mV
+       without it (schematic, 30 samples, run once outside CI).
+   * - R5-4
+     - ``tread`` at slow, 125 C took 9.5 of the 17 minutes of the spec check. Two serial power-ups
+       a mode would bring CI to about 40 minutes.
+     - CI overruns
+     - The six power-ups of a period run three at a time, each in its own folder with one ngspice
+       thread, the one that failed last first, and no new one starts after a wrong read.
+     - CI time in the README.
+   * - R5-5
+     - A 30-sample sigma is known only to about 13 %, and the 1.0 mV offset goal was set beside the
+       sample sigma, not its bound.
+     - Goal that fights the circuit
+     - The datasheet prints each offset sigma beside its 95 % upper bound (chi-square, 29 degrees
+       of freedom), computed by ``model/plot_datasheet.py`` (``make plots``).
+     - ``tests/test_plot_datasheet.py`` (known answers at 2, 4 and 30 samples, a missing row and a
+       garbled place); datasheet offset table.

@@ -10,7 +10,7 @@ is above the trip of the selected mode.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | bench reference current, 20 uA sunk from the pin |
-| clk | input | sequencer clock, 25 MHz nominal |
+| clk | input | sequencer clock, 25 MHz nominal (see "Clock and wake") |
 | re | input | read enable, sampled by a two-flop synchroniser |
 | mode[1:0] | input | static mode pins, taken when en rises and held through the read |
 | bl | analog | bitline, common to the top ends of the eight fuses |
@@ -41,18 +41,39 @@ still unknown delays the reset by up to two edges.
 
 When re has been high at two edges the mode is taken and en rises, with the select of fuse 0. The
 mode pins must be stable from re rising until done, since a change before en rises is used and a
-change after it is ignored. After 16 cycles of bias settling each fuse takes two cycles.
+change after it is ignored. After W cycles of bias settling (the parameter WAKE of `fs_seq`, 16 by
+default) each fuse takes two cycles.
 
 | Event | Clock edge after en rises |
 |---|---|
-| select of fuse i rises (i at least 1) | 16 + 2i |
-| strobe rises | 17 + 2i |
-| shadow[i] takes the latch output, strobe falls | 18 + 2i |
-| done rises, en and every select fall | 32 |
+| select of fuse i rises (i at least 1) | W + 2i |
+| strobe rises | W + 1 + 2i |
+| shadow[i] takes the latch output, strobe falls | W + 2 + 2i |
+| done rises, en and every select fall | W + 16 |
 
-The select of fuse 0 is high from en rising to edge 18, so the bitline never floats up before the
-first bit. A read takes 32 cycles after en rises (1.28 us at 25 MHz). Taking re low for two edges
-aborts a read, and a later release starts a new one.
+The select of fuse 0 is high from en rising to edge W + 2, so the bitline never floats up before the
+first bit. A read takes W + 16 cycles after en rises (32 cycles, 1.28 us, at 25 MHz with the default
+wake). Taking re low for two edges aborts a read, and a later release starts a new one.
+
+### Clock and wake
+
+When en rises the bias must settle before fuse 0 is strobed. The slowest wake over the crossings of
+process, supply and temperature is 586 ns (fs, 1.62 V, -40 C, `doc/crossings.md`), so W clock
+cycles must last at least 600 ns. The default of 16 cycles allows clocks up to 26.7 MHz. A faster
+clock needs a larger WAKE, set when the sequencer is built:
+
+| Clock | Period | WAKE (cycles) | Wake | Read, en to done |
+|---|---|---|---|---|
+| 25 MHz or slower | 40 ns or more | 16 | 640 ns or more | 1.28 us or more |
+| 33.3 MHz | 30 ns | 20 | 600 ns | 1.08 us |
+| 40 MHz | 25 ns | 24 | 600 ns | 1.00 us |
+| 50 MHz | 20 ns | 30 | 600 ns | 0.92 us |
+
+WAKE is max(16, ceil(600 ns / period)). The characteristics below hold at 25 MHz, where the trip
+shift after a far fuse is judged. At a faster clock the read stays right only for fuses farther
+from the trip than that shift; `tread` reads fuses 3 % from each trip right down to the shortest
+period in the table of characteristics, with the wake above, and the clock period must not be
+shorter than that.
 
 ## Characteristics
 
