@@ -97,7 +97,7 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
      - en pulled pb to vdd, and waking took about 0.5 us.
      - First bit after wake at slow
      - en pulls only the output cascode gates and, since R4-5, the preamp's tail gate; pb stays
-       biased; 16 wake cycles.
+       biased; 16 wake cycles by default, and at least 600 ns of wake at any clock (R5-1).
      - The project row ``bias_wake`` holds the ``bias`` bench's wake (fuse current within 0.1 %
        and the preamp's tail within 1 % of settled) at 640 ns, the 16 wake cycles at 25 MHz, at tt,
        slow and fast. Its first run (``signoff sim signoff/fusesense.toml bias --corner
@@ -169,8 +169,9 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
        signoff, and ngspice keeps the first definition of a subcircuit, which is signoff's.
      - ``.ci/run`` on clean clones of commits abac1ed, 244fe96 and c6d20c7: every run folder of top, trip, margin, offset,
        tread, recovery and seqtrip (204 in all), in c6d20c7 also of ladder and model (306 in all), and in
-       1bb85bf also of idle (309 in all), has a
-       ``cells.spice`` whose only fs_core is marked "extracted by Magic", and no deck in them defines a second one. ``tests/test_reads.py``
+       1bb85bf and 710424e also of idle (309 in all), has a
+       ``cells.spice`` whose only fs_core is marked "extracted by Magic", and no deck in them defines a
+       second one (in 710424e none of 421 decks, searched recursively). ``tests/test_reads.py``
        holds the read script's leaving out of the schematic core.
    * - R3-2
      - The input-referred noise that ``.noise`` prints grows with the sweep's stop frequency,
@@ -318,9 +319,10 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
        and at fs, 1.62 V, 125 C, tap t1k the latch term alone would then exceed 3 mV. A
        bitline-to-tap switch would hide a same-side history.
      - Offset row broken, or a history not read
-     - The diode clamp conducts only beyond about 0.3 V across out and outr, far outside the
-       swing near the trip. At fs, 1.62 V, 125 C, tap t1k the gain at balance is 9.24 with and
-       without it (schematic DC sweep of bl). No precharge is added, so no same-side history is new.
+     - The diode clamp is not linear: it holds out - outr near 0.45 V and leaves the swing near
+       the trip alone. At fs, 1.62 V, 125 C, tap t1k the gain at balance is 9.24 with and without
+       it (schematic DC sweep of bl, run once outside CI). No precharge is added, so no same-side
+       history is new.
      - ``core_offset_sigma_t1k`` in ``signoff/fs_core.toml`` in CI; the offset bench at fast with
        the clamp appended after every other device (same draws) gave 1.124 mV against 1.126 mV
        without it (schematic, 30 samples, run once outside CI).

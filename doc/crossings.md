@@ -346,6 +346,31 @@ fs_cold keeps the least margin: its wake is 586 ns against the 640 ns of the 16 
 recovery of pb from the charge of the tail's gate. The whole-circuit reads at fs_cold, -40 C gave
 0 bit errors (words 0x96, 0x82, 0xDE, 0x8D, 362.7 uA).
 
+## Output clamp
+
+With the diode clamp across the preamp's outputs (commit 710424e, core extracted), every bench of
+`make crossings` was run again at every point with `make -j 6 crossings` on that tree, 3 min 51 s
+on six cores. All 63 runs ended with exit status 0 and printed every figure. Each run is `signoff sim
+crossings/crossings.toml BENCH --corner POINT --at temp=TEMP -j 1 --out build/crossings/BENCH/POINT`,
+with `--samples 0` for the offset bench.
+
+| Point | top: bit_errors, idd_read_ua | recovery: t_settle_ns | offset_mv, offset_t1k_mv, offset_top_mv | latch: t_decide_ns | cosim: word_errors, t_sel_strobe_ns | bias: wake_ns | idle_ua | Status |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0, 368.0 | 9.70 | -0.14, -0.14, -0.12 | 1.05 | 0, 40.29 | 271 | 0.06 | met |
+| ff_hot_low | 0, 373.3 | 10.61 | -0.14, -0.18, -0.14 | 0.71 | 0, 40.30 | 195 | 0.53 | met |
+| ff_cold_low | 0, 364.6 | 8.34 | -0.04, -0.04, -0.04 | 0.87 | 0, 40.33 | 255 | 0.02 | met |
+| sf_cold | 0, 363.2 | 3.81 | 0.00, 0.00, 0.00 | 1.39 | 0, 40.36 | 233 | 0.01 | met |
+| sf_hot | 0, 367.7 | 8.80 | -0.10, -0.12, -0.10 | 0.86 | 0, 40.38 | 271 | 0.05 | met |
+| fs_cold | 0, 362.8 | 3.36 | -0.06, -0.06, -0.04 | 1.18 | 0, 40.35 | 586 | 0.02 | met |
+| fs_hot | 0, 375.6 | 11.97 | -0.25, -0.63, -0.18 | 0.86 | 0, 40.22 | 30 | 0.31 | met |
+| ss_res_low | 0, 364.5 | 5.17 | 0.00, 0.00, 0.00 | 1.89 | 0, 40.41 | 248 | 0.02 | met |
+| ff_res_high | 0, 379.7 | 12.42 | -0.16, -0.18, -0.14 | 0.50 | 0, 40.18 | 181 | 0.97 | met |
+
+Every point reads the four words 0x96, 0x82, 0xDE and 0x8D. The latch bench holds the latch
+schematic alone, and the bias bench the schematic blocks, so neither sees the clamp; their figures
+are listed to show the run complete. The slowest recovery, 12.42 ns at ff_res_high, stays well
+inside the 30 ns row. The read time (`tread`) was not run at the crossings.
+
 ## Not run
 
 - The Monte Carlo at the crossing points, except at fs_hot and the diagnostic runs at ff_hot_low

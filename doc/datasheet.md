@@ -78,31 +78,31 @@ shorter than that.
 ## Characteristics
 
 Figures from `signoff run signoff/fusesense.toml` and `signoff run signoff/fs_core.toml` in
-`.ci/run` on a clean clone of commit 1bb85bf on 2026-12-26. The preamp, the latch and the reference
+`.ci/run` on a clean clone of commit 710424e on 2026-12-26. The preamp, the latch and the reference
 ladder (fs_core) are simulated from their Magic extraction, and the mirror and the select switches
 from their schematics, since they are not drawn. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with
 high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 
 | Parameter | Condition | tt | Range over tt, slow, fast | Unit |
 |---|---|---|---|---|
-| Supply current while reading | whole circuit, pattern A | 367.6 | (tt only) | uA |
-| Supply current after the read, less I_REF | en low for 1.5 us, every select low | 0.02 | 0.02 to 0.97 | uA |
-| Wake, en rising to I_F within 0.1 % and the preamp tail within 1 % | bias bench, schematic blocks | 258 | 181 to 258 | ns |
-| Normal trip | nominal matching | 997.5 | 901.8 to 1103.3 | Ohm |
-| Margin-blown trip | nominal matching | 1999.9 | 1809.1 to 2210.1 | Ohm |
+| Supply current while reading | whole circuit, pattern A | 367.8 | (tt only) | uA |
+| Supply current after the read, less I_REF | en low for 1.5 us, every select low | 0.02 | 0.01 to 0.97 | uA |
+| Wake, en rising to I_F within 0.1 % and the preamp tail within 1 % | bias bench, schematic blocks | 258 | 182 to 258 | ns |
+| Normal trip | nominal matching | 997.5 | 901.8 to 1102.9 | Ohm |
+| Margin-blown trip | nominal matching | 1999.6 | 1808.8 to 2210.1 | Ohm |
 | Margin-intact trip | nominal matching | 497.9 | 449.4 to 551.3 | Ohm |
-| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.45 to 2.36 | -2.58 to 2.45 | % |
-| Margin-blown trip against 2 x normal trip | nominal matching | 0.25 | 0.16 to 0.31 | % |
-| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.17 | -0.07 to -0.32 | % |
+| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.59 to 2.54 | -2.89 to 2.60 | % |
+| Margin-blown trip against 2 x normal trip | nominal matching | 0.23 | 0.19 to 0.29 | % |
+| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.17 | -0.03 to -0.32 | % |
 | Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04, -0.20 | -0.27 to 0.20 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | -0.12, -0.27 | -0.35 to 0.12 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.04, -0.35 | -0.82 to 0.04 | % |
-| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.25 | 1.23 to 1.31 | mV |
-| Comparator offset, sigma | margin-intact tap, 30 samples | 1.25 | 1.22 to 1.36 | mV |
-| Comparator offset, sigma | margin-blown tap, 30 samples | 1.25 | 1.24 to 1.28 | mV |
-| Ladder ratio R(t2k) / 2 R(t1k), sigma | 30 samples | 0.186 | 0.183 to 0.187 | % |
-| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 17.75, 19.97 | ns |
-| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 14.94, 17.56 | ns |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | -0.12, -0.27 | -0.35 to -0.12 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.12, -0.35 | -0.90 to -0.04 | % |
+| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.54 | 1.49 to 1.60 | mV |
+| Comparator offset, sigma | margin-intact tap, 30 samples | 1.54 | 1.48 to 1.64 | mV |
+| Comparator offset, sigma | margin-blown tap, 30 samples | 1.56 | 1.50 to 1.60 | mV |
+| Ladder ratio R(t2k) / 2 R(t1k), sigma | 30 samples | 0.162 | 0.160 to 0.163 | % |
+| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 17.30, 19.97 | ns |
+| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 14.50, 17.56 | ns |
 | Recovery after the largest bitline step, select to strobe | -40 and 125 C | 9.25, 11.52 | 3.36 to 11.52 | ns |
 | Preamp tail current | margin bench | 42.9 | 41.4 to 46.0 | uA |
 | Core area | preamp, latch and ladder, drawn | 9659.7 | | um2 |
@@ -112,19 +112,36 @@ with temperature; against the ladder's own resistance it holds within 3 %. A fus
 a blown or an intact fuse trips within 0.9 % of the static trip in every mode at every corner run.
 
 The read time is the time from a select to a valid latched bit. `tread` finds each mode's static
-trip T first, in the same run, and then reads fuses at 0.97 T, each right after a 4 kOhm fuse, and
-at 1.03 T, each right after a 150 Ohm fuse, with the weak 1.5 kOhm fuse first after the wake. The
-clock period is bisected to the shortest at which every read is right, and the read time is select
-to q at that period. At slow the period is limited by a fuse at 0.97 T read right after a 4 kOhm
-fuse, in margin-blown mode at 125 C.
+trip T first, in the same run, and then reads two power-ups in each mode, with a 4 kOhm and a
+150 Ohm fuse at f0 that settle through the wake, and fuses at 0.97 T right after 4 kOhm and at
+1.03 T right after 150 Ohm. Every period runs with the wake that the table under "Clock and wake"
+gives for it (35 cycles at 17.56 ns). The clock period is bisected to the shortest at which every
+read is right, and the read time is select to q at that period. At slow the period is limited by a
+fuse at 0.97 T read right after the wake-settled 4 kOhm fuse, in margin-blown mode at 125 C.
 
 The supply current after the read is taken 1.5 us after en falls, with every select low and re still
 high. The preamp's tail is then off, so besides I_REF only leakage is left, most of it at 125 C.
 
 At fs, 1.62 V, 125 C, where the preamp pair has the least headroom at the margin-intact tap, the
-drawn core's offset sigma at that tap is 2.16 mV (30 samples) and the margin-intact combination of
-its nominal tap offsets -0.98 mV, from the same run of `signoff/fs_core.toml`. The other crossings
+drawn core's offset sigma at that tap is 1.63 mV (30 samples) and the margin-intact combination of
+its nominal tap offsets -1.00 mV, from the same run of `signoff/fs_core.toml`. The other crossings
 of process, supply and temperature are in `doc/crossings.md`.
+
+A 30-sample sigma is known only to about 13 %, so each is printed here beside its one-sided 95 %
+upper bound, sigma sqrt(29 / chi2(0.05, 29)) = 1.28 sigma. The bounds are computed and printed by
+`model/plot_datasheet.py` (`make plots`) from the same runs:
+
+| Row | Tap | tt | slow | fast | fs, 1.62 V, 125 C | Unit |
+|---|---|---|---|---|---|---|
+| offset_sigma, sigma and 95 % bound | normal | 1.54, 1.97 | 1.49, 1.9 | 1.6, 2.05 | | mV |
+| offset_sigma_t1k, sigma and 95 % bound | margin-intact | 1.54, 1.97 | 1.48, 1.89 | 1.64, 2.1 | | mV |
+| offset_sigma_top, sigma and 95 % bound | margin-blown | 1.56, 1.99 | 1.5, 1.92 | 1.6, 2.04 | | mV |
+| core_offset_sigma_t1k, sigma and 95 % bound | margin-intact | | | | 1.63, 2.09 | mV |
+
+The sigmas differ from the previous CI run (1.23 to 1.31 mV at the normal tap) by the mismatch
+draws: the output clamp's two devices renumber the extraction, and the kit draws each device's
+mismatch in turn. With the clamp appended after every other device, so that the draws stay, the
+schematic gives 1.124 and 1.126 mV at fast with and without it.
 
 ### Trip against temperature
 
@@ -141,8 +158,8 @@ res_high_po ladder.
 The input-referred offset at the normal tap (offset_mv) of every sample of the row offset_sigma at
 the corner with the largest sigma, on transistors with the extracted core, from the same CI run,
 drawn by `make plots`. The plot script picks the corner from the samples and checks that they give
-the row's own sigma. Fast has the largest sigma there, 1.31 mV over 30 samples with a mean of
-0.20 mV, against 1.25 mV at tt and 1.23 mV at slow.
+the row's own sigma. Fast has the largest sigma there, 1.60 mV over 30 samples with a mean of
+0.15 mV, against 1.54 mV at tt and 1.49 mV at slow.
 
 ### Latch and sequencer outputs
 
@@ -161,10 +178,10 @@ loads, with q from a source, and times its outputs at 25 MHz. The figures are fr
 
 | Check | Result | Run |
 |---|---|---|
-| Self-checking bench against a reference model (171 reads, every output at every edge) | 0 failures | `seqbench` in Icarus |
-| Reset test, from an all-x start with re low for four edges | 0 unknown outputs | `seqreset` in Icarus |
+| Self-checking bench against a reference model, every output at every edge, 16 and 151 wake cycles (171 and 441 reads) | 0 failures | `seqbench` in Icarus |
+| Reset test, from an all-x start with re low for four edges, 16 and 151 wake cycles | 0 unknown outputs | `seqreset` in Icarus |
 | Stock OpenROAD flow on sky130_fd_sc_hd, 10 ns clock | 0 routing violations | `flow` |
-| Worst setup slack, ss -40 C 1.60 V and ff -40 C 1.95 V libraries, 5 % derate | 5.76 ns | `flow` |
+| Worst setup slack, ss -40 C 1.60 V and ff -40 C 1.95 V libraries, 5 % derate | 5.75 ns | `flow` |
 | Worst hold slack, same corners and derate | 0.20 ns | `flow` |
 
 The flow places 191 cells (1606.5 um2 with tap cells) on a 64.2 um square die. It extracts
@@ -184,28 +201,30 @@ figure in this section is the model's unless it says otherwise.
 
 | Figure | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| Normal trip, model | 998.0 | 1103.7 | 902.0 | Ohm |
-| Normal trip, transistors (bisection in the same run) | 997.5 | 1103.3 | 901.8 | Ohm |
-| Model against transistors (row model_trip, within 3 %) | 0.05 | 0.03 | 0.03 | % |
-| Margin-blown and margin-intact errors, model | 0.25, -0.16 | 0.18, -0.09 | 0.33, -0.26 | % |
+| Normal trip, model | 997.9 | 1103.7 | 901.9 | Ohm |
+| Normal trip, transistors (bisection in the same run) | 997.5 | 1102.9 | 901.8 | Ohm |
+| Model against transistors (row model_trip, within 3 %) | 0.04 | 0.07 | 0.02 | % |
+| Margin-blown and margin-intact errors, model | 0.26, -0.17 | 0.18, -0.09 | 0.34, -0.27 | % |
 | Offset split at the normal tap: pair, load, latch | 0.86, 0.87, 0.44 | 0.86, 0.84, 0.43 | 0.86, 0.82, 0.48 | mV |
 | Offset sigma, model, normal tap | 1.30 | 1.28 | 1.28 | mV |
-| Offset sigma, Monte Carlo, extracted core | 1.25 | 1.23 | 1.31 | mV |
+| Offset sigma, Monte Carlo, extracted core | 1.54 | 1.49 | 1.60 | mV |
 | Ladder ratio sigma, model | 0.179 | 0.178 | 0.180 | % |
-| Ladder ratio sigma, Monte Carlo, extracted core | 0.186 | 0.187 | 0.183 | % |
-| Input noise, estimate from `.noise`, 1 kHz to 10 GHz | 56 | 51 | 64 | uV rms |
-| Distance from the normal trip beyond which fewer than 1e-9 of dies misread | 38.5 | 38.2 | 37.4 | Ohm |
-| Distance from the normal trip beyond which a die 3 sigma out misreads less than once in 1e9 reads | 20.9 | 20.6 | 20.6 | Ohm |
+| Ladder ratio sigma, Monte Carlo, extracted core | 0.162 | 0.163 | 0.160 | % |
+| Input noise, estimate from `.noise`, 1 kHz to 10 GHz | 54 | 49 | 61 | uV rms |
+| Distance from the normal trip beyond which fewer than 1e-9 of dies misread | 38.5 | 38.2 | 37.5 | Ohm |
+| Distance from the normal trip beyond which a die 3 sigma out misreads less than once in 1e9 reads | 20.9 | 20.5 | 20.5 | Ohm |
 
-The split leaves out every latch device but its input pair. The Monte Carlo sits 0.05 mV below it
-at tt and slow and 0.03 mV above it at fast in this run, and 0.16 to 0.21 mV above it in the CI run
-of c6d20c7, whose draws differed (README, Results); a 30-sample sigma is known to about 13 %.
-The kit draws no beta mismatch, so the beta term is zero in both.
+The split leaves out every latch device but its input pair. The Monte Carlo sits 0.21 to 0.32 mV
+above it in this run, 0.03 to 0.05 mV from it in the CI run of 1bb85bf and 0.16 to 0.21 mV above
+it in that of c6d20c7, whose draws differed (README, Results); a 30-sample sigma is known to about
+13 %, and its 95 % upper bound is 1.28 times it. The ladder's Monte Carlo moved from 0.183 to 0.187 %
+to 0.160 to 0.163 % with the same draws. The kit draws no beta mismatch, so the beta term is zero in both.
 
 The noise is an estimate: ngspice has no periodic noise analysis, so the preamp's noise is taken
 from `.noise` at the balanced operating point with the latch in reset. The output noise is
 integrated to 10 GHz, well past the preamp's pole, and divided by the DC gain of the same run; the
-figure moves by at most 0.012 % when the stop frequency doubles. The ladder's thermal noise in that
+figure moves by at most 0.010 % when the stop frequency doubles. It is 3 to 4 % lower than
+before the output clamp; the cause was not looked into. The ladder's thermal noise in that
 run is 0.99 of 4kT(R_t2k + R_dmy), so the poly resistors are noisy there.
 
 ![Misread probability against fuse resistance](misread.png)
@@ -222,8 +241,8 @@ at nominal matching, m = I_F (R + R_sw) - I_L (R_tap + R_dmy) - V_os.
 
 Fewer than one die in 1e9 misreads a fuse more than 37 to 39 Ohm from the normal trip. On a die
 whose offset is 3 sigma against the margin, a fuse within about 19 Ohm of the normal trip is misread
-at almost every read, and one more than 20.6 to 20.9 Ohm away is misread less often than once in
-1e9 reads. The per-read curve falls from 1 to 1e-9 within 2 Ohm, since the noise (51 to 64 uV) is
+at almost every read, and one more than 20.5 to 20.9 Ohm away is misread less often than once in
+1e9 reads. The per-read curve falls from 1 to 1e-9 within 2 Ohm, since the noise (49 to 61 uV) is
 about 0.3 Ohm of fuse at 200 uA. The 700 Ohm and 1.5 kOhm fuses of the test patterns (dotted) sit
 far outside every curve.
 

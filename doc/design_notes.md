@@ -134,6 +134,22 @@ from the schematic unless an entry says otherwise.
   and the 56 fF of extracted wiring on out slowed its relaxation after release. Fix: xeq at
   w = 4 um. out - outr before the select fell from +765 to +16 mV and the shift to 0.04 %.
 
+- **Top tap kicked by the equalizer after a far fuse.** A fuse read right after a wake-settled
+  4 kOhm fuse read blown at slow up to an 18.9 ns period. Cause: the far fuse drives out up to the
+  pair's common source (1.31 V against 1.32 V), and when the equalizer engages at the strobe it
+  pulls out down through xinr, whose gate charge kicks the 4 kOhm top tap from 0.49 to about 0.20 V.
+  The tap was still low at the next select, and the preamp then swung the wrong way. Fix: an
+  anti-parallel pair of nfet_01v8_lvt diodes (W/L 8/0.5) across out and outr, which holds the
+  swing near 0.45 V and is off near the trip. The read time over every history fell from 21.70 to
+  19.97 ns at slow, 125 C (read_time_stretch attempts, attempt 3).
+- **Offset sigma moved by the draws once more.** With the clamp the extracted core gives 1.49 to
+  1.60 mV (offset_sigma, 30 samples a corner), against 1.23 to 1.31 mV before, and 1.63 mV in
+  place of 2.16 mV at fs, 1.62 V, 125 C, tap t1k. The clamp's two devices renumber the extraction,
+  and the kit draws each device's mismatch in turn. With the clamp appended after every other
+  device, so that the other draws stay, the schematic gives 1.124 mV at fast against 1.126 mV
+  without it. offset_sigma_stretch (1.5 mV) is missed with these draws and stands in
+  `signoff/pending`.
+
 ## Sequencer and its interface
 
 - **Clock counted twice.** With adc_bridge thresholds at 0.3 and 0.7 of vdd, every clock edge
@@ -205,6 +221,15 @@ from the schematic unless an entry says otherwise.
   margin-blown reads after a 4 kOhm fuse failed at slow, 125 C at a 17.56 ns period, so the shortest
   period rose to 18.00 ns and the read time to 20.42 ns, over the 20 ns stretch, because the top tap still settles through the ladder's 4 kOhm when the
   equalizer lets go. Fix: 150 um is kept. The runs are in the read_time_stretch attempts record.
+
+- **Read time judged without the wake-settled fuse.** `tread` put the weak 1.5 kOhm fuse at f0,
+  so no near-trip fuse followed an extreme that had settled through the 640 ns wake, and it ran
+  every period with 16 wake cycles, too short for the bias above 29 MHz. Fix: two power-ups a mode,
+  with 4 kOhm and 150 Ohm at f0, and a sequencer compiled for each period with at least 600 ns of
+  wake. On the circuit before the clamp the read time went from 19.97 to 21.70 ns at slow, 125 C.
+- **A wake that Icarus ignored.** iverilog exits 0 when `-P` names no parameter or gives a bad
+  value, so `tread` could have run every period with the default wake. Fix: the bench reads WAKE
+  back from the compiled file and fails when it differs.
 
 ## Layout
 
@@ -288,4 +313,11 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   everything below by 6.005 um, off the 0.01 um grid, and Magic reported two VIA1 areas of the
   equalizer's delay resistor with no room for a cut, so LVS failed. Fix: 1.515 um, the old top,
   which keeps the coordinates on the grid. The core then passed DRC and LVS (9659.7 um2).
+
+## Layout of the output clamp
+
+- **Gate contact via too close to a column.** The first drawing took xclampdown's gate strap to
+  the outr bus through a via over the middle out column, and the via's metal1 came within 0.14 um
+  of that column (met1.2 in Magic and KLayout). Fix: the strap runs in metal1 to the row's east
+  column, which is outr, as the load's diode drains reach their gates. DRC and LVS then passed.
 

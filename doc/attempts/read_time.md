@@ -10,26 +10,30 @@ edge and raises the strobe one cycle later, so the clock period is also the sele
 `tread` (`benches/reads.py tread`) first finds each mode's static trip T at its corner, in the
 same command run. The static deck shares the circuit and the static search of the seqtrip bench
 (`benches/readpath_bench.inc`, `benches/static_trips.inc`): fuse 2 is selected in the operating
-point, one strobe at 60 ns, q read at 105 ns, bisected to under 0.5 Ohm. Each mode then reads its
-own pattern in its own power-up, through the sequencer in d_cosim:
+point, one strobe at 60 ns, q read at 105 ns, bisected to under 0.5 Ohm. Each mode then reads two
+power-ups of its own, through the sequencer in d_cosim:
 
-| Fuse | f0 | f1 | f2 | f3 | f4 | f5 | f6 | f7 |
-|---|---|---|---|---|---|---|---|---|
-| Ohm | 1500 | 4000 | 0.97 T | 150 | 1.03 T | 4000 | 0.97 T | 150 |
+| Power-up | f0 | f1 | f2 | f3 | f4 | f5 | f6 | f7 | Word |
+|---|---|---|---|---|---|---|---|---|---|
+| f0_4k | 4000 | 0.97 T | 150 | 1.03 T | 4000 | 0.97 T | 150 | 1.03 T | 0x99 |
+| f0_150 | 150 | 1.03 T | 4000 | 0.97 T | 150 | 1.03 T | 4000 | 0.97 T | 0x66 |
 
-Every near-trip fuse follows the largest opposite step of its mode, and the weak 1.5 kOhm fuse is
-read first after the wake. The expected words follow from T (0x33 in normal and margin-intact
-mode, 0x32 in margin-blown mode). A period passes when all three words are right. The search
-checks 60 ns first and then bisects from a floor of 4 ns in seven steps (0.44 ns), and prints
-`t_clk_min_ns = none` with the floor if no step fails. The mode that failed last is read first,
-so a failing period costs one or two runs. t_read_ns is the largest select-to-q time of the bits
-whose q moves, at the shortest passing period.
+Fuse 0's select is high through the whole wake, so fuse 1 follows a bitline, a reference tap and a
+preamp that settled at fuse 0's value. With both extremes at f0, every near-trip fuse follows the
+largest opposite step of its mode, once after a wake-settled fuse and three times after a fuse
+selected for one period. A period passes when all six words are right. Every period tried runs a
+sequencer compiled with max(16, ceil(600 ns / period)) wake cycles, so the bias has settled at every
+crossing before fuse 0 is strobed, and the bench prints the wake of its shortest period
+(`wake_cycles`). The search checks 60 ns first and then bisects from a floor of 4 ns in seven steps
+(0.44 ns). A period's six power-ups run three at a time, each in its own folder with one ngspice
+thread, the one that failed last first, and no new one starts after a wrong read. t_read_ns is the
+largest select-to-q time of the bits whose q moves, at the shortest passing period.
 
-The previous `tread` judged each period on pattern C, whose fuses sit at least 25 % from every
-trip, and bisected from 12 ns, which every step passed. Its 15.55 ns (slow, -40 C) was the floor
-of that search and not the time to a valid bit.
+Attempts 1 and 2 were judged with the earlier bench, which read one power-up a mode with the weak
+1.5 kOhm fuse at f0 ([1500, 4000, 0.97 T, 150, 1.03 T, 4000, 0.97 T, 150]) and a 16-cycle wake at
+every period. Its tables below are kept as they were run.
 
-## Present design
+## Before attempt 1 (earlier bench)
 
 Runs: `signoff sim signoff/fusesense.toml tread --corner slow --at temp=-40,125 -j 2` and
 `signoff sim signoff/fusesense.toml tread --corner tt,fast -j 2` on the tree of commit 7c83f30
@@ -168,7 +172,7 @@ stretch row is missed, so the circuit went back to attempt 1 (commit 63e22fe) an
 is kept. `signoff run signoff/fs_core.toml -j 3` on commit 1432107, with attempt 1's drawing, passes
 again with the core rows of attempt 1.
 
-## Where this leaves the read time
+## After attempt 2
 
 With the delay resistor at 150 um the stretch row is met at 19.97 ns (slow, 125 C), by less than
 one step of the search, and the binding row by 30 ns. Margin-blown mode after a 4 kOhm fuse at
@@ -186,3 +190,132 @@ gave the same read times: 17.75 and 19.97 ns at slow, -40 and 125 C, at periods 
 (margin-blown) and -0.82 to 0.04 % (margin-intact), recovery_settle 3.36 to 11.52 ns, and
 offset_sigma 1.23 to 1.31 mV. The offset figure differs from attempt 1's 1.49 mV at fast only by
 the mismatch draws, as the README's Results explain.
+
+## Every history
+
+The earlier bench never read a near-trip fuse right after a wake-settled extreme. On the extracted
+core of 1e66dcf, a power-up of [4k, 0.97 T, 150, 1.03 T, 4k, 0.97 T, 150, 1.03 T] in each mode
+read 3 of 48 bits wrong at slow, -40 and 125 C at the 17.56 ns period where the earlier bench
+passed (fuse 1 read blown in margin-blown mode at -40 C, in normal and margin-blown mode at 125 C),
+1 at 18.5 ns and none at 19.5 ns, where select to q was 21.9 ns. A probe of the 17.56 ns read at
+slow, 125 C, margin-blown (a copy of the seqtrip circuit, not committed), showed the cause:
+
+- bl falls from 0.81 V with a time constant of 2 to 3 ns.
+- The wake-settled 4 kOhm fuse leaves out at about 1.31 V, next to the pair's common source
+  (1.32 V). When the equalizer engages at fuse 0's strobe it pulls out down through xinr, the
+  common source drops to 0.93 V, and xinr's gate charge kicks the top tap from 0.49 to about
+  0.20 V. The tap recovers through the ladder's 4 kOhm with a time constant of 5 to 6 ns and is
+  still at 0.385 V at the select.
+- The equalizer lets go 9 to 11 ns after the select while bl - vref is still +4 to +16 mV, the
+  wrong sign, and out - outr runs to +68 mV the wrong way.
+
+The present bench (above) on the same circuit, commit 001fa0e,
+`signoff sim signoff/fusesense.toml tread --corner slow --at temp=-40,125 -j 1`:
+
+| Point | t_clk_min_ns | t_read_ns | wake_cycles |
+|---|---|---|---|
+| slow, -40 C | 18.00 | 20.73 | 34 |
+| slow, 125 C | 19.31 | 21.70 | 32 |
+
+Every failing period failed on bit 1 of power-up f0_4k (0.97 T after the wake-settled 4 kOhm
+fuse), in margin-blown or normal mode. The stretch row is missed by 1.7 ns.
+
+## Attempt 3: output clamp
+
+A delay resistor can't move the figure, so this attempt limits the kick where it starts: an
+anti-parallel pair of nfet_01v8_lvt diodes between out and outr (xclampup, xclampdown in
+`cells/fs_preamp.spice`, each W = 8 um, L = 0.5 um, two fingers). Each conducts only when its side
+of the preamp output is more than a threshold above the other, so out - outr is held near 0.45 V
+when a far fuse saturates the preamp, and the engage then moves the common source and the top tap
+by tens of mV in place of 0.29 V. Near the trip the diodes are off. A decoupling capacitor on the
+tap was not tried, because it leaves the tap low at the first strobes after a wake or a mode
+change, and no precharge was added, so no same-side history is new.
+
+The trend runs used a copy of the seqtrip circuit on the extracted core with the clamp inserted in
+the netlist (not committed): fuse 1 settled in the operating point, its strobe, then the select of
+fuse 2 at 0.97 T (after 4 kOhm) or 1.03 T (after 150 Ohm) and its strobe one period later, the
+period bisected in nine steps. Shortest select-to-strobe period (ns) of the worst case, margin-blown
+after 4 kOhm, at slow, 125 C:
+
+| Clamp | mb after 4k | n after 4k | mi after 4k |
+|---|---|---|---|
+| none | 18.75 | 17.69 | 17.36 |
+| nfet_01v8, W/L 8 / 0.5 | 17.22 | 16.23 | 16.29 |
+| nfet_01v8_lvt, W/L 4 / 0.25 | 16.69 | 15.70 | 15.89 |
+| nfet_01v8_lvt, W/L 8 / 0.5 (kept) | 16.23 | 15.10 | 15.30 |
+| nfet_01v8_lvt, W/L 16 / 0.5 | 16.09 | 14.63 | 14.83 |
+| kept clamp, delay resistor 108 um | 16.16 | 14.30 | 14.50 |
+| kept clamp, delay resistor 192 um | 16.89 | 16.16 | 16.36 |
+
+The same copy with the kept clamp gave 12.71 ns (none: 17.49) at slow, -40 C, and shortened the worst
+case at tt and fast, -40 and 125 C by 1.0 to 3.0 ns. The larger clamp gains 0.14 ns and the delay
+resistor no more, so the resistor stays at 150 um. The copy's periods run up to 1.3 ns short of
+`tread`'s, so only its trend is used.
+
+The gain is not lowered: at fs, 1.62 V, 125 C, tap t1k, a DC sweep of bl on the schematic core
+gives 9.24 at balance with and without the clamp, and 23.6 against 23.3 at its largest. The offset
+bench at fast with the clamp appended after every other device, so that the kit's mismatch draws of
+the other devices stay, gave 1.124 mV against 1.126 mV without it (schematic, 30 samples).
+
+The clamp is drawn east of the load, where out comes down on metal3, as one four-finger row in its
+own guard ring whose outr bus continues the load's. The core's area stays 9659.7 um2.
+
+Commit f0224aa (the clamp, drawn) and the merge 82326d7 (with the present `tread`), extracted core.
+Commands, each with its own `--out` folder:
+
+- `signoff run signoff/fs_core.toml -j 2` (f0224aa)
+- `signoff sim signoff/fusesense.toml top seqtrip recovery margin offset -j 5` (f0224aa)
+- `signoff sim signoff/fusesense.toml tread --corner slow --at temp=-40,125 -j 2` (82326d7)
+
+| Row | Present (CI of 1bb85bf; tread of 001fa0e) | Attempt 3 | Where (attempt 3) |
+|---|---|---|---|
+| read_time, read_time_stretch | 20.73, 21.70 ns | 17.30, **19.97** ns | slow, -40 and 125 C |
+| t_clk_min_ns | 18.00, 19.31 ns | 14.50, 17.56 ns | slow, -40 and 125 C |
+| wake_cycles | 34, 32 | 42, 35 | slow, -40 and 125 C |
+| function_typ, function_corners (first bits after a wake) | 0 bits | 0 bits | tt, slow and fast, -40 and 125 C |
+| seqtrip_normal | -0.27 to 0.20 % | -0.27 to 0.20 % | fast, 125 C |
+| seqtrip_margin_blown | -0.35 to 0.12 % | -0.35 to -0.12 % | slow, 125 C |
+| seqtrip_margin_intact | -0.82 to 0.04 % | -0.90 to -0.04 % | fast, -40 C |
+| recovery_settle | 3.36 to 11.52 ns | 3.36 to 11.52 ns | tt, 125 C |
+| offset_sigma | 1.23 to 1.31 mV | 1.49 to 1.60 mV | fast, 30 samples |
+| offset_sigma_t1k | 1.22 to 1.36 mV | 1.48 to 1.64 mV | fast, 30 samples |
+| offset_sigma_top | 1.24 to 1.28 mV | 1.50 to 1.60 mV | fast, 30 samples |
+| offset_same_draw | at most 3.6e-5 uV | at most 3.0e-5 uV | fast, 30 samples |
+| core_margin_blown_offset | 0.31 mV | 0.33 mV | fs, 1.62 V, 125 C |
+| core_margin_intact_offset | -0.98 mV | -1.00 mV | fs, 1.62 V, 125 C |
+| core_offset_sigma_t1k | 2.16 mV | 1.63 mV | fs, 1.62 V, 125 C |
+| margin_blown | 0.16 to 0.31 % | 0.19 to 0.29 % | fast |
+| margin_intact | -0.07 to -0.32 % | -0.03 to -0.32 % | fast |
+
+DRC and LVS pass, and every row is met. The read time over every history falls by 3.4 ns at -40 C
+and by 1.7 ns at 125 C, where it meets the stretch row at 19.97 ns, 0.03 ns inside it and so less
+than one 0.44 ns step of the search. The failing period next to it, 17.12 ns, failed on bit 1 of
+margin-blown f0_4k, and 16.25 ns also on bits 3 and 7 of f0_150, so the wake-settled and the
+one-period histories now limit the clock about equally.
+
+The seqtrip margin-intact figure at fast, -40 C moved by one step of its search (0.08 %). The
+offset sigmas moved by the mismatch draws, not by the clamp: the clamp's two devices give every
+later device of the extraction other draws, and the same-draw comparison above shows no change.
+With these draws offset_sigma_stretch (1.5 mV, a stretch row that gates nothing) is missed at tt
+(1.54 mV) and fast (1.60 mV), and stands in `signoff/pending`.
+
+The change is kept.
+
+## Where the read time stands
+
+The read time from a select to a valid latched bit, over every history that `tread` reads and with
+a wake that the clock allows, is 17.30 ns at slow, -40 C and 19.97 ns at slow, 125 C. What limits
+it now is the top tap's own settling through the ladder's 4 kOhm after the select and the
+bitline's 2 to 3 ns time constant: with the clamp, the tap still dips by about 8 mV at the select,
+when the pair's current moves from one side to the other through xinr's gate, and the equalizer
+releases while bl - vref is about +3 mV. The 15 ns goal would need a lower-impedance top tap or a
+smaller pair, which the ladder's current and the offset budget hold where they are; neither was
+tried.
+
+## In CI with the output clamp
+
+`.ci/run` on a clean clone of commit 710424e, which holds attempt 3 and the present `tread`, gave
+the same read times as the runs above: 17.30 and 19.97 ns at slow, -40 and 125 C, at periods of
+14.50 and 17.56 ns with 42 and 35 wake cycles, and every other row of the attempt's table with the
+same figures. Both configurations ended in SIGNOFF PASS.
+
