@@ -20,7 +20,7 @@ xmirror out outr vss vss sky130_fd_pr__nfet_01v8_lvt w=192 l=1 nf=8 ad=27.84 as=
 * hold out - outr near 0.45 V instead. Near the trip they are off: at fs, 1.62 V, 125 C, tap t1k the
 * gain at balance is 9.24 with and without them (schematic, DC sweep of bl).
 xclampup out out outr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ W/L 16: at slow, 125 C W/L 4 needs a 1.2 ns longer period and W/L 32 gains 0.14 ns
-xclampdown outr outr out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ as xclampup
+xclampdown outr outr out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=1.16 pd=18.32 ps=9.16 $ as xclampup; drawn with its drain, outr, on the row's outer columns
 
 * OFFSET BUDGET
 * Differential Amplifiers (lecture notes), section on input offset voltage:

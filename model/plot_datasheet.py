@@ -99,15 +99,16 @@ def sigma_upper_bound(sigma, samples, confidence=CONFIDENCE):
 def sigma_bounds(values_files, rows=SIGMA_ROWS):
     """[(row, corner, samples, sigma, bound)] of every sigma row, from one or more values.csv files.
     A row found in none of them fails."""
+    held = {}
+    for values_csv in values_files:
+        with open(values_csv, newline="") as stream:
+            held[values_csv] = {record["row"] for record in csv.DictReader(stream)}
     table = []
     for row in rows:
         found = []
         for values_csv in values_files:
-            try:
+            if row in held[values_csv]:
                 found += sorted(sample_counts(values_csv, row).items())
-            except PlotFailed as error:
-                if "holds no value" not in str(error):
-                    raise
         if not found:
             raise PlotFailed(f"no values of {row} in {', '.join(map(str, values_files))}")
         table += [(row, corner, count, sigma, sigma_upper_bound(sigma, count)) for corner, (count, sigma) in found]

@@ -163,8 +163,8 @@ def test_seqbench_watchdog_follows_the_wake(tmp_path):
     assert figures(done.stdout) == {}
 
 
-def test_seqbench_catches_a_fixed_count_only_at_the_odd_wake(tmp_path):
-    sequencer = patched_source(tmp_path, FIXED_COUNT)
+def passes_default_fails_odd_wake(tmp_path, sequencer):
+    """The seqbench output at the odd wake, once the default wake has passed and the odd one failed."""
     at_default = simulate(tmp_path, sequencer, SEQBENCH, wake=16)
     assert at_default.returncode == 0, at_default.stdout
     assert figures(at_default.stdout) == {"failures": 0}
@@ -172,18 +172,16 @@ def test_seqbench_catches_a_fixed_count_only_at_the_odd_wake(tmp_path):
     at_odd = simulate(tmp_path, sequencer, SEQBENCH, wake=ODD_WAKE)
     assert at_odd.returncode == 0, at_odd.stdout
     assert figures(at_odd.stdout)["failures"] > 0
+    return at_odd.stdout
+
+
+def test_seqbench_catches_a_fixed_count_only_at_the_odd_wake(tmp_path):
+    passes_default_fails_odd_wake(tmp_path, patched_source(tmp_path, FIXED_COUNT))
 
 
 def test_seqbench_catches_a_fixed_strobe_parity_only_at_the_odd_wake(tmp_path):
-    sequencer = parity_fixed_source(tmp_path)
-    at_default = simulate(tmp_path, sequencer, SEQBENCH, wake=16)
-    assert at_default.returncode == 0, at_default.stdout
-    assert figures(at_default.stdout) == {"failures": 0}
-
-    at_odd = simulate(tmp_path, sequencer, SEQBENCH, wake=ODD_WAKE)
-    assert at_odd.returncode == 0, at_odd.stdout
-    assert figures(at_odd.stdout)["failures"] > 0
-    assert "walking one at fuse 0 at edge 159: strobe is 0, expected 1" in at_odd.stdout
+    shown = passes_default_fails_odd_wake(tmp_path, parity_fixed_source(tmp_path))
+    assert "walking one at fuse 0 at edge 159: strobe is 0, expected 1" in shown
 
 
 def test_seqbench_catches_a_five_bit_count_at_the_odd_wake(tmp_path):

@@ -241,13 +241,14 @@ after 4 kOhm, at slow, 125 C:
 |---|---|---|---|
 | none | 18.75 | 17.69 | 17.36 |
 | nfet_01v8, W/L 8 / 0.5 | 17.22 | 16.23 | 16.29 |
+| nfet_01v8_lvt, W/L 2 / 0.5 | 17.42 | | |
 | nfet_01v8_lvt, W/L 4 / 0.25 | 16.69 | 15.70 | 15.89 |
 | nfet_01v8_lvt, W/L 8 / 0.5 (kept) | 16.23 | 15.10 | 15.30 |
 | nfet_01v8_lvt, W/L 16 / 0.5 | 16.09 | 14.63 | 14.83 |
 | kept clamp, delay resistor 108 um | 16.16 | 14.30 | 14.50 |
 | kept clamp, delay resistor 192 um | 16.89 | 16.16 | 16.36 |
 
-The same copy with the kept clamp gave 12.71 ns (none: 17.49) at slow, -40 C, and shortened the worst
+The W/L 2 / 0.5 clamp was run in margin-blown mode alone, in an earlier session of the same copy. The same copy with the kept clamp gave 12.71 ns (none: 17.49) at slow, -40 C, and shortened the worst
 case at tt and fast, -40 and 125 C by 1.0 to 3.0 ns. The larger clamp gains 0.14 ns and the delay
 resistor no more, so the resistor stays at 150 um. The copy's periods run up to 1.3 ns short of
 `tread`'s, so only its trend is used.
