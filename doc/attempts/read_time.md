@@ -248,7 +248,7 @@ after 4 kOhm, at slow, 125 C:
 | kept clamp, delay resistor 108 um | 16.16 | 14.30 | 14.50 |
 | kept clamp, delay resistor 192 um | 16.89 | 16.16 | 16.36 |
 
-The W/L 2 / 0.5 clamp was run in margin-blown mode alone, in an earlier session of the same copy. The same copy with the kept clamp gave 12.71 ns (none: 17.49) at slow, -40 C, and shortened the worst
+The W/L 2 / 0.5 clamp was run in margin-blown mode alone, in an earlier run of the same copy. The same copy with the kept clamp gave 12.71 ns (none: 17.49) at slow, -40 C, and shortened the worst
 case at tt and fast, -40 and 125 C by 1.0 to 3.0 ns. The larger clamp gains 0.14 ns and the delay
 resistor no more, so the resistor stays at 150 um. The copy's periods run up to 1.3 ns short of
 `tread`'s, so only its trend is used.
