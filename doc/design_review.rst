@@ -169,9 +169,9 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
        signoff, and ngspice keeps the first definition of a subcircuit, which is signoff's.
      - ``.ci/run`` on clean clones of commits abac1ed, 244fe96 and c6d20c7: every run folder of top, trip, margin, offset,
        tread, recovery and seqtrip (204 in all), in c6d20c7 also of ladder and model (306 in all), and in
-       1bb85bf and 710424e also of idle (309 in all), has a
+       1bb85bf, 710424e and 7c609a7 also of idle (309 in all), has a
        ``cells.spice`` whose only fs_core is marked "extracted by Magic", and no deck in them defines a
-       second one (in 710424e none of 421 decks, searched recursively). ``tests/test_reads.py``
+       second one (in 7c609a7 none of 425 decks, searched recursively). ``tests/test_reads.py``
        holds the read script's leaving out of the schematic core.
    * - R3-2
      - The input-referred noise that ``.noise`` prints grows with the sweep's stop frequency,

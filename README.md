@@ -25,7 +25,7 @@ and every bench that holds the core simulates its extraction.
 
 ## Results
 
-Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit 710424e on
+Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit 7c609a7 on
 2026-12-26, with an empty HOME on 8 cores. In `signoff/fusesense.toml` fs_core is simulated from its
 Magic extraction, while the mirror, the select switches and the kit's buffers stay schematic
 because they are not drawn. signoff labels a row "on the schematic" whenever any cell of its bench
@@ -60,7 +60,7 @@ Rows of the project's own configurations, from the same run:
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
 | idle_current | at most 2 uA | 0.02 (tt), 0.01 (slow), 0.97 uA (fast) | extracted core | met |
-| bias_wake | at most 640 ns | 182 to 258 ns (tt) | schematic blocks | met |
+| bias_wake | at most 640 ns | 183 to 259 ns (tt) | schematic blocks | met |
 | offset_sigma_t1k | at most 3 mV | 1.48 to 1.64 mV (fast) | extracted core | met |
 | offset_sigma_top | at most 3 mV | 1.50 to 1.60 mV (fast) | extracted core | met |
 | recovery_settle | at most 30 ns | 3.36 to 11.52 ns (tt, 125 C) | extracted core | met |
@@ -115,7 +115,7 @@ fails LVS.
 
 The extraction was checked in the run folders of that run: every folder of top, trip, margin,
 offset, tread, recovery, seqtrip, ladder, model and idle (309 in all) has a `cells.spice` that
-holds "fs_core, extracted by Magic" as its only fs_core, and none of the 421 decks under them
+holds "fs_core, extracted by Magic" as its only fs_core, and none of the 425 decks under them
 defines a second one. The whole-circuit read script leaves out the schematic core's file when
 signoff's netlist already gives fs_core.
 
@@ -166,11 +166,14 @@ runs the preamp, latch and sequencer path at the crossing points, `make plots` d
 datasheet's curves from the last whole sign-off run, and `make signoff` runs the whole sign-off as
 CI does. `.ci/run` installs what it needs, builds the RTL, the layout and the Python environment,
 runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs
-`make check`. On 8 cores, with an empty HOME on a clean clone of commit 710424e, it took
-17 min 26 s on 2026-12-26 (the spec check of `signoff/fusesense.toml` 912 s of it, most of that the
-two `tread` searches at slow, each reading three power-ups at a time). No copy of the locked limits
+`make check`. On 8 cores, with an empty HOME on a clean clone of commit 7c609a7, it took
+14 min 35 s on 2026-12-26 (the spec check of `signoff/fusesense.toml` 751 s of it, most of that the
+two `tread` searches at slow, each reading three power-ups at a time). The run before it, of
+710424e, took 17 min 26 s and gave the same figures except bias_wake, which moved by up to 1.8 ns
+when xclampdown's junction areas were set to match its drawing (the bias bench holds the schematic
+preamp). No copy of the locked limits
 stood beside that clone, so signoff's lock check was not applicable there; `signoff/*.limits.toml`
-are the locked files unchanged. The commits after 710424e change only documents, the plots that
+are the locked files unchanged. The commits after 7c609a7 change only documents, the plots that
 `make plots` drew from that run and the wording of the row in `signoff/pending`.
 
 ## Modes

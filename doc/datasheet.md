@@ -78,7 +78,7 @@ shorter than that.
 ## Characteristics
 
 Figures from `signoff run signoff/fusesense.toml` and `signoff run signoff/fs_core.toml` in
-`.ci/run` on a clean clone of commit 710424e on 2026-12-26. The preamp, the latch and the reference
+`.ci/run` on a clean clone of commit 7c609a7 on 2026-12-26. The preamp, the latch and the reference
 ladder (fs_core) are simulated from their Magic extraction, and the mirror and the select switches
 from their schematics, since they are not drawn. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with
 high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
@@ -87,7 +87,7 @@ high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and 
 |---|---|---|---|---|
 | Supply current while reading | whole circuit, pattern A | 367.8 | (tt only) | uA |
 | Supply current after the read, less I_REF | en low for 1.5 us, every select low | 0.02 | 0.01 to 0.97 | uA |
-| Wake, en rising to I_F within 0.1 % and the preamp tail within 1 % | bias bench, schematic blocks | 258 | 182 to 258 | ns |
+| Wake, en rising to I_F within 0.1 % and the preamp tail within 1 % | bias bench, schematic blocks | 259 | 183 to 259 | ns |
 | Normal trip | nominal matching | 997.5 | 901.8 to 1102.9 | Ohm |
 | Margin-blown trip | nominal matching | 1999.6 | 1808.8 to 2210.1 | Ohm |
 | Margin-intact trip | nominal matching | 497.9 | 449.4 to 551.3 | Ohm |

@@ -318,5 +318,6 @@ tried.
 `.ci/run` on a clean clone of commit 710424e, which holds attempt 3 and the present `tread`, gave
 the same read times as the runs above: 17.30 and 19.97 ns at slow, -40 and 125 C, at periods of
 14.50 and 17.56 ns with 42 and 35 wake cycles, and every other row of the attempt's table with the
-same figures. Both configurations ended in SIGNOFF PASS.
+same figures. Both configurations ended in SIGNOFF PASS, and again on commit 7c609a7, where
+xclampdown's schematic junction areas follow its drawing.
 
