@@ -17,15 +17,23 @@ build/rtl/fs_seq.vvp: rtl/fs_seq.sv
 
 rtl: build/rtl/fs_seq.vvp
 
-# LAYOUT OF THE CORE
-# Magic draws fs_core with the kit's device generators into build/layout (GDS and .mag files).
-MAGIC_RC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_PNG := doc/fs_core_layout.png
+# LAYOUT
+# Magic draws each block with the kit's device generators, its .mag files into build/layout/NAME/
+# and its GDS to build/layout/NAME.gds. The macro is placed from the leaves, so it comes last.
+MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_LEAVES := $(filter-out fs_readpath,$(basename $(notdir $(wildcard layout/fs_*.tcl))))
+LAYOUT_MACRO  := $(basename $(notdir $(wildcard layout/fs_readpath.tcl)))
+LAYOUT_PNG    := doc/fs_core_layout.png
 
 .PHONY: layout layout-png
 
 layout:
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/fs_core.tcl < /dev/null
+	@mkdir -p build/layout
+	@for block in $(LAYOUT_LEAVES) $(LAYOUT_MACRO); do \
+	  echo "magic: layout/$$block.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1 \
+	    || { cat build/layout/$$block.log; echo "layout: $$block failed"; exit 1; }; \
+	done
 
 # The picture needs KLayout's Python module, which $$PYTHON_EXE has.
 layout-png: layout

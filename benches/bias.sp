@@ -54,11 +54,11 @@ vmeter_preamp vdd vdd_preamp 0
 xpreamp vdd_preamp 0 bl vref pt pc out outr fs_preamp
 xlatch vdd 0 strobe out outr q qb fs_latch
 
-* ESTIMATED WIRE LOADS
-cbl bl 0 60f
+* WIRE LOADS
+* The chip's wiring to the read path, and estimates for the wires that the core's and the macro's
+* extractions hold, since this bench holds the schematic preamp and no macro.
+.include integrator_wiring.inc
 cpt pt 0 20f
-cen en 0 30f
-cs0 s0 0 30f
 cvref vref 0 20f
 cout out 0 15f
 coutr outr 0 15f

@@ -39,6 +39,7 @@ cstrobe strobe 0 30f $ estimated wire load
 
 * READ PATH AND FUSES
 xread vdd_read 0 iref bl f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 en sn smb smi strobe q qb fs_readpath
+.include integrator_wiring.inc
 rfuse0 bl f0 1.5k
 rfuse1 bl f1 4k
 rfuse2 bl f2 150

@@ -40,8 +40,9 @@ rstrobe strobe_source strobe_in 1k
 xstrobe strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_4
 cstrobe strobe 0 30f $ estimated wire load
 
-* READ PATH, WITH ITS OWN WIRE LOADS
+* READ PATH AND THE CHIP'S WIRING TO IT
 xread vdd 0 iref bl f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 en sn smb smi strobe q qb fs_readpath
+.include integrator_wiring.inc
 rfuse1 bl f1 4k
 rfuse2 bl f2 1.5k
 

@@ -37,8 +37,7 @@ xmirror vdd 0 iref en bl ilad pb pc pt fs_mirror
 vmeter ilad top 0
 xselect f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 bot en 0 fs_fusesel
 xcore vdd 0 bl pt pc top t2k t1k bot sn smb smi strobe q qb fs_core
-* bitline wire load, as in fs_readpath
-cbl bl 0 60f
+.include integrator_wiring.inc
 rfuse bl f0 1k
 
 * RECEIVER LOAD ON Q

@@ -53,156 +53,10 @@ set eqcap_x     23.8        ;# equalizer MOS capacitor, under the supply trunks
 set eqdelay_x   30.6        ;# equalizer delay resistor, under the ladder
 set ladder_x    53.0
 
-# HELPERS
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# VIAS
-# Both metals extend 0.05 um past the cut area on every side.
-proc via1_area {x1 y1 x2 y2} {
-    rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via1 $x1 $y1 $x2 $y2
-}
-
-proc via2_area {x1 y1 x2 y2} {
-    rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect metal3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via2 $x1 $y1 $x2 $y2
-}
-
-proc via1 {x y} {
-    via1_area [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    via2_area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# A port label needs a shape of its own in the top cell, so each gets a patch of its layer.
-proc pin {name layer x y} {
-    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-
-# TABLE LOOKUPS
-proc sizes {key} {
-    global size
-    return [lrange [dict get $size $key] 1 end]
-}
-
-proc model {key} {
-    global size
-    return sky130_fd_pr__[lindex [dict get $size $key] 0]
-}
-
-# gencell drops a device by its corner, so it is placed again by its origin, the centre of its fingers.
-proc device {name type x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-    select clear
-}
-
-# Geometry of the kit's MOS generator, fingers sharing diffusion
-proc pitch {l} { expr {$l + 0.29} }
-proc column {x nf l k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }
-proc gate {x nf l j} { expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)} }
-proc pad_offset {w type} {
-    expr {$w / 2.0 + ([string match *pfet* $type] ? 0.32 : 0.275)}
-}
-proc pad_half {l} { expr {max($l / 2.0 - 0.08, 0.085) + 0.06} }
-
-# Half sizes of the generator's own guard ring, to the contact centres
-proc guard_half {w l nf type} {
-    set fw [expr {$l + 0.58}]
-    set corex [expr {($nf - 1) * ($l + 0.29) + $fw}]
-    set fh [expr {2.0 * ([pad_offset $w $type] + 0.165)}]
-    list [expr {($corex + 0.85) / 2.0}] [expr {($fh + 0.69) / 2.0}]
-}
-
-# Kit guard ring around x, y (kind n for well taps, p for substrate taps), metal1 on the listed sides
-proc ring {x y width height kind sides} {
-    if {$kind eq "n"} {
-        set parameters [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
-    } else {
-        set parameters [dict create plus_diff_type psd plus_contact_type psc sub_type pwell]
-    }
-    foreach side {l r t b} {
-        dict set parameters viag$side [expr {$side in $sides ? 100 : 0}]
-    }
-    set parameters [dict merge $sky130::ruleset $parameters]
-    box values [um $x] [um $y] [um $x] [um $y]
-    tech unlock *
-    sky130::guard_ring $width $height $parameters
-    tech revert
-}
-
-# Metal1 over the gate contacts of gates j1 to j2
-proc gate_strap {x y nf l j1 j2} {
-    set half [pad_half $l]
-    rect metal1 [expr {[gate $x $nf $l $j1] - $half}] [expr {$y - 0.115}] \
-        [expr {[gate $x $nf $l $j2] + $half}] [expr {$y + 0.115}]
-}
-
-# End dummy's gate contact to its outer column (side 1 for the top contacts, -1 for the bottom)
-proc dummy_tie {x y w l nf type end side} {
-    set pad_y [expr {$y + $side * [pad_offset $w $type]}]
-    set edge_y [expr {$y + $side * ($w / 2.0 - 0.2)}]
-    set half [pad_half $l]
-    if {$end eq "west"} {
-        set column_x [column $x $nf $l 0]
-        set inner [expr {[gate $x $nf $l 0] - $half + 0.3}]
-        set outer [expr {$column_x - 0.115}]
-    } else {
-        set column_x [column $x $nf $l $nf]
-        set inner [expr {[gate $x $nf $l [expr {$nf - 1}]] + $half - 0.3}]
-        set outer [expr {$column_x + 0.115}]
-    }
-    rect metal1 [expr {$column_x - 0.115}] $edge_y [expr {$column_x + 0.115}] [expr {$pad_y + $side * 0.115}]
-    rect metal1 $outer [expr {$pad_y - 0.115}] $inner [expr {$pad_y + 0.115}]
-}
-
-# Source or drain column to a metal2 bus
-proc column_via {x bus_y bus_width} {
-    set half [expr {$bus_width / 2.0 - 0.2}]
-    via1_area [expr {$x - 0.13}] [expr {$bus_y - $half}] [expr {$x + 0.13}] [expr {$bus_y + $half}]
-}
-
 # SETUP
-file mkdir build/layout
-cd build/layout
-foreach stale [glob -nocomplain *.mag *.gds] {
-    file delete $stale
-}
-load fs_core
-snap internal
-box values 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
+begin_cell fs_core
+
 
 
 # PREAMP
@@ -894,7 +748,6 @@ proc draw_ladder {} {
 
 
 # DRAW
-# Magic waits at its prompt after an error in a script, so a failure exits with status 1.
 proc draw_core {} {
     global preamp load latch pb_y vdd_trunk vss_trunk trunk_width
 
@@ -920,14 +773,6 @@ proc draw_core {} {
     pin vss metal3 [expr {-$vss_trunk}] [expr {$trunk_top - 6.0}]
 }
 
-if {[catch {draw_core} message]} {
-    puts stderr "fs_core.tcl: $message"
-    exit 1
-}
-
-# WRITE
-cellname delete (UNNAMED)
-select top cell
-writeall force
-gds write fs_core.gds
+draw_or_exit fs_core draw_core
+write_cell fs_core
 quit -noprompt
