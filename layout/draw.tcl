@@ -55,6 +55,12 @@ proc pin {name layer x y} {
     port make
 }
 
+# A port that a parent joins gets a metal3 pad, where the parent lands a via3 from metal4
+proc pad {name x y} {
+    rect metal3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    pin $name metal3 $x $y
+}
+
 # TABLE LOOKUPS
 proc sizes {key} {
     global size

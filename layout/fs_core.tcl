@@ -150,7 +150,9 @@ proc draw_preamp {} {
     set track_end [expr {$ring_x + 0.5}]
     hwire metal2 $inf_y [expr {-$vdd_trunk}] $track_end 0.6
     hwire metal2 $inr_y [expr {-$track_end}] $track_end 0.6
-    pin bl metal2 [expr {-$vdd_trunk + 0.5}] $inf_y
+    set bl_x [expr {-$vdd_trunk + 1.5}]
+    via2 $bl_x $inf_y
+    pad bl $bl_x $inf_y
 
     # WELL RING ON VDD
     ring 0 0 [expr {2 * $ring_x}] [expr {2 * $ring_y}] n {t}
@@ -202,9 +204,11 @@ proc draw_preamp {} {
         vwire metal2 $x $pad_y $pb_y 0.5
     }
     hwire metal2 $pb_y [expr {-$tail_x - 0.25}] [expr {$tail_x + 0.25}] 0.5
-    pin pb metal2 0 $pb_y
+    via2 0 $pb_y
+    pad pb 0 $pb_y
     rect metal2 [expr {-$tail_x - 2.5}] [expr {$pb_y - 0.25}] [expr {-$tail_x - 1.5}] [expr {$pb_y + 0.25}]
-    pin pc metal2 [expr {-$tail_x - 2.0}] $pb_y
+    via2 [expr {-$tail_x - 2.0}] $pb_y
+    pad pc [expr {-$tail_x - 2.0}] $pb_y
 
     # CROSS-OVERS TO THE LOAD AND LATCH
     foreach x [list [expr {-$cs_x}] $cs_x] {
@@ -574,9 +578,14 @@ proc draw_latch {y} {
     }
 
     # PINS
-    pin strobe metal1 $x(0) [expr {$y_p - $ring_p - 0.4}]
-    pin q metal2 $x(2) $track(q)
-    pin qb metal2 $x(4) $track(qb)
+    set strobe_y [expr {$y_p - $ring_p - 0.4}]
+    via1 $x(0) $strobe_y
+    via2 $x(0) $strobe_y
+    pad strobe $x(0) $strobe_y
+    via2 $x(2) $track(q)
+    pad q $x(2) $track(q)
+    via2 $x(4) $track(qb)
+    pad qb $x(4) $track(qb)
     set latch(bottom) [expr {$y_vss - 0.3}]
 }
 
@@ -705,7 +714,18 @@ proc draw_ladder {} {
         hwire metal1 $y $vref_x [expr {$switch_x - $strip}] 0.26
         set pad_y [expr {$y + $offset}]
         rect metal1 [expr {$switch_x - 0.2}] [expr {$pad_y - 0.115}] [expr {$switch_x + 0.2}] [expr {$pad_y + 0.115}]
-        pin $gate_net metal1 $switch_x $pad_y
+        set gate_pad($gate_net) [list $switch_x $pad_y]
+    }
+    # gate pads for the macro, one column each so that its three wires run side by side; the vias sit
+    # above the gate contacts, clear of the switches' own source and drain strips
+    foreach gate_net {smi sn smb} pad_x [list [expr {$switch_x - 2.0}] [expr {$switch_x - 1.0}] $switch_x] {
+        lassign $gate_pad($gate_net) gate_x gate_y
+        set via_y [expr {$gate_y + 0.55}]
+        vwire metal1 $gate_x $gate_y [expr {$via_y + 0.18}] 0.26
+        via1 $gate_x $via_y
+        hwire metal2 $via_y [expr {$pad_x - 0.2}] [expr {$gate_x + 0.2}] 0.4
+        via2 $pad_x $via_y
+        pad $gate_net $pad_x $via_y
     }
     vwire metal1 $vref_x -6.13 6.13 0.26
     via1 $vref_x $preamp(inr_y)
@@ -731,10 +751,13 @@ proc draw_ladder {} {
     hwire metal1 [expr {-$band_high}] $tap_x [expr {$unit_x(0) - $pad_half + 0.2}] 0.4
 
     # PINS
-    pin top metal1 $unit_x(0) [expr {-$pad_inner - 0.5}]
     pin t1k metal1 [expr {($unit_x(2) + $unit_x(3)) / 2.0}] [expr {$pad_inner + 0.5}]
     pin t2k metal1 $unit_x(2) [expr {-$band_high}]
-    pin bot metal1 $unit_x(3) [expr {-$band_low}]
+    foreach port {top bot} i {0 5} {
+        via1 $unit_x($i) 0
+        via2 $unit_x($i) 0
+        pad $port $unit_x($i) 0
+    }
 
     # SUBSTRATE RING
     set west [expr {$switch_x - 2.2}]
