@@ -1,0 +1,141 @@
+fs_fusesel select: select rising to the bitline settled within 0.1 %
+
+* SUPPLY
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+cdecouple vdd 0 100p
+
+* BENCH CURRENTS
+* Each beside about the output resistance of its cascoded mirror output (the ladder's as in core.sp,
+* the fuse output's half of it for twice the units).
+ifuse vdd bl 200u
+rfusesource vdd bl 10meg
+iladder vdd dd 100u
+rladdersource vdd dd 20meg
+
+* ENABLE
+ven enable_drive 0 {vdd}
+ren enable_drive en 1k
+
+* SELECTS
+* s0 holds the previous fuse through the operating point and falls as s1 rises, as the sequencer
+* hands one fuse to the next.
+vprevious previous_drive 0 pwl(0 {vdd} 5n {vdd} 5.3n 0)
+rs0 previous_drive s0 1k
+vselect select_drive 0 pwl(0 0 5n 0 5.3n {vdd})
+rs1 select_drive s1 1k
+rs2 s2 0 1k
+rs3 s3 0 1k
+rs4 s4 0 1k
+rs5 s5 0 1k
+rs6 s6 0 1k
+rs7 s7 0 1k
+
+* SWITCHES AND FUSES
+* The six unselected fuses are intact, so that their drains load the bitline most closely.
+xselect f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 dd en 0 fs_fusesel
+rprevious bl f0 4k
+rfuse bl f1 1k
+rfuse2 bl f2 150
+rfuse3 bl f3 150
+rfuse4 bl f4 150
+rfuse5 bl f5 150
+rfuse6 bl f6 150
+rfuse7 bl f7 150
+
+* NEXT STAGE
+* The preamp's bitline device (xinf in fs_preamp) with its source and drain on a held node. A replica
+* of that device at 20 uA, half the tail, with its gate at the normal tap's 0.2 V, gives the pair's
+* common source at balance at every corner, and the ideal buffer holds the node there.
+ireplica vdd replica 20u
+xreplica 0 replica_gate replica vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+vreplica replica_gate 0 0.2
+ecommon common 0 replica 0 1
+xinput common bl common vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+
+* CHIP WIRING
+.include integrator_wiring.inc
+
+* Gear integration and a tight tolerance, because the band is 0.2 mV of a 0.2 V bitline.
+.option method=gear reltol=1e-5
+
+.control
+save v(bl) v(s1) v(f1) v(common)
+let supply_level = 0
+let half = 0
+let case = 0
+let failed = 0
+let settle = vector(2) * 0
+
+* CASES
+* After a 4 kohm fuse the bitline falls from about 0.8 V, after a 150 ohm fuse it rises from 0.03 V.
+compose case_previous values 4000 150
+
+while case < 2
+  let previous_ohm = case_previous[case]
+  alter rprevious = $&previous_ohm
+  tran 10p 125n 0 10p
+  let supply_level = v(s1)[length(v(s1)) - 1]
+  let half = supply_level / 2
+  meas tran select_time when v(s1)=$&half rise=1
+  meas tran start_v find v(bl) at=4.9n
+  let last = length(v(bl)) - 1
+  let final_v = v(bl)[last]
+  let fuse_current = (v(bl)[last] - v(f1)[last]) / @rfuse[resistance]
+  let source_current = @ifuse[dc] + (supply_level - final_v) / @rfusesource[resistance]
+
+  * SETTLING
+  * The last sample outside 0.1 % of the final value marks the settling, so no measure can fail.
+  * A case passes only when its step is the one set up, fuse current and source current agree at
+  * the end (the bitline has stopped), and the last sample outside is after the select and over
+  * 40 ns before the end, since the final value is otherwise in doubt. A failed analysis or
+  * measure leaves it failed too.
+  let error = abs(v(bl) / final_v - 1)
+  let after = time gt 5e-9
+  let outside = (error gt 0.001) * after
+  let settle_end = vecmax(time * outside)
+  let case_ns = (settle_end - select_time) * 1e9
+  let settle[case] = case_ns
+  let step_ratio = start_v / final_v - 1
+  if case = 1
+    let step_ratio = 1 - start_v / final_v
+  end
+  let imbalance = abs(fuse_current / source_current - 1)
+  let end_time = time[last]
+  let case_passed = 0
+  if step_ratio > 0.5
+    if imbalance < 1e-4
+      if settle_end < end_time - 40e-9
+        if case_ns > 0
+          let case_passed = 1
+        end
+      end
+    end
+  end
+  if case_passed = 0
+    let failed = 1
+  end
+  let final_mv = final_v * 1e3
+  let start_mv = start_v * 1e3
+  let common_mv = v(common)[last] * 1e3
+  echo "case $&previous_ohm ohm: bitline $&start_mv to $&final_mv mV, settled $&case_ns ns, current imbalance $&imbalance, common source $&common_mv mV"
+  destroy all
+  let case = case + 1
+end
+
+* FIGURES
+let fall_ns = settle[0]
+let rise_ns = settle[1]
+if failed = 1
+  echo "t_select_ns = none: a case did not step as set up, or its bitline had not settled 40 ns before the end"
+  quit
+end
+let worst = fall_ns
+if rise_ns > worst
+  let worst = rise_ns
+end
+echo "t_select_fall_ns = $&fall_ns"
+echo "t_select_rise_ns = $&rise_ns"
+echo "t_select_ns = $&worst"
+.endc
+.end

@@ -321,3 +321,95 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   of that column (met1.2 in Magic and KLayout). Fix: the strap runs in metal1 to the row's east
   column, which is outr, as the load's diode drains reach their gates. DRC and LVS then passed.
 
+
+## Layout of the select switches
+
+`layout/fs_fusesel.tcl` draws the eight select switches and the ladder dummy in one row, s0 to s3
+west of the dummy and s4 to s7 east of it, inside a p-tap guard ring on vss. It is checked by
+`signoff run signoff/fs_fusesel.toml`, which passed DRC, LVS and its select row (671.6 um2). Every
+source column is stacked up to one metal3 strap over the lower half of the row, and the strap runs
+west to the vss pad, where the chip's vss joins. Each switch's drains rise on metal3 to a track of
+their own that runs to the east edge, and the dummy's drain leaves on a metal2 strap under the
+tracks to the north edge. The gates leave south on metal1 across the ring. The block has no metal4 or metal5, and
+every port has a labelled metal3 pad at the outline for the macro's via3.
+
+The outline runs from (-11.09, -8.085) to (11.09, 22.195) um in the cell's own coordinates.
+
+| Port | Edge | Pad centre (um) | Pad size (um) |
+|---|---|---|---|
+| f0 | east | (10.49, 19.650) | 1.2 x 1.69 |
+| f1 | east | (10.49, 17.655) | 1.2 x 1.5 |
+| f2 | east | (10.49, 15.845) | 1.2 x 1.32 |
+| f3 | east | (10.49, 14.185) | 1.2 x 1.2 |
+| f4 | east | (10.49, 12.585) | 1.2 x 1.2 |
+| f5 | east | (10.49, 10.985) | 1.2 x 1.2 |
+| f6 | east | (10.49, 9.385) | 1.2 x 1.2 |
+| f7 | east | (10.49, 7.785) | 1.2 x 1.2 |
+| s0, s1, s2, s3 | south | (-8.25, -7.485), (-6.05, -7.485), (-3.85, -7.485), (-1.65, -7.485) | 1.2 x 1.2 |
+| dg | south | (0, -7.485) | 1.2 x 1.2 |
+| s4, s5, s6, s7 | south | (1.65, -7.485), (3.85, -7.485), (6.05, -7.485), (8.25, -7.485) | 1.2 x 1.2 |
+| dd | north | (0, 21.595) | 3.0 x 1.2 |
+| vss | west | (-10.59, -2.575) | 1.0 x 4.65, the labelled west end of the strap |
+
+- **A shared drain column would break the dummy's match.** Drawn as the generator's two-finger
+  device, a switch carries its 200 uA through one drain column of 29 contacts where the dummy
+  carries 100 uA, about 0.75 mV more on the bitline than on the ladder's bottom (putting the
+  sources in the middle moves the same error into the return). Fix: each switch is two one-finger
+  devices on diffusions of their own, so every switch finger is the dummy's copy and carries what
+  the dummy carries. LVS merges the two fingers, and the schematic's junction areas are now two
+  of the dummy's (ad = as = 5.8 um2).
+- **Source return.** The figure is I_F R_sel - I_L R_dmy, where R_sel and R_dmy are each
+  device's own part of the return up to the point where its current joins the other's. Values
+  are the kit's typical ones from the extraction section of Magic's technology file under
+  `$PDK_ROOT`. They are 12.8 Ohm/sq for li, 0.125 for metal1 and metal2 and 0.047 for metal3, and
+  per cut 185 Ohm for licon on n-diffusion, 9.3 for mcon, 4.5 for via1 and 3.41 for via2. The
+  kit's own documentation is not installed here.
+  Cut counts are read from the GDS. Each source column is the same stack, and a switch finger and
+  the dummy each carry 100 uA through it, so the stack cancels:
+
+  | Part of one finger's source | Resistance |
+  |---|---|
+  | 29 licon | 6.38 Ohm |
+  | 27 mcon | 0.34 Ohm |
+  | metal1 column, from the contacts of the upper half down to the vias | 0.41 Ohm |
+  | 14 via1 | 0.32 Ohm |
+  | 11 via2 | 0.31 Ohm |
+  | stack | 7.76 Ohm, 0.78 mV at 100 uA |
+
+  What is left is the strap between the dummy's source and a switch's sources, 0.0101 Ohm per um
+  of metal3 4.65 um wide (the metal2 under it is left out, which overstates the figure). East of
+  the dummy that stretch is the switch's own part and raises the bitline, west of it the dummy's
+  own part raises the ladder's bottom:
+
+  | Switch | s0 | s1 | s2 | s3 | s4 | s5 | s6 | s7 |
+  |---|---|---|---|---|---|---|---|---|
+  | I_F R_sel - I_L R_dmy (uV) | -8.9 | -6.7 | -4.4 | -2.2 | +3.0 | +7.4 | +11.9 | +16.3 |
+
+  The worst switch, s7, gives +16.3 uV (R_sel = 0.082 Ohm), against the 0.3 mV allowed.
+- **Drain side.** The same comparison on the drains gives -0.05 mV (f7) to +0.10 mV (f0). An f
+  path, metal3 riser and track, is 0.22 to 0.97 Ohm, with about 12 squares of track for the long
+  ones, and each switch finger adds a via2 stack of 0.31 Ohm. The dd strap with its pad vias is
+  1.24 Ohm at 100 uA.
+- **Select row.** `benches/select.sp` steps the bitline from a 4 kOhm and from a 150 Ohm fuse to
+  a 1 kOhm one and takes the last sample outside 0.1 % of the final value. The next stage is the
+  preamp's bitline device with its source and drain held at the pair's common source at balance,
+  which a replica sets at every corner (0.92, 1.06 and 0.74 V at tt, slow and fast). The bench
+  prints no figure when a case does not step as set up or when its bitline is still moving 40 ns
+  before the end, and `tests/test_select_bench.py` runs its search on ideal switches. From
+  `signoff sim signoff/fs_fusesel.toml select --corner tt,slow,fast`:
+
+  | Corner | After 4 kOhm (bl falls) | After 150 Ohm (bl rises) | Schematic, worse order |
+  |---|---|---|---|
+  | tt | 8.06 ns | 8.56 ns | 8.14 ns |
+  | slow | 7.78 ns | 8.18 ns | 7.76 ns |
+  | fast | 8.60 ns | 9.06 ns | 8.65 ns |
+
+  The extraction adds 0.4 to 0.5 ns. It puts 8 to 14 fF of wiring on each f node, and every
+  fuse joins its f node to the bitline, so the bitline carries about 60 fF more. Through 1 kOhm
+  that is 0.06 ns of time constant, or 0.4 ns over the 6.7 to 8 time constants of a 0.1 %
+  settling.
+- **Recovery with the drawn switches.** On a copy of `signoff/fusesense.toml` with fs_fusesel's
+  layout, the recovery bench at tt gave 9.25 ns at -40 C and 11.97 ns at 125 C, against 9.25 and
+  11.52 ns with the schematic. The difference is one 0.45 ns step of its search, in the
+  margin-intact case after a 4 kOhm fuse. The new junction areas alone did not move the schematic
+  figures.
