@@ -23,7 +23,6 @@ rtl: build/rtl/fs_seq.vvp
 MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_LEAVES := $(filter-out fs_readpath,$(basename $(notdir $(wildcard layout/fs_*.tcl))))
 LAYOUT_MACRO  := $(basename $(notdir $(wildcard layout/fs_readpath.tcl)))
-LAYOUT_PNG    := doc/fs_core_layout.png
 
 .PHONY: layout layout-png
 
@@ -37,7 +36,8 @@ layout:
 
 # The picture needs KLayout's Python module, which $$PYTHON_EXE has.
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_core.gds $(LAYOUT_PNG)
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_core.gds doc/fs_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_readpath.gds doc/fs_readpath_layout.png --cell fs_readpath
 
 # WHOLE-CIRCUIT READ AT TYPICAL
 read: rtl layout
@@ -52,6 +52,14 @@ signoff: rtl layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# EXTRACTED LEAVES
+# After a signoff run of $(CONFIG): every bench at tt must simulate each drawn leaf that it holds as
+# Magic's extraction, defined once. The logic benches hold no netlist.
+.PHONY: extracted
+
+extracted:
+	$(PYTHON) benches/extracted.py $(SPEC) --corner tt --no-cells seqbench seqreset flow
 
 # DATASHEET CURVES
 # Drawn from the figures of a whole signoff run of $(CONFIG), by default the last one in build/.

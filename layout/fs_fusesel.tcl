@@ -27,7 +27,7 @@ begin_cell fs_fusesel
 
 # PADS
 # A labelled metal3 rectangle at the outline, for a via3 from the macro
-proc pad {name x1 y1 x2 y2} {
+proc edge_pad {name x1 y1 x2 y2} {
     rect metal3 $x1 $y1 $x2 $y2
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
@@ -130,7 +130,7 @@ proc draw_return {} {
     rect metal3 $fusesel(west) $plate_low [expr {$east_source + 0.19}] $plate_high
     via1_area [expr {-$ring_x - 0.13}] $source_low [expr {-$ring_x + 0.13}] $source_high
     via2_area [expr {-$ring_x - 0.14}] $source_low [expr {-$ring_x + 0.14}] $source_high
-    pad vss $fusesel(west) $plate_low [expr {$fusesel(west) + 1.0}] $plate_high
+    edge_pad vss $fusesel(west) $plate_low [expr {$fusesel(west) + 1.0}] $plate_high
 }
 
 
@@ -157,7 +157,7 @@ proc draw_drains {} {
         set track_top [expr {$track_y + $width}]
         rect metal3 $riser_west [expr {$drain_low - 0.05}] $riser_east $track_top
         rect metal3 $riser_west $track_y $fusesel(east) $track_top
-        pad f$switch [expr {$fusesel(east) - $pad_size}] $track_y $fusesel(east) $track_top
+        edge_pad f$switch [expr {$fusesel(east) - $pad_size}] $track_y $fusesel(east) $track_top
         set track_y [expr {$track_top + $track_space}]
     }
 
@@ -168,7 +168,7 @@ proc draw_drains {} {
     rect metal2 [expr {$x - 0.85}] [expr {$drain_low - 0.05}] [expr {$x + 0.85}] [expr {$fusesel(head) + 0.6}]
     rect metal2 [expr {$x - 1.5}] [expr {$fusesel(head) + 0.2}] [expr {$x + 1.5}] $pad_high
     via2_area [expr {$x - 1.1}] [expr {$pad_low + 0.15}] [expr {$x + 1.1}] [expr {$pad_high - 0.15}]
-    pad dd [expr {$x - 1.5}] $pad_low [expr {$x + 1.5}] $pad_high
+    edge_pad dd [expr {$x - 1.5}] $pad_low [expr {$x + 1.5}] $pad_high
 }
 
 
@@ -192,7 +192,7 @@ proc draw_gates {} {
         vwire metal1 $x $gate_y $pad_y 0.3
         stack $x $pad_y
         set name [expr {$net eq "dummy" ? "dg" : "s$net"}]
-        pad $name [expr {$x - $pad_size / 2.0}] $pad_low [expr {$x + $pad_size / 2.0}] $pad_high
+        edge_pad $name [expr {$x - $pad_size / 2.0}] $pad_low [expr {$x + $pad_size / 2.0}] $pad_high
     }
 }
 

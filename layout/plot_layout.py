@@ -20,9 +20,11 @@ LAYERS = [
     ((68, 20), 0x3050e0, True),    # metal1
     ((69, 20), 0xd040d0, True),    # metal2
     ((70, 20), 0x30b8c8, True),    # metal3
+    ((71, 20), 0xe08020, True),    # metal4
     ((68, 5), 0x000000, False),    # metal1 labels
     ((69, 5), 0x000000, False),    # metal2 labels
     ((70, 5), 0x000000, False),    # metal3 labels
+    ((71, 5), 0x000000, False),    # metal4 labels
 ]
 CAPTION_LAYER = (1000, 0)
 

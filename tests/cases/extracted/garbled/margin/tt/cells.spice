@@ -1,0 +1,2 @@
+* fs_core, extracted by Magic
+subckt fs_core vdd vss bl

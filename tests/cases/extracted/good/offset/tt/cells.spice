@@ -1,0 +1,3 @@
+* fs_core, extracted by Magic
+.subckt fs_core vdd vss bl
+.ends fs_core

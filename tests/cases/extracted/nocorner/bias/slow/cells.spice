@@ -1,0 +1,1 @@
+* fs_core, extracted by Magic
