@@ -2,44 +2,48 @@
 
 * REFERENCE BRANCH
 * The 20 uA returns through xbias, so pc sits 0.21 V under pb and every bias comes from iref.
-xref xref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 48 um2 a unit: I_F/I_L sigma 0.32 % at slow
-xrefc pb pc xref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ l=0.7 keeps off leakage near 0.13 uA at ff, 125 C
+* Junction areas follow layout/fs_mirror.tcl, where a unit shares its source columns with its
+* neighbours in the array, and a cascode has its drain on its two outer columns.
+xref xref pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 48 um2 a unit: I_F/I_L sigma 0.32 % at slow
+xrefc pb pc xref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ l=0.7 keeps off leakage near 0.13 uA at ff, 125 C
 xbias pb pc vss sky130_fd_pr__res_high_po w=1.41 l=45 $ 10.6 kohm: the units' V_SD clears V_DSAT
 xpin pc iref vss sky130_fd_pr__res_high_po w=1.41 l=1 $ 0.5 kohm joins the pin to pc, 10 mV
 
 * FUSE OUTPUT, TEN UNITS
-xfuse0 sfuse0 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec0 ifuse pco sfuse0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse1 sfuse1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec1 ifuse pco sfuse1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse2 sfuse2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec2 ifuse pco sfuse2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse3 sfuse3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec3 ifuse pco sfuse3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse4 sfuse4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec4 ifuse pco sfuse4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse5 sfuse5 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec5 ifuse pco sfuse5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse6 sfuse6 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec6 ifuse pco sfuse6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse7 sfuse7 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec7 ifuse pco sfuse7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse8 sfuse8 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec8 ifuse pco sfuse8 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xfuse9 sfuse9 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xfusec9 ifuse pco sfuse9 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+* The units share one drain node, sfuse, as drawn. Their cascodes are in parallel either way.
+xfuse0 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec0 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse1 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec1 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse2 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec2 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse3 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec3 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse4 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec4 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse5 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec5 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse6 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec6 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse7 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec7 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse8 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec8 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xfuse9 sfuse pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xfusec9 ifuse pco sfuse vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
 
 * LADDER OUTPUT, FIVE UNITS
-xladder0 sladder0 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xladderc0 ilad pco sladder0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xladder1 sladder1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xladderc1 ilad pco sladder1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xladder2 sladder2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xladderc2 ilad pco sladder2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xladder3 sladder3 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xladderc3 ilad pco sladder3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
-xladder4 sladder4 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ unit as xref
-xladderc4 ilad pco sladder4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode as xrefc
+* The units share sladder, as the fuse units share sfuse.
+xladder0 sladder pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xladderc0 ilad pco sladder vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xladder1 sladder pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xladderc1 ilad pco sladder vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xladder2 sladder pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xladderc2 ilad pco sladder vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xladder3 sladder pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xladderc3 ilad pco sladder vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
+xladder4 sladder pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit as xref
+xladderc4 ilad pco sladder vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58 $ cascode as xrefc
 
 * OUTPUT CASCODE GATES
 * en low lifts pco to vdd and leaves pb biased, so a wake recharges one small node.

@@ -160,7 +160,7 @@ make read     # whole-circuit read at typical: prints the four words read and th
 make check    # the project's tests (pytest)
 ```
 
-`make layout` draws the core into `build/layout`, `make sim BENCH=trip CORNER=slow` runs one bench
+`make layout` draws the core and the mirror into `build/layout`, `make sim BENCH=trip CORNER=slow` runs one bench
 at one corner, `make flow` takes the sequencer through the stock OpenROAD flow, `make crossings`
 runs the preamp, latch and sequencer path at the crossing points, `make plots` draws the
 datasheet's curves from the last whole sign-off run, and `make signoff` runs the whole sign-off as
@@ -196,7 +196,7 @@ A bit of 1 means blown. The datasheet is `doc/datasheet.md`.
 | `benches/` | ngspice decks, the shared sequencer interface, the whole-circuit read script, the model's bench and block decks, and the sequencer's Icarus benches (`benches/seq/`) |
 | `model/` | the error and noise model, `fs_model.py`, and the script that draws the datasheet's curves |
 | `flow/` | the script, settings and constraints that take the sequencer through the stock OpenROAD flow |
-| `layout/` | the Magic script that draws fs_core, and the script that plots it |
+| `layout/` | the Magic scripts that draw fs_core and fs_mirror, their shared drawing helpers, and the script that plots a layout |
 | `signoff/` | configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing points, run by `make crossings` and never in CI |
 | `tests/` | the project's own tests and their cases |

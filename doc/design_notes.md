@@ -321,3 +321,113 @@ from `signoff extract signoff/fs_core.toml fs_core` on scratch cells where an en
   of that column (met1.2 in Magic and KLayout). Fix: the strap runs in metal1 to the row's east
   column, which is outr, as the load's diode drains reach their gates. DRC and LVS then passed.
 
+
+## Layout of the mirror
+
+`layout/fs_mirror.tcl` draws the mirror (`make layout`), and `signoff run signoff/fs_mirror.toml`
+checks it. The sixteen units are one common-centroid array of three rows of seven two-finger
+units, each row one generator device with an end dummy finger at each end. A unit's two fingers
+share its drain column, and neighbours share their source columns.
+
+| Row | Units, west to east |
+|---|---|
+| north | F D L F D L F |
+| middle | F L F R F D F |
+| south | F D L F D L F |
+
+R is the reference, F a fuse unit, L a ladder unit and D a dummy unit with its gate, source and
+drain on vdd, which LVS drops. The reference is at the centre, and the fuse and ladder centroids
+fall on it in both directions. A centre position needs an odd number of rows and of positions, so
+the 16 units cannot fill the array, and three rows of seven leave five dummy units. The ten fuse
+units share one drain node, sfuse, and the five ladder units share sladder, in the schematic as in
+the drawing. The cascodes stay ten and five separate instances, in parallel either way.
+
+The cascodes stand in a row of their own south of the array, fuse group, ladder group and then the
+reference, each with its drain on its two outer columns. xbias and xpin stand east of the array.
+Each is a single straight generator segment, because the kit's model adds a head resistance to
+every segment, and by its formula five 9 um segments would make xbias about 11 % higher than one of
+45 um. The en
+gating is a row of pfets over a row of nfets east of the resistors, in the core latch's manner.
+Each group has its own guard ring: n-taps on vdd round the array, the cascodes and the gating
+pfets, and p-taps on vss round the resistors and the gating nfets.
+
+The block is 84.4 by 55.2 um, from (-31.0, -27.9) to (53.4, 27.345) um, and uses no metal4 or
+metal5. vdd and vss are 2 um metal3 straps from the west edge to the east edge, at y = 17.5 and
+20.5 um. Every other port but pb has a 1.2 um metal3 pad on the south edge, where the core sits.
+
+| Port | Pad centre (um) | Layer |
+|---|---|---|
+| ifuse | (-5.6, -27.3) | metal3 |
+| ilad | (12.6, -27.3) | metal3 |
+| pc | (26.0, -27.3) | metal3 |
+| iref | (34.69, -27.3) | metal3 |
+| en | (40.3, -27.3) | metal3 |
+| pt | (49.8, -27.3) | metal3 |
+| pb | label on the pb line at (27.4, -20.2), no pad | metal2 |
+
+### Supply strap
+
+Each row's source columns reach a metal2 vdd bus 2.5 um wide over the fingers. Metal3 spines
+1.6 um wide at x = -29.9 and 29.9 um feed every bus from both ends and join the vdd strap. The
+sheet resistances are the kit's, from the typical corner of Magic's `sky130A.tech` under
+`$PDK_ROOT` (metal1 and metal2 0.125 Ohm/sq, metal3 0.047 Ohm/sq).
+
+| Piece | Size (um) | Squares | Resistance (Ohm) |
+|---|---|---|---|
+| row bus, spine to spine | 59.8 by 2.5 | 23.9 | 2.99 |
+| spine, row to row | 10.0 by 1.6 | 6.25 | 0.29 |
+| spine, strap to the north row | 5.05 by 1.6 | 3.16 | 0.15 |
+| vdd strap, edge to edge | 84.4 by 2.0 | 42.2 | 1.98 |
+
+A resistor network of these pieces was solved with every working unit drawing 20 uA through its
+two source columns (a scratch script, not committed), with the strap fed at both ends, at its west
+end only and at its east end only. The groups' mean sources sit 115 to 324 uV under the feed, and
+the fuse units' mean drop is 3.3 to 3.9 uV smaller than the ladder units'. At 0.5 to 0.6 % a mV this
+moves I_F / 2 I_L by about +0.002 %. The reference sits 22 to 26 uV under the groups, which moves
+both output currents alike.
+
+The source columns themselves matter more. A column's 23 contacts to the p+ diffusion make about
+25 Ohm (585 Ohm a contact in the same file), and a column between two working units carries 20 uA
+while one beside a dummy carries 10 uA. The fuse units' columns carry 14 uA on average and the
+ladder units' 16 uA, so the ladder sources sit about 50 uV lower, which moves I_F / 2 I_L by about
++0.03 %. That is small beside the 0.32 % sigma of I_F / I_L at slow, and no rail of the drawing is
+extracted, so no simulation shows either figure.
+
+### Wake
+
+The mirror's own row is its wake into a 1 kOhm load (`benches/mirror.sp`, 320 ns at most). The
+first wake follows power-up, and the second follows a 2 us read and 120 ns of en low, the shortest
+time the sequencer holds en low between two whole reads at 25 MHz (three cycles, checked on the RTL
+with a scratch Icarus bench).
+
+| Corner | Extracted, first wake | Extracted, after a read | Schematic, first wake | Schematic, after a read |
+|---|---|---|---|---|
+| tt | 272.2 ns | 282.0 ns | 258.0 ns | 269.0 ns |
+| slow | 255.4 ns | 258.2 ns | 244.9 ns | 246.8 ns |
+| fast | 211.1 ns | 295.2 ns | 182.6 ns | 276.3 ns |
+
+With the drawn mirror given to a scratch copy of `signoff/fusesense.toml`, the bias bench at tt
+gives wake_ns 271.34, i_fuse_ua 201.99 and ratio_err_pct 0.225, against 259.40, 201.99 and 0.225
+with the schematic committed before the drawing (258.57 with the joined drains). As R4-1 expects,
+the DC figures do not move.
+
+- **Second wake slower after a short en-low time.** When en falls, pt rises from pb to vdd and
+  kicks pb, and a wake that starts before pb has recovered takes longer. Copies of the bench on the
+  extraction at tt gave 312 ns after 30 ns of en low, 286 ns after 100 ns, and the first wake's
+  272 ns from 300 ns on. Fix: the bench judges the second wake after the sequencer's shortest
+  en-low time at 25 MHz, 120 ns. A faster clock shortens that gap, but it also runs more wake
+  cycles, at least 600 ns.
+- **Wake sensitive to capacitance on iref.** A copy of the bench with 1 pF from the sink to ground
+  took the first wake at tt from 258 to 319 ns (schematic), because the cascode gates' charge
+  dumped into pc recovers through the reference branch. The bench keeps the bias bench's 100 MOhm
+  sink without capacitance, so a pin capacitance near 1 pF on iref would use the row's margin.
+- **N-well notch between the array and the cascode row (nwell.2a, hvi.5).** The first DRC run
+  found 0.54 um of n-well spacing between the two rings' wells, and then a notch where the patch
+  that joined them stopped at the cascode ring's contact line. Fix: the patch spans the cascode
+  ring's whole well.
+- **Middle row too far from the n-taps (LU.3, Magic only).** The middle row's centre line was
+  15.03 um from both top and bottom taps of the array's ring. Fix: the ring is 0.13 um tighter in y
+  than the core's rings.
+- **iref open in LVS.** xpin's south head has its centre off Magic's 5 nm grid, and a via placed
+  there was written 0.255 um tall, too small for a cut. Fix: the via's position is rounded to
+  10 nm.
