@@ -39,11 +39,21 @@ proc via2_area {x1 y1 x2 y2} {
     rect via2 $x1 $y1 $x2 $y2
 }
 
+# A via's centre is rounded to Magic's 5 nm grid, since a cut whose edges were rounded apart can
+# come out too small and be dropped.
+proc grid {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
 proc via1 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     via1_area [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     via2_area [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
@@ -159,6 +169,8 @@ proc via3_area {x1 y1 x2 y2} {
 }
 
 proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     via3_area [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 

@@ -282,7 +282,7 @@ proc draw_resistors {} {
     hwire metal2 $mirror(pb_top) $pb_x [expr {$resistor_x + 0.2}] 0.4
 
     # iref from the south head of xpin
-    # The head's centre is off Magic's 5 nm grid, and a via placed there loses its cut, so it is rounded.
+    # The head's centre is off Magic's 5 nm grid, so the via and its wire share a rounded y.
     set iref_y [expr {round(100 * ($pin_y - ($pin_inner + $pin_outer) / 2.0)) / 100.0}]
     via1 [expr {$pin_x - 0.3}] $iref_y
     hwire metal2 $iref_y [expr {$pin_x - 0.3}] [expr {$pin_x + 0.3}] 0.4
