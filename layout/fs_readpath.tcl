@@ -101,9 +101,39 @@ proc track {y x1 x2} {
     hwire metal3 $y [expr {min($x1, $x2) - 0.3}] [expr {max($x1, $x2) + 0.3}] $track_width
 }
 
+# PORT KINDS FOR THE LEF
+set port_kind {
+    vdd {power inout}  vss {ground inout}  bl {analog inout}  iref {analog input}
+    q {signal output}  qb {signal output}
+}
+
+proc port_kind {name} {
+    global port_kind
+    if {[dict exists $port_kind $name]} {
+        lassign [dict get $port_kind $name] use class
+    } elseif {[string match f* $name]} {
+        lassign {analog inout} use class
+    } else {
+        lassign {signal input} use class
+    }
+    port use $use
+    port class $class
+}
+
 # A port of the macro: a labelled patch of the wire's layer at the outline
 proc edge_pin {name layer x y} {
     pin $name $layer $x $y
+    port_kind $name
+}
+
+# A supply strap's port is labelled over the strap's whole length, because Magic's LEF takes a pin's
+# metal only up to its first via.
+proc strap_pin {name x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    box values [um [expr {$x - $half}]] [um $y1] [um [expr {$x + $half}]] [um $y2]
+    label $name c metal4
+    port make
+    port_kind $name
 }
 
 
@@ -212,7 +242,7 @@ proc draw_readpath {} {
             via3 $trunk_x $y
         }
         via3 $trunk_x $strap_y
-        edge_pin $net metal4 $trunk_x [expr {$south + 0.3}]
+        strap_pin $net $trunk_x $south [expr {$strap_y + 0.5}] $strap_width
     }
 }
 
