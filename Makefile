@@ -37,7 +37,7 @@ layout:
 # The picture needs KLayout's Python module, which $$PYTHON_EXE has.
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_core.gds doc/fs_core_layout.png
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_readpath.gds doc/fs_readpath_layout.png --cell fs_readpath
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_readpath.gds doc/fs_readpath_layout.png --cell fs_readpath --width 640
 
 # WHOLE-CIRCUIT READ AT TYPICAL
 read: rtl layout

@@ -27,13 +27,20 @@ def leaf_states(text, leaves=LEAVES):
     return states
 
 
+def decks(run):
+    """The decks of a run folder besides signoff's netlist, at any depth (a command bench writes its own)."""
+    return sorted(path for path in run.rglob("*")
+                  if path.is_file() and path.suffix in (".sp", ".spice", ".cir") and path.name != "cells.spice")
+
+
 def corner_runs(spec, corner):
-    """The run folder of each bench at the corner: its first, by name."""
+    """The run folder of each bench at the corner, its first by name. A bench whose rows all sit at
+    other corners (tread runs only at slow) gives its first folder of all."""
     runs = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        folders = sorted(path for path in bench.iterdir()
-                         if path.is_dir() and (path.name == corner or path.name.startswith(corner + "_")))
-        runs[bench.name] = folders[0] if folders else None
+        folders = sorted(path for path in bench.iterdir() if path.is_dir())
+        at_corner = [path for path in folders if path.name == corner or path.name.startswith(corner + "_")]
+        runs[bench.name] = (at_corner or folders or [None])[0]
     return runs
 
 
@@ -47,7 +54,7 @@ def check(spec, corner, no_cells=(), leaves=LEAVES):
         failures.append(f"{spec} holds no bench")
     for bench, run in runs.items():
         if run is None:
-            failures.append(f"{bench}: no run folder at {corner}")
+            failures.append(f"{bench}: no run folder")
             continue
         cells = run / "cells.spice"
         if not cells.is_file():
@@ -60,6 +67,10 @@ def check(spec, corner, no_cells=(), leaves=LEAVES):
         for leaf, state in states.items():
             if state not in ("extracted", "absent"):
                 failures.append(f"{bench}: {leaf} {state}")
+        for deck in decks(run):
+            again = set(SUBCIRCUIT.findall(deck.read_text(errors="replace"))) & set(leaves)
+            for leaf in sorted(again):
+                failures.append(f"{bench}: {leaf} defined again in {deck.relative_to(run)}")
     return rows, failures
 
 
@@ -80,7 +91,9 @@ def main():
         print(f"extracted: {failure}")
     if failures:
         sys.exit(1)
-    print(f"extracted: every leaf that a bench holds is Magic's extraction, defined once, in {len(rows)} benches")
+    count = sum(len(decks(args.spec / bench / run)) for bench, run, _ in rows)
+    print(f"extracted: every leaf that a bench holds is Magic's extraction, defined once, in {len(rows)} benches; "
+          f"no other deck of their runs ({count}) defines a leaf")
 
 
 if __name__ == "__main__":

@@ -229,10 +229,12 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
        -0.59 mV, 30-sample sigma 2.32 mV. In CI, ``signoff/fs_core.toml`` runs the core bench at
        fs, 1.62 V, 125 C: the two combination rows and ``core_offset_sigma_t1k`` (at most 3 mV).
    * - F-3
-     - One of the five ladder-current units left on a net of its own, so I_L is 80 uA.
+     - One of the five ladder-current units off the ladder output, so I_L is 80 uA. Since the
+       mirror is drawn, the slip is in the placement map and the schematic alike (the unit drawn
+       as a dummy), so LVS still matches.
      - Every trip 20 % low
-     - None needed in the design: the model's block decks follow the netlist, and its own trip
-       error moves by about -20 %.
+     - None needed in the design: the model's block decks simulate the mirror's extraction, and
+       its own trip error moves by about -20 %.
      - ``tests/faults/ladder_unit_open.patch``, a ``[[fault]]`` of ``signoff/fusesense.toml`` on
        the project row ``model_trip_error``, in CI.
    * - F-4
@@ -341,3 +343,47 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
        of freedom), computed by ``model/plot_datasheet.py`` (``make plots``).
      - ``tests/test_plot_datasheet.py`` (known answers at 2, 4 and 30 samples, a missing row and a
        garbled place); datasheet offset table.
+   * - R4-1
+     - The first rows planned for the drawn mirror, switches and macro (a ratio sigma, a drop at
+       nominal matching, a static trip) are DC figures. The extraction is capacitance only and the
+       kit's mismatch has no gradient, so no drawing can move them. The one layout effect on them,
+       the rails' resistance, is not extracted: 1 mV between the fuse and ladder units' sources
+       moves I_F / 2 I_L by 0.5 to 0.6 %.
+     - Rows on drawn blocks that cannot fail
+     - Each drawn block's own row is a figure that its extracted capacitance moves: the mirror's
+       wake, the switches' select-to-bitline settling and the macro's recovery. The rails are drawn
+       so that their drop cancels (group centroids on the array's centre along the supply strap,
+       each switch finger a copy of the dummy), and their resistance is written from sheet
+       resistance and squares.
+     - ``mirror_wake`` in ``signoff/fs_mirror.toml``, ``select_settle`` in
+       ``signoff/fs_fusesel.toml`` and ``macro_recovery_settle`` in ``signoff/fs_readpath.toml``,
+       in CI; the rail estimates in ``doc/design_notes.md`` (mirror: +0.002 % of I_F / 2 I_L from
+       the strap; switches: at most 16 uV of I_F R_sel - I_L R_dmy).
+   * - R4-2
+     - ``benches/recovery.sp`` and ``benches/seqtrip.sp`` include ``cells/fs_readpath.spice`` and
+       relied on its wire loads (60 fF of bitline, 30 fF a select). Moving the loads out of the cell
+       into the whole-circuit benches alone would have dropped them from the only rows on
+       settling, which would then improve by deleting load.
+     - Settling rows judged without their load
+     - The chip's wiring to the read path (the bitline's run past the fuses, the select and enable
+       lines) is one include of bench elements, ``benches/integrator_wiring.inc``, that every deck
+       instantiating fs_readpath uses: ``reads.inc`` (``top``, ``tread``), ``recovery.sp``,
+       ``readpath_bench.inc`` (``seqtrip`` and ``tread``'s static trips) and ``idle.sp``, and the
+       leaf-level decks ``trip.sp``, ``margin.sp`` and ``bias.sp`` with it. The macro's own wires
+       are in its extraction, which only ``signoff/fs_readpath.toml`` simulates.
+     - ``recovery_settle`` and the three seqtrip rows in CI, with the moves against the run before
+       the change in ``doc/design_notes.md``; ``macro_recovery_settle`` on the extracted macro.
+   * - F-6
+     - One fuse unit of the mirror's array drawn onto the ladder's drain node, a letter changed in
+       the placement map, so the output ratio is 9:6.
+     - Every trip 40 % off, with the schematic still right
+     - None needed in the design.
+     - ``tests/faults/mirror_fuse_unit_on_ladder.patch``, a ``[[fault]]`` of
+       ``signoff/fs_mirror.toml`` on LVS, in CI.
+   * - F-7
+     - In the macro, the enable's join landed on s0's pad instead of the dummy's gate pad, so en is
+       joined to s0 and the dummy's gate to nothing.
+     - Ladder's bottom switch undriven, and s0 tied to the enable
+     - None needed in the design.
+     - ``tests/faults/macro_enable_on_s0.patch``, a ``[[fault]]`` of ``signoff/fs_readpath.toml``
+       on LVS, in CI.

@@ -22,8 +22,9 @@ def test_every_leaf_extracted_once_passes_and_the_corner_picks_the_run():
 
 def test_the_slow_run_of_the_same_bench_is_a_schematic():
     rows, failures = extracted.check(CASES / "good", "slow", no_cells=["seqreset"])
-    assert "top: fs_mirror schematic" in failures
-    assert "offset: no run folder at slow" in failures
+    assert failures == ["top: fs_mirror schematic"]
+    runs = {bench: run for bench, run, _ in rows}
+    assert runs == {"offset": "tt", "seqreset": "tt", "top": "slow_temp_-40"}
 
 
 def test_a_schematic_leaf_fails_whatever_the_case_of_subckt():
@@ -47,9 +48,16 @@ def test_a_bench_without_a_netlist_fails_unless_named():
     assert failures == ["seqreset: tt has no cells.spice"]
 
 
-def test_no_run_at_the_corner_and_a_missing_folder_fail():
-    _, failures = extracted.check(CASES / "nocorner", "tt")
-    assert failures == ["bias: no run folder at tt"]
+def test_a_bench_without_a_run_at_the_corner_is_judged_at_another():
+    rows, failures = extracted.check(CASES / "nocorner", "tt")
+    assert rows[0][:2] == ("bias", "slow")
+    assert failures == ["bias: fs_core labelled extracted, never defined"]
+
+
+def test_an_empty_bench_and_a_missing_folder_fail(tmp_path):
+    (tmp_path / "spec" / "tread").mkdir(parents=True)
+    _, failures = extracted.check(tmp_path / "spec", "tt")
+    assert failures == ["tread: no run folder"]
     _, failures = extracted.check(CASES / "absent", "tt")
     assert failures and "is not a folder" in failures[0]
 
@@ -62,3 +70,9 @@ def test_the_command_exits_non_zero_on_a_failure_and_zero_on_a_pass():
                           capture_output=True, text=True)
     assert good.returncode == 0, good.stdout
     assert "| top | tt_temp_-40 | extracted | extracted | extracted |" in good.stdout
+
+
+def test_a_deck_of_a_command_bench_that_defines_a_leaf_again_fails():
+    rows, failures = extracted.check(CASES / "redefined", "tt")
+    assert rows[0][2]["fs_core"] == "extracted"
+    assert failures == ["top: fs_core defined again in pattern_a/pattern_a.sp"]

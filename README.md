@@ -7,47 +7,53 @@ Each fuse is compared with a res_high_po reference ladder: a cascoded PMOS mirro
 through the selected fuse and its nfet_01v8 select switch, and 100 uA through the ladder and a
 half-width dummy switch, so the trip is half the selected tap's resistance. A PMOS-pair preamp,
 sized from a split offset budget and clamped at its outputs by a pair of diodes, drives a StrongARM
-latch, and a SystemVerilog sequencer steps through the fuses. Once the read is done the preamp's tail is switched off with the mirror's
-outputs, and the read path draws little more than I_REF. The preamp, the latch and the ladder are drawn in Magic as one core, fs_core,
-and every bench that holds the core simulates its extraction.
+latch, and a SystemVerilog sequencer steps through the fuses. Once the read is done the preamp's
+tail is switched off with the mirror's outputs, and the read path draws little more than I_REF.
+Every analog block is drawn in Magic: the mirror, the select switches and the core (preamp, latch
+and ladder) as three leaves, which the analog macro fs_readpath places and joins, with its LEF.
+Every bench that holds a leaf simulates its extraction.
 
 ```
- iref ─► fs_mirror ─ ifuse ─► bl ─── fuses f0..f7 ─► fs_fusesel (s0..s7) ─► vss
-                   ─ ilad ──► top
-                   ─ pt (tail gate: pb while en is high, vdd while en is low)
- ┌─ fs_core, drawn ───────────────────────────────────────────────────────┐
- │ top ─► fs_ladder ─ bot ─► dummy switch in fs_fusesel (gate en)         │
- │          └─ vref (tap mux: sn, smb, smi) ─► fs_preamp ◄─ bl, pt        │
- │               (diode clamp) └─ out, outr ─► fs_latch (strobe) ─► q, qb │
- └────────────────────────────────────────────────────────────────────────┘
- clk, re, mode[1:0] ─► fs_seq ─► s0..s7, strobe, sn, smb, smi, en    q ─► shadow[7:0], done
+           ┌─ fs_readpath, the analog macro, with its LEF ───────────────────────────┐
+iref ─────►│ fs_mirror, drawn ─ ifuse ─► bl ─────────────────────────────────────────┼──► bl ──┐
+           │                   ─ ilad ──► top                                        │          │
+           │                   ─ pt (tail gate: pb while en high, vdd while low)     │          │ fuses
+           │ ┌─ fs_core, drawn ─────────────────────────────────────┐                │          │ (the
+           │ │ top ─► fs_ladder ─ bot ─► fs_fusesel's dummy (en)    │                │          │ chip's)
+           │ │   └─ vref (tap mux: sn, smb, smi) ─► fs_preamp ◄─ bl │                │          │
+           │ │      (diode clamp) └─ out, outr ─► fs_latch ─► q, qb │                │          │
+           │ └──────────────────────────────────────────────────────┘                │          │
+           │ fs_fusesel, drawn: 8 select switches (s0..s7) to vss ◄──────────────────┼─ f0..f7 ─┘
+           └─────────────────────────────────────────────────────────────────────────┘
+clk, re, mode[1:0] ─► fs_seq ─► s0..s7, strobe, sn, smb, smi, en    q ─► shadow[7:0], done
 ```
 
 ## Results
 
-Every figure below is from the `signoff run` of `.ci/run` on a clean clone of commit 7c609a7 on
-2026-12-26, with an empty HOME on 8 cores. In `signoff/fusesense.toml` fs_core is simulated from its
-Magic extraction, while the mirror, the select switches and the kit's buffers stay schematic
-because they are not drawn. signoff labels a row "on the schematic" whenever any cell of its bench
-is schematic, so its table says so for every transistor row; the Source column below says which
-part is extracted. The verdicts of that run are SIGNOFF PASS for `signoff/fs_core.toml` and
-SIGNOFF PASS for `signoff/fusesense.toml`. `signoff/pending` holds one row, the stretch row
-offset_sigma_stretch, which gates nothing and is missed.
+Every figure below is from the `signoff run`s of `.ci/run` on a clean clone of commit cae4651 on
+2026-12-26, with an empty HOME on 8 cores. In `signoff/fusesense.toml` the mirror, the select
+switches and the core are simulated from their Magic extractions, while the kit's buffers of the
+sequencer interface stay schematic. signoff labels a row "on the schematic" whenever any cell of
+its bench is schematic, so its table says so for every transistor row; the Source column below says
+which parts are extracted. The verdicts of that run are SIGNOFF PASS for every configuration:
+`signoff/fusesense.toml`, `signoff/fs_core.toml`, `signoff/fs_mirror.toml`,
+`signoff/fs_fusesel.toml` and `signoff/fs_readpath.toml`. `signoff/pending` holds one row, the
+stretch row read_time_stretch, which gates nothing and is missed.
 
 | Row | Limit | Result (worst, and where) | Source | Status |
 |---|---|---|---|---|
-| function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | extracted core | met |
-| function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | extracted core | met |
-| read_current | at most 750 uA | 367.8 uA at tt | extracted core | met |
-| trip_normal | -12 to 12 %, 3 sigma | -2.89 to 2.60 % (fast), 30 samples a corner | extracted core | met |
-| margin_blown | -5 to 5 % | 0.19 to 0.29 % (fast) | extracted core | met |
-| margin_intact | -5 to 5 % | -0.03 to -0.32 % (fast) | extracted core | met |
-| trip_ohm | reported | 901.8 (fast), 997.5 (tt), 1102.9 (slow) Ohm | extracted core | reported |
-| offset_sigma | at most 3 mV | 1.49 to 1.60 mV (fast), 30 samples a corner | extracted core | met |
-| offset_sigma_stretch | at most 1.5 mV | 1.60 mV (fast), 1.54 mV (tt) | extracted core | missed, in `signoff/pending` |
-| read_time | at most 50 ns | 17.30 ns (slow, -40 C), 19.97 ns (slow, 125 C) | extracted core | met |
-| read_time_stretch | at most 20 ns | 19.97 ns (slow, 125 C) | extracted core | met |
-| model_trip | -3 to 3 % | 0.02 to 0.07 % (slow) | model against transistors with the extracted core | met |
+| function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | extracted leaves | met |
+| function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | extracted leaves | met |
+| read_current | at most 750 uA | 367.8 uA at tt | extracted leaves | met |
+| trip_normal | -12 to 12 %, 3 sigma | -2.29 to 2.10 % (fast), 30 samples a corner | extracted leaves | met |
+| margin_blown | -5 to 5 % | 0.19 to 0.34 % (fast) | extracted leaves | met |
+| margin_intact | -5 to 5 % | -0.09 to -0.20 % (fast) | extracted leaves | met |
+| trip_ohm | reported | 901.4 (fast), 997.5 (tt), 1102.9 (slow) Ohm | extracted leaves | reported |
+| offset_sigma | at most 3 mV | 1.13 to 1.26 mV (fast), 30 samples a corner | extracted core | met |
+| offset_sigma_stretch | at most 1.5 mV | 1.26 mV (fast) | extracted core | met |
+| read_time | at most 50 ns | 18.63 ns (slow, -40 C), 21.29 ns (slow, 125 C) | extracted leaves | met |
+| read_time_stretch | at most 20 ns | 21.29 ns (slow, 125 C) | extracted leaves | missed, in `signoff/pending` |
+| model_trip | -3 to 3 % | 0.06 to 0.10 % (fast) | model against transistors with the extracted leaves | met |
 | logic_bench | 0 failures | 0 of 55548 checks over 171 reads with a 16-cycle wake, 0 of 563001 over 441 reads with 151 cycles | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 with a 16-cycle and with a 151-cycle wake | RTL in Icarus | met |
 | flow_route | 0 violations | 0 | stock OpenROAD flow | met |
@@ -59,28 +65,34 @@ Rows of the project's own configurations, from the same run:
 
 | Row | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| idle_current | at most 2 uA | 0.02 (tt), 0.01 (slow), 0.97 uA (fast) | extracted core | met |
-| bias_wake | at most 640 ns | 183 to 259 ns (tt) | schematic blocks | met |
-| offset_sigma_t1k | at most 3 mV | 1.48 to 1.64 mV (fast) | extracted core | met |
-| offset_sigma_top | at most 3 mV | 1.50 to 1.60 mV (fast) | extracted core | met |
-| recovery_settle | at most 30 ns | 3.36 to 11.52 ns (tt, 125 C) | extracted core | met |
-| trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner | extracted core | met |
-| offset_same_draw | at most 1 uV | at most 3.0e-5 uV | extracted core | met |
-| seqtrip_normal | -1 to 1 % | -0.27 to 0.20 % (fast, 125 C) | extracted core | met |
-| seqtrip_margin_blown | -1 to 1 % | -0.35 to -0.12 % (slow, 125 C) | extracted core | met |
-| seqtrip_margin_intact | -1 to 1 % | -0.90 to -0.04 % (fast, -40 C) | extracted core | met |
+| idle_current | at most 2 uA | 0.02 (tt), 0.01 (slow), 0.98 uA (fast) | extracted leaves | met |
+| bias_wake | at most 640 ns | 212 to 272 ns (tt) | extracted mirror and switches, schematic preamp and ladder | met |
+| offset_sigma_t1k | at most 3 mV | 1.12 to 1.28 mV (fast) | extracted core | met |
+| offset_sigma_top | at most 3 mV | 1.14 to 1.26 mV (fast) | extracted core | met |
+| recovery_settle | at most 30 ns | 2.45 to 10.61 ns (fast, 125 C) | extracted leaves | met |
+| trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner | extracted leaves | met |
+| offset_same_draw | at most 1 uV | at most 3.1e-5 uV | extracted core | met |
+| seqtrip_normal | -1 to 1 % | -0.20 to 0.27 % (fast, -40 C) | extracted leaves | met |
+| seqtrip_margin_blown | -1 to 1 % | -0.35 to 0.04 % (slow, 125 C) | extracted leaves | met |
+| seqtrip_margin_intact | -1 to 1 % | -0.43 to 0.51 % (fast, -40 C) | extracted leaves | met |
 | ladder_ratio_sigma | at most 0.2 % | 0.160 to 0.163 % (slow), 30 samples a corner | extracted core | met |
 | latch_decide | at most 5 ns | 0.49 to 1.89 ns (slow) | latch schematic | met |
 | latch_sign_positive, latch_sign_negative | q = 1, q = 0 | 1, 0 at tt, slow and fast | latch schematic | met |
 | select_to_strobe | 30 to 45 ns | 40.18 to 40.41 ns | kit buffers, schematic | met |
 | select_wake | 1 | 1 at tt, slow and fast | kit buffers, schematic | met |
-| model_trip_error | -12 to 12 % | -0.18 to -0.38 % (fast) | model | met |
-| model_noise_band | at most 5 % | 0.008 to 0.010 % | model | met |
+| model_trip_error | -12 to 12 % | -0.17 to -0.34 % (fast) | model | met |
+| model_noise_band | at most 5 % | 0.008 to 0.011 % | model | met |
 | model_poly_noise | 0.8 to 1.25 | 0.989 to 0.990 | model's ladder deck | met |
-| trip_ohm_temperature | reported | 829.5 (fast, -40 C) to 1197.1 Ohm (slow, 125 C) | extracted core | reported |
-| core_margin_blown_offset | -7 to 7 mV | 0.00 to 0.33 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
-| core_margin_intact_offset | -3.6 to 3.6 mV | -1.00 to 0.00 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
-| core_offset_sigma_t1k | at most 3 mV | 1.63 mV at fs, 1.62 V, 125 C, 30 samples | extracted core alone | met |
+| trip_ohm_temperature | reported | 829.5 (fast, -40 C) to 1197.5 Ohm (slow, 125 C) | extracted leaves | reported |
+| core_margin_blown_offset | -7 to 7 mV | -0.02 to 0.25 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
+| core_margin_intact_offset | -3.6 to 3.6 mV | -0.78 to 0.02 mV (fs, 1.62 V, 125 C) | extracted core alone | met |
+| core_offset_sigma_t1k | at most 3 mV | 1.65 mV at fs, 1.62 V, 125 C, 30 samples | extracted core alone | met |
+| mirror_wake | at most 320 ns | 258 to 295 ns (fast, a wake after a read) | extracted mirror alone | met |
+| mirror_area | reported | 4658.0 um2 | layout | reported |
+| select_settle | at most 20 ns | 8.18 to 9.06 ns (fast) | extracted switches alone | met |
+| fusesel_area | reported | 671.6 um2 | layout | reported |
+| macro_recovery_settle | at most 30 ns | 3.36 to 10.61 ns (fast, 125 C) | extracted macro | met |
+| macro_area | reported | 16192 um2 (101.1 by 160.3 um) | layout | reported |
 
 The read time is the time from a select to a valid latched bit at the shortest clock period that
 reads near-trip fuses right over every history. `tread` first finds each mode's static trip T at
@@ -88,36 +100,40 @@ its corner, then reads two power-ups in each mode, with a 4 kOhm and a 150 Ohm f
 settle through the wake, and fuses at 0.97 T right after 4 kOhm and at 1.03 T right after 150 Ohm.
 Every period it tries runs a sequencer built with at least 600 ns of wake. It bisects the clock
 period from 60 ns down towards a 4 ns floor and says so when the floor is reached. In this run the
-shortest good periods are 14.50 ns (42 wake cycles) and 17.56 ns (35 cycles) at slow, -40 and
-125 C, and the failing period next to the latter, 17.12 ns, read a fuse at 0.97 T blown right after
-the wake-settled 4 kOhm fuse, in margin-blown mode. The stretch row is met by 0.03 ns, less than one
-0.44 ns step of the search. Before the output clamp the same bench gave 21.70 ns at slow, 125 C;
-the three attempts are in `doc/attempts/read_time.md`.
+shortest good periods are 15.81 ns (38 wake cycles) and 18.88 ns (32 cycles) at slow, -40 and
+125 C, and the failing period next to the latter, 18.44 ns, read a fuse at 0.97 T blown right after
+the wake-settled 4 kOhm fuse, in margin-blown mode. With the mirror and the switches as schematics
+the same bench gave 19.97 ns, met by 0.03 ns; the drawn blocks moved that boundary by two steps of
+the search (`doc/attempts/read_time.md`, with the three attempts).
 
 The idle current is the read path's supply current less I_REF, 1.5 us after en falls at the end of
 a read, with every select low (`idle` bench). The preamp's tail is off then, because its gate pt is
 held at vdd while en is low, and what is left at fast is leakage at 125 C.
 
-The offset sigma is 1.49 to 1.60 mV here, against 1.23 to 1.31 mV in the CI run of commit 1bb85bf,
-and the core's t1k sigma at fs, 1.62 V, 125 C 1.63 mV against 2.16 mV. The kit draws each device's
-mismatch in turn from a fixed seed, and the clamp's two devices renumber the extraction, so every
-later device gets other draws. With the clamp appended after every other device, so that the other
-draws stay, the offset bench at fast gives 1.124 mV against 1.126 mV without it (schematic, run
-once outside CI). A 30-sample sigma is known only to about 13 %; the datasheet prints each sigma
-beside its 95 % upper bound.
+The offset sigma is 1.13 to 1.26 mV here, against 1.49 to 1.60 mV in the CI run of 7c609a7, with
+the same core. The kit draws each sample's mismatch from a fixed seed, and the draws that a sample
+gives the core follow the other subcircuits in the bench's netlist, which now holds the mirror's and
+the switches' extractions (`doc/design_notes.md`, "Rows that moved with the drawn read path"). A
+30-sample sigma is known only to about 13 %; the datasheet prints each sigma beside its 95 % upper
+bound.
 
 The planted faults were all caught in that run: a margin-intact tap switch left on t2k fails
-margin_intact (+100 %), a ladder-current unit left unconnected moves the model's own trip error to
--20.8 to -21.4 % and fails model_trip_error, mode 10 decoded to the normal tap gives 2666 and 34160
+margin_intact (+100 %), a ladder-current unit drawn as a dummy moves the model's own trip error to
+-19.7 to -20.2 % and fails model_trip_error, mode 10 decoded to the normal tap gives 2666 and 34160
 failed checks in logic_bench (16 and 151 wake cycles), the preamp's tail gate left on pb gives an
-idle current of 30.4 to 42.6 uA over tt, slow and fast, and the pair's n-well on its common source
-fails LVS.
+idle current of 30.4 to 42.6 uA over tt, slow and fast, the pair's n-well on its common source fails
+LVS of the core, a fuse unit of the mirror drawn onto the ladder's node (9:6) fails LVS of the
+mirror (W = 144 against 160 um), and the macro's enable joined to s0's pad fails LVS of the macro
+(s0 and en shorted).
 
-The extraction was checked in the run folders of that run: every folder of top, trip, margin,
-offset, tread, recovery, seqtrip, ladder, model and idle (309 in all) has a `cells.spice` that
-holds "fs_core, extracted by Magic" as its only fs_core, and none of the 425 decks under them
-defines a second one. The whole-circuit read script leaves out the schematic core's file when
-signoff's netlist already gives fs_core.
+The extraction was checked in the run folders of that run by `make extracted`
+(`benches/extracted.py`), which `.ci/run` calls after the sign-off. It takes each bench's run at tt
+(or its first run, for `tread`, which runs only at slow), reads the `cells.spice` that signoff
+wrote, and fails unless every drawn leaf that it defines is labelled "extracted by Magic" and
+defined once, and unless no other deck under that run folder defines a leaf again. Every bench that
+holds the read path (top, trip, margin, tread, recovery, seqtrip, idle and model) has all three
+leaves extracted, offset and ladder have the core, bias has the mirror and the switches beside the
+schematic preamp and ladder, and none of the 69 decks under those runs defines a leaf again.
 
 The model's parameters come from block decks that its bench runs at each corner, and every model
 figure is labelled as the model's; its noise figure is an estimate from `.noise`. The datasheet
@@ -127,23 +143,48 @@ resistance (the share of dies, and the probability at each read on a die 3 sigma
 sequencer's results.
 
 The crossings of process, supply, temperature and passives (`make crossings`, outside CI) are in
-`doc/crossings.md`. With the output clamp every bench of `make crossings` was run again at all nine
-points on the tree of 710424e, and every point meets its rows (slowest recovery 12.42 ns at ff, 1.98 V,
-125 C with high resistors). fs at 1.62 V and 125 C, where the preamp pair has the least headroom, is
-kept as a corner of `signoff/fs_core.toml`. The slowest bias wake is 586 ns at fs, 1.62 V, -40 C,
+`doc/crossings.md`. They were last run on the tree of 710424e, before the mirror and the switches
+were drawn, and every point met its rows (slowest recovery 12.42 ns at ff, 1.98 V, 125 C with high
+resistors). fs at 1.62 V and 125 C, where the preamp pair has the least headroom, is kept as a
+corner of `signoff/fs_core.toml`. The slowest bias wake there is 586 ns at fs, 1.62 V, -40 C,
 which sets the 600 ns of wake that the datasheet asks of every clock. `tread` was not run at the
 crossings.
 
-## The drawn core
+## The macro
+
+![fs_readpath layout](doc/fs_readpath_layout.png)
+
+`layout/fs_readpath.tcl` places the three drawn leaves and joins them with metal3 tracks and metal4
+wires (`make layout`). The analog pins (bl, iref, f0 to f7) are on the east edge, the sequencer's
+(s0 to s7, en, sn, smb, smi, strobe, q, qb) on the south edge, and vdd and vss are metal4 straps
+on the west edge. `signoff run signoff/fs_readpath.toml` finds no DRC error, matches LVS over the
+whole hierarchy, passes the LEF check and reports 16192 um2 (101.1 by 160.3 um). Magic writes
+`build/layout/fs_readpath.lef` (6965 bytes, every layer outside the pins as one obstruction); the
+datasheet lists its pins. The macro's recovery, on its extraction with the chip's wiring, is
+10.61 ns at worst (fast, 125 C). The picture is generated from the GDS by `make layout-png`.
+`layout/draw.tcl` holds the few drawing helpers that the four scripts source.
+
+## The drawn leaves
 
 ![fs_core layout](doc/fs_core_layout.png)
 
 `layout/fs_core.tcl` draws fs_core with Magic's sky130 device generators (`make layout`). The input
 pair is common-centroid in two rows with end dummies, the load mirror is interdigitated, the output
 clamp's two diodes share one row east of the load, the ladder's four units and two end dummies sit
-in one row beside their tap switches, and out and outr run to the latch as mirror images. `signoff run signoff/fs_core.toml` finds no DRC error (the kit's KLayout
-deck and Magic's full rules), matches LVS over the whole hierarchy, and reports 9659.7 um2. The
-picture is generated from the GDS by `make layout-png` (here from the GDS of that CI run).
+in one row beside their tap switches, and out and outr run to the latch as mirror images. Each port
+that the macro joins has a metal3 pad. `signoff run signoff/fs_core.toml` finds no DRC error (the
+kit's KLayout deck and Magic's full rules), matches LVS over the whole hierarchy, and reports
+9659.7 um2. The picture is generated from the GDS by `make layout-png`.
+
+`layout/fs_mirror.tcl` draws the mirror's sixteen units as one common-centroid array of three rows
+of seven, the reference at the centre and the fuse and ladder groups' centroids on it, with five
+dummy units, the cascodes in a row of their own, and the bias resistors and en gating beside them
+(84.4 by 55.2 um). `layout/fs_fusesel.tcl` draws the eight select switches and the dummy in one
+row, the dummy in the middle, each switch as two one-finger devices that copy the dummy (22.2 by
+30.3 um). Both configurations pass DRC and LVS, and their rows are a figure that the extracted
+capacitance moves (review case R4-1): the mirror's wake and the switches' select-to-bitline
+settling. The supply strap and source return are drawn so that their drops cancel, and
+`doc/design_notes.md` gives their resistance from sheet resistance and squares.
 
 ## Set-up
 
@@ -160,21 +201,13 @@ make read     # whole-circuit read at typical: prints the four words read and th
 make check    # the project's tests (pytest)
 ```
 
-`make layout` draws the core and the mirror into `build/layout`, `make sim BENCH=trip CORNER=slow` runs one bench
-at one corner, `make flow` takes the sequencer through the stock OpenROAD flow, `make crossings`
+`make layout` draws the three leaves and the macro, with its LEF, into `build/layout`,
+`make sim BENCH=trip CORNER=slow` runs one bench at one corner, `make flow` takes the sequencer through the stock OpenROAD flow, `make crossings`
 runs the preamp, latch and sequencer path at the crossing points, `make plots` draws the
 datasheet's curves from the last whole sign-off run, and `make signoff` runs the whole sign-off as
 CI does. `.ci/run` installs what it needs, builds the RTL, the layout and the Python environment,
-runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs
-`make check`. On 8 cores, with an empty HOME on a clean clone of commit 7c609a7, it took
-14 min 35 s on 2026-12-26 (the spec check of `signoff/fusesense.toml` 751 s of it, most of that the
-two `tread` searches at slow, each reading three power-ups at a time). The run before it, of
-710424e, took 17 min 26 s and gave the same figures except bias_wake, which moved by up to 1.8 ns
-when xclampdown's junction areas were set to match its drawing (the bias bench holds the schematic
-preamp). No copy of the locked limits
-stood beside that clone, so signoff's lock check was not applicable there; `signoff/*.limits.toml`
-are the locked files unchanged. The commits after 7c609a7 change only documents, the plots that
-`make plots` drew from that run and the wording of the row in `signoff/pending`.
+runs `signoff run` on every configuration in `signoff/`, lists the leaves that each bench simulated
+(`make extracted`), prints `signoff/pending` and runs `make check`. CI_TIME_PARAGRAPH
 
 ## Modes
 
@@ -196,7 +229,7 @@ A bit of 1 means blown. The datasheet is `doc/datasheet.md`.
 | `benches/` | ngspice decks, the shared sequencer interface, the whole-circuit read script, the model's bench and block decks, and the sequencer's Icarus benches (`benches/seq/`) |
 | `model/` | the error and noise model, `fs_model.py`, and the script that draws the datasheet's curves |
 | `flow/` | the script, settings and constraints that take the sequencer through the stock OpenROAD flow |
-| `layout/` | the Magic scripts that draw fs_core and fs_mirror, their shared drawing helpers, and the script that plots a layout |
+| `layout/` | the Magic scripts that draw fs_core, fs_mirror, fs_fusesel and the macro fs_readpath, their shared drawing helpers, and the script that plots a layout |
 | `signoff/` | configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing points, run by `make crossings` and never in CI |
 | `tests/` | the project's own tests and their cases |

@@ -77,45 +77,50 @@ shorter than that.
 
 ## Characteristics
 
-Figures from `signoff run signoff/fusesense.toml` and `signoff run signoff/fs_core.toml` in
-`.ci/run` on a clean clone of commit 7c609a7 on 2026-12-26. The preamp, the latch and the reference
-ladder (fs_core) are simulated from their Magic extraction, and the mirror and the select switches
-from their schematics, since they are not drawn. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with
+Figures from `signoff run signoff/fusesense.toml`, `signoff/fs_core.toml`, `signoff/fs_mirror.toml`,
+`signoff/fs_fusesel.toml` and `signoff/fs_readpath.toml` in `.ci/run` on a clean clone of commit
+cae4651 on 2026-12-26. The mirror, the select switches and the core (preamp, latch and reference
+ladder) are simulated from their Magic extractions. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with
 high resistors and capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 
 | Parameter | Condition | tt | Range over tt, slow, fast | Unit |
 |---|---|---|---|---|
 | Supply current while reading | whole circuit, pattern A | 367.8 | (tt only) | uA |
-| Supply current after the read, less I_REF | en low for 1.5 us, every select low | 0.02 | 0.01 to 0.97 | uA |
-| Wake, en rising to I_F within 0.1 % and the preamp tail within 1 % | bias bench, schematic blocks | 259 | 183 to 259 | ns |
-| Normal trip | nominal matching | 997.5 | 901.8 to 1102.9 | Ohm |
-| Margin-blown trip | nominal matching | 1999.6 | 1808.8 to 2210.1 | Ohm |
-| Margin-intact trip | nominal matching | 497.9 | 449.4 to 551.3 | Ohm |
-| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.59 to 2.54 | -2.89 to 2.60 | % |
-| Margin-blown trip against 2 x normal trip | nominal matching | 0.23 | 0.19 to 0.29 | % |
-| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.17 | -0.03 to -0.32 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04, -0.20 | -0.27 to 0.20 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | -0.12, -0.27 | -0.35 to -0.12 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | -0.12, -0.35 | -0.90 to -0.04 | % |
-| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.54 | 1.49 to 1.60 | mV |
-| Comparator offset, sigma | margin-intact tap, 30 samples | 1.54 | 1.48 to 1.64 | mV |
-| Comparator offset, sigma | margin-blown tap, 30 samples | 1.56 | 1.50 to 1.60 | mV |
+| Supply current after the read, less I_REF | en low for 1.5 us, every select low | 0.02 | 0.01 to 0.98 | uA |
+| Wake, en rising to I_F within 0.1 % and the preamp tail within 1 % | bias bench, schematic preamp and ladder | 272 | 212 to 272 | ns |
+| Wake of the mirror alone, en rising to I_F within 0.1 % into 1 kOhm | first wake and a wake after a read | 282 | 258 to 295 | ns |
+| Normal trip | nominal matching | 997.5 | 901.4 to 1102.9 | Ohm |
+| Margin-blown trip | nominal matching | 1999.9 | 1808.8 to 2210.1 | Ohm |
+| Margin-intact trip | nominal matching | 498.2 | 449.8 to 550.9 | Ohm |
+| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.02 to 2.02 | -2.29 to 2.10 | % |
+| Margin-blown trip against 2 x normal trip | nominal matching | 0.25 | 0.19 to 0.34 | % |
+| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.10 | -0.09 to -0.20 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | 0.04, -0.20 | -0.20 to 0.27 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | -0.12, -0.27 | -0.35 to 0.04 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | 0.04, -0.12 | -0.43 to 0.51 | % |
+| Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.18 | 1.13 to 1.26 | mV |
+| Comparator offset, sigma | margin-intact tap, 30 samples | 1.18 | 1.12 to 1.28 | mV |
+| Comparator offset, sigma | margin-blown tap, 30 samples | 1.19 | 1.14 to 1.26 | mV |
 | Ladder ratio R(t2k) / 2 R(t1k), sigma | 30 samples | 0.162 | 0.160 to 0.163 | % |
-| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 17.30, 19.97 | ns |
-| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 14.50, 17.56 | ns |
-| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 9.25, 11.52 | 3.36 to 11.52 | ns |
-| Preamp tail current | margin bench | 42.9 | 41.4 to 46.0 | uA |
+| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 18.63, 21.29 | ns |
+| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 15.81, 18.88 | ns |
+| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 8.80, 9.70 | 2.45 to 10.61 | ns |
+| Recovery as above, on the extracted macro | -40 and 125 C | 9.25, 10.16 | 3.36 to 10.61 | ns |
+| Select rising to the bitline within 0.1 %, select switches alone | 1 kOhm after 4 kOhm or 150 Ohm | 8.56 | 8.18 to 9.06 | ns |
+| Preamp tail current | margin bench | 42.9 | 41.5 to 45.8 | uA |
 | Core area | preamp, latch and ladder, drawn | 9659.7 | | um2 |
+| Mirror area, select switches' area | drawn | 4658.0, 671.6 | | um2 |
+| Macro area | the three leaves joined | 16192 | | um2 |
 
 The trip is set by the ladder's res_high_po units, so in Ohm it moves with the resistor corner and
 with temperature; against the ladder's own resistance it holds within 3 %. A fuse read 40 ns after
-a blown or an intact fuse trips within 0.9 % of the static trip in every mode at every corner run.
+a blown or an intact fuse trips within 0.51 % of the static trip in every mode at every corner run.
 
 The read time is the time from a select to a valid latched bit. `tread` finds each mode's static
 trip T first, in the same run, and then reads two power-ups in each mode, with a 4 kOhm and a
 150 Ohm fuse at f0 that settle through the wake, and fuses at 0.97 T right after 4 kOhm and at
 1.03 T right after 150 Ohm. Every period runs with the wake that the table under "Clock and wake"
-gives for it (35 cycles at 17.56 ns). The clock period is bisected to the shortest at which every
+gives for it (32 cycles at 18.88 ns). The clock period is bisected to the shortest at which every
 read is right, and the read time is select to q at that period. At slow the period is limited by a
 fuse at 0.97 T read right after the wake-settled 4 kOhm fuse, in margin-blown mode at 125 C.
 
@@ -123,8 +128,8 @@ The supply current after the read is taken 1.5 us after en falls, with every sel
 high. The preamp's tail is then off, so besides I_REF only leakage is left, most of it at 125 C.
 
 At fs, 1.62 V, 125 C, where the preamp pair has the least headroom at the margin-intact tap, the
-drawn core's offset sigma at that tap is 1.63 mV (30 samples) and the margin-intact combination of
-its nominal tap offsets -1.00 mV, from the same run of `signoff/fs_core.toml`. The other crossings
+drawn core's offset sigma at that tap is 1.65 mV (30 samples) and the margin-intact combination of
+its nominal tap offsets -0.78 mV, from the same run of `signoff/fs_core.toml`. The other crossings
 of process, supply and temperature are in `doc/crossings.md`.
 
 A 30-sample sigma is known only to about 13 %, so each is printed here beside its one-sided 95 %
@@ -133,21 +138,21 @@ upper bound, sigma sqrt(29 / chi2(0.05, 29)) = 1.28 sigma. The bounds are comput
 
 | Row | Tap | tt | slow | fast | fs, 1.62 V, 125 C | Unit |
 |---|---|---|---|---|---|---|
-| offset_sigma, sigma and 95 % bound | normal | 1.54, 1.97 | 1.49, 1.9 | 1.6, 2.05 | | mV |
-| offset_sigma_t1k, sigma and 95 % bound | margin-intact | 1.54, 1.97 | 1.48, 1.89 | 1.64, 2.1 | | mV |
-| offset_sigma_top, sigma and 95 % bound | margin-blown | 1.56, 1.99 | 1.5, 1.92 | 1.6, 2.04 | | mV |
-| core_offset_sigma_t1k, sigma and 95 % bound | margin-intact | | | | 1.63, 2.09 | mV |
+| offset_sigma, sigma and 95 % bound | normal | 1.18, 1.51 | 1.13, 1.44 | 1.26, 1.61 | | mV |
+| offset_sigma_t1k, sigma and 95 % bound | margin-intact | 1.18, 1.51 | 1.12, 1.43 | 1.28, 1.63 | | mV |
+| offset_sigma_top, sigma and 95 % bound | margin-blown | 1.19, 1.53 | 1.14, 1.46 | 1.26, 1.61 | | mV |
+| core_offset_sigma_t1k, sigma and 95 % bound | margin-intact | | | | 1.65, 2.12 | mV |
 
-The sigmas differ from the previous CI run (1.23 to 1.31 mV at the normal tap) by the mismatch
-draws: the output clamp's two devices renumber the extraction, and the kit draws each device's
-mismatch in turn. With the clamp appended after every other device, so that the draws stay, the
-schematic gives 1.124 and 1.126 mV at fast with and without it.
+The sigmas differ from earlier CI runs (1.23 to 1.31 mV at the normal tap before the output clamp,
+1.49 to 1.60 mV with it) by the mismatch draws, which follow the other subcircuits of the bench's
+netlist: here the mirror's and the switches' extractions (`doc/design_notes.md`, "Rows that moved
+with the drawn read path").
 
 ### Trip against temperature
 
 ![Normal trip against temperature](trip_temperature.png)
 
-The normal trip at nominal matching, on transistors with the extracted core, from the stretch row
+The normal trip at nominal matching, on transistors with the extracted leaves, from the stretch row
 `trip_ohm_temperature` of the same run. It rises by 8 to 9 % from -40 to 125 C, with the
 res_high_po ladder.
 
@@ -158,8 +163,8 @@ res_high_po ladder.
 The input-referred offset at the normal tap (offset_mv) of every sample of the row offset_sigma at
 the corner with the largest sigma, on transistors with the extracted core, from the same CI run,
 drawn by `make plots`. The plot script picks the corner from the samples and checks that they give
-the row's own sigma. Fast has the largest sigma there, 1.60 mV over 30 samples with a mean of
-0.15 mV, against 1.54 mV at tt and 1.49 mV at slow.
+the row's own sigma. Fast has the largest sigma there, 1.26 mV over 30 samples with a mean of
+0.26 mV, against 1.18 mV at tt and 1.13 mV at slow.
 
 ### Latch and sequencer outputs
 
@@ -173,6 +178,30 @@ loads, with q from a source, and times its outputs at 25 MHz. The figures are fr
 | latch_sign_positive, latch_sign_negative | q = 1, q = 0 | 1, 0 | 1, 0 | 1, 0 | |
 | select_to_strobe | 30 to 45 | 40.29 | 40.41 | 40.18 | ns |
 | select_wake | 1 | 1 | 1 | 1 | |
+
+## Macro
+
+The analog read path is one macro, fs_readpath: the mirror, the select switches and the core, each
+drawn in Magic, placed as subcells and joined on metal3 and metal4 (`layout/fs_readpath.tcl`).
+`make layout` writes its GDS and its LEF, `build/layout/fs_readpath.lef`, in which every layer
+outside the pins is one obstruction. The sequencer, the fuses and the wiring to them are the chip's.
+The macro is 101.055 by 160.285 um (16192 um2) and uses metal1 to metal4. Positions are from the
+LEF, with the origin at the macro's lower-left corner.
+
+| Pin | Edge | Layer | Position (um) | Direction, use |
+|---|---|---|---|---|
+| vss | west | met4 | strap x 0 to 1, y 0 to 153.94 | inout, ground |
+| vdd | west | met4 | strap x 2.2 to 3.2, y 0 to 150.94 | inout, power |
+| strobe, q, qb | south | met4, 0.4 wide | x = 10.1, 15.3, 20.5 | input, output, output |
+| smi, sn, smb | south | met4, 0.4 wide | x = 56.0, 57.0, 58.0 | input |
+| s0 .. s3 | south | met3, 1.2 wide | x = 80.315, 82.515, 84.715, 86.915 | input |
+| en | south | met3 | x = 88.425 to 89.165 | input |
+| s4 .. s7 | south | met3, 1.2 wide | x = 90.215, 92.415, 94.615, 96.815 | input |
+| f7 .. f0 | east | met3, 0.6 wide | y = 15.87, 17.47, 19.07, 20.67, 22.27, 23.93, 25.74, 27.735 | inout, analog |
+| bl | east | met3, 0.5 wide | y = 97.94 | inout, analog |
+| iref | east | met3, 0.5 wide | y = 101.94 | input, analog |
+
+The x and y given are the pins' centres on their edge.
 
 ## Sequencer
 
@@ -193,7 +222,7 @@ parasitics with one nominal rule set for both corners, and its fast library is a
 `model/fs_model.py` predicts the trips, the margin errors, the offset sigma from the split budget,
 the ladder's matching, the share of dies that misread a fuse and the misread probability at each
 read on one die. The model bench (`benches/model.py`) takes its parameters from block decks run at
-each corner through signoff's netlist, with the extracted core:
+each corner through signoff's netlist, with the extracted leaves:
 the mirror's currents at each mode's bitline trip level, the tap and switch resistances at those
 currents, the comparator's systematic offset at each tap, and the preamp's noise from `.noise`.
 gm1, gm3 and I_D/gm1 come from the schematic preamp, whose devices LVS matches to the drawing. Every
@@ -201,22 +230,22 @@ figure in this section is the model's unless it says otherwise.
 
 | Figure | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| Normal trip, model | 997.9 | 1103.7 | 901.9 | Ohm |
-| Normal trip, transistors (bisection in the same run) | 997.5 | 1102.9 | 901.8 | Ohm |
-| Model against transistors (row model_trip, within 3 %) | 0.04 | 0.07 | 0.02 | % |
-| Margin-blown and margin-intact errors, model | 0.26, -0.17 | 0.18, -0.09 | 0.34, -0.27 | % |
+| Normal trip, model | 998.1 | 1103.7 | 902.3 | Ohm |
+| Normal trip, transistors (bisection in the same run) | 997.5 | 1102.9 | 901.4 | Ohm |
+| Model against transistors (row model_trip, within 3 %) | 0.06 | 0.07 | 0.10 | % |
+| Margin-blown and margin-intact errors, model | 0.25, -0.15 | 0.18, -0.08 | 0.32, -0.24 | % |
 | Offset split at the normal tap: pair, load, latch | 0.86, 0.87, 0.44 | 0.86, 0.84, 0.43 | 0.86, 0.82, 0.48 | mV |
 | Offset sigma, model, normal tap | 1.30 | 1.28 | 1.28 | mV |
-| Offset sigma, Monte Carlo, extracted core | 1.54 | 1.49 | 1.60 | mV |
+| Offset sigma, Monte Carlo, extracted core | 1.18 | 1.13 | 1.26 | mV |
 | Ladder ratio sigma, model | 0.179 | 0.178 | 0.180 | % |
 | Ladder ratio sigma, Monte Carlo, extracted core | 0.162 | 0.163 | 0.160 | % |
 | Input noise, estimate from `.noise`, 1 kHz to 10 GHz | 54 | 49 | 61 | uV rms |
 | Distance from the normal trip beyond which fewer than 1e-9 of dies misread | 38.5 | 38.2 | 37.5 | Ohm |
 | Distance from the normal trip beyond which a die 3 sigma out misreads less than once in 1e9 reads | 20.9 | 20.5 | 20.5 | Ohm |
 
-The split leaves out every latch device but its input pair. The Monte Carlo sits 0.21 to 0.32 mV
-above it in this run, 0.03 to 0.05 mV from it in the CI run of 1bb85bf and 0.16 to 0.21 mV above
-it in that of c6d20c7, whose draws differed (README, Results); a 30-sample sigma is known to about
+The split leaves out every latch device but its input pair. The Monte Carlo sits 0.02 to 0.15 mV
+below it in this run, 0.21 to 0.32 mV above it in the CI run of 7c609a7 and 0.03 to 0.05 mV from
+it in that of 1bb85bf, whose draws differed (README, Results); a 30-sample sigma is known to about
 13 %, and its 95 % upper bound is 1.28 times it. The ladder's Monte Carlo moved from 0.183 to 0.187 %
 to 0.160 to 0.163 % with the same draws. The kit draws no beta mismatch, so the beta term is zero in both.
 

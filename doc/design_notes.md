@@ -522,4 +522,79 @@ the DC figures do not move.
   than the core's rings.
 - **iref open in LVS.** xpin's south head has its centre off Magic's 5 nm grid, and a via placed
   there was written 0.255 um tall, too small for a cut. Fix: the via's position is rounded to
-  10 nm.
+  10 nm, and `via1`, `via2` and `via3` in `layout/draw.tcl` now round every centre to the 5 nm
+  grid (no via of the three leaves moved).
+
+## The macro
+
+`layout/fs_readpath.tcl` places the three drawn leaves as subcells, read from their own build
+folders, and joins them. The core sits at the origin, the mirror north of it across an 8 um
+channel with the two west edges in line, and the select switches in the core's south-east corner
+under the ladder, their east and south edges on the core's. The macro is 101.1 by 160.3 um
+(16192 um2), of which the mirror takes 84.4 by 55.2 um. `signoff run signoff/fs_readpath.toml`
+checks DRC, LVS of the whole hierarchy, the LEF and the macro's recovery.
+
+The leaves use metal1 to metal3 only, and each port that the macro joins has a metal3 pad. The
+joins run on metal4 over the blocks and on metal3 tracks in the channel, 1 um apart, and land on
+the pads with a via3:
+
+| Net | From | To |
+|---|---|---|
+| bl | mirror's ifuse | core's bl pad, and the east edge |
+| pt | mirror's pt | core's pb pad (the preamp's tail gate) |
+| pc | mirror's pc | core's pc pad |
+| top | mirror's ilad | core's top pad, on the ladder's top-end dummy |
+| bot | switches' dd | core's bot pad, on the bottom-end dummy |
+| en | the dummy's gate pad, the en pin | mirror's en |
+| iref | mirror's iref | the east edge |
+| vss of the switches | their vss strap | core's east vss trunk, 2 um of metal3 |
+
+The supplies are 1 um metal4 straps over the core's west trunks, with a via3 every 4 um, from the
+south edge up to the mirror's metal3 straps. The analog pins (bl, iref, f0 to f7) are on the east
+edge on metal3, and the sequencer's (s0 to s7 and en on metal3, strobe, q, qb, sn, smb and smi on
+metal4) on the south edge. Magic writes `build/layout/fs_readpath.lef` with `lef write -hide`, so
+every layer outside the pins is one obstruction.
+
+- **Core pads.** The core's ports were labelled where they were drawn, on metal1 or metal2, some
+  under metal3 of other nets (top and bot under the t2k line). Fix: `layout/fs_core.tcl` gives
+  bl, pb, pc, top, bot, sn, smb, smi, strobe, q and qb a metal3 pad, top and bot on the metal1 plates
+  of the ladder's end dummies, and sn, smb and smi one column each so that their three wires run
+  side by side. The core's area is unchanged (9659.7 um2).
+- **Tap-select vias too near the switches (m1.2).** The first pads put a via1 on each tap switch's
+  gate contact, and its metal1 came within 0.14 um of the switch's own source and drain strips (12
+  errors in Magic and KLayout). Fix: a short metal1 stub lifts each via 0.55 um above the contact.
+- **Supply pins cut at the first via.** The first LEF gave vdd and vss a pin of 0.84 um at the
+  south edge, because Magic's LEF takes a pin's metal only up to its first via. Fix: each strap's
+  label covers the whole strap, and the LEF pin is the strap.
+
+### Rows that moved with the drawn read path
+
+The run of cae4651 in `.ci/run` is the first with the mirror and the switches simulated from their
+drawings and with the core's pads. Against the run of 7c609a7 these rows moved by more than a step
+of their searches. Each cause was found by running the run's own decks again with one block's
+previous netlist put back (outside CI).
+
+- **bias_wake**, 183 to 259 ns before, 212 to 272 ns now. The mirror's extraction adds its wiring
+  and drawn junctions to pco, pb and the outputs. The mirror's own row shows the same step
+  (schematic against extraction in the table above).
+- **read_time**, 17.30 and 19.97 ns before, 18.63 and 21.29 ns now at slow, -40 and 125 C. The
+  drawn mirror and switches together move the failing margin-blown read past an 18.44 ns clock,
+  and read_time_stretch is missed (`doc/attempts/read_time.md`, "In CI with the drawn read path").
+- **recovery_settle**, 3.36 to 11.52 ns before, 2.45 to 10.61 ns now. The cause is the core's
+  new metal3 pads. With the previous core extraction in this run's deck at tt, 125 C the figure
+  is 11.52 ns again, while the previous mirror or switches leave it at 9.70 ns.
+- **seqtrip_margin_intact**, -0.90 to -0.04 % before, -0.43 to 0.51 % now, with the largest move
+  at fast, -40 C (-0.90 to +0.51 %). The core's pads again: with the previous core extraction
+  that case gives -0.82 %, and with the previous mirror and switches +0.51 %.
+- **offset_sigma** (and its t1k, top and stretch rows), 1.49 to 1.60 mV before, 1.13 to 1.26 mV
+  now, and the normal trip's 3 sigma, -2.89 to 2.60 % before, -2.29 to 2.10 % now. These are other
+  mismatch draws and not a change of the circuit. The offset bench instantiates neither the
+  mirror nor the switches, yet with their previous schematics put back into this run's netlists,
+  samples 1 to 3 at tt come back to within 0.04 mV of the earlier run. The previous core
+  extraction alone leaves the sigma at 1.18 mV, and moving the core's definition ahead of the
+  others changes nothing. The draws that a sample gives the core thus follow what else the
+  netlist defines. offset_sigma_stretch is met in these draws, so it left `signoff/pending`.
+  A 30-sample sigma is known to about 13 %, and the model gives 1.28 to 1.30 mV.
+
+The margin rows moved by one or two steps of the trip search (margin_blown 0.19 to 0.34 % now,
+margin_intact -0.09 to -0.20 %), and the DC figures of the bias bench did not move.

@@ -321,3 +321,29 @@ the same read times as the runs above: 17.30 and 19.97 ns at slow, -40 and 125 C
 same figures. Both configurations ended in SIGNOFF PASS, and again on commit 7c609a7, where
 xclampdown's schematic junction areas follow its drawing.
 
+
+## In CI with the drawn read path
+
+Once the mirror and the select switches were drawn, every bench simulates their extractions
+beside the core's, and `.ci/run` on a clean clone of commit cae4651 gave 18.63 and 21.29 ns at
+slow, -40 and 125 C (periods of 15.81 and 18.88 ns). The stretch row is missed again, so it stands
+in `signoff/pending` with its best figure, 19.97 ns, from the run before the two blocks were drawn.
+At 125 C the search passed 18.88 ns and failed 18.44 ns on margin-blown, a fuse at 0.97 T right
+after the wake-settled 4 kOhm fuse, as in attempt 3.
+
+We ran that read alone at fixed clocks, on copies of the run's netlist with one block at a time
+put back as it was before the drawing (outside CI, slow, 125 C):
+
+| Netlist | 17.56 ns | 18.44 ns |
+|---|---|---|
+| as in CI (mirror, switches and core drawn) | 2 bits wrong | 1 bit wrong |
+| previous core extraction | 2 bits wrong | 1 bit wrong |
+| previous mirror schematic | 1 bit wrong | right |
+| previous switch schematic | 1 bit wrong | right |
+| all three as before | 1 bit wrong | right |
+
+The drawn mirror and switches together move the boundary past 18.44 ns. The table also shows how
+thin the earlier margin was: the run of 7c609a7 passed this read at a period of 17.5625 ns with a
+0.97 T fuse of 2330 Ohm, and the same netlist fails it at 17.56 ns with 2330.3 Ohm. The 19.97 ns of
+attempt 3 was a boundary that a few fF or a tenth of an ohm can move by a search step, and no
+fourth attempt was made.
