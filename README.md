@@ -143,12 +143,11 @@ resistance (the share of dies, and the probability at each read on a die 3 sigma
 sequencer's results.
 
 The crossings of process, supply, temperature and passives (`make crossings`, outside CI) are in
-`doc/crossings.md`. They were last run on the tree of 710424e, before the mirror and the switches
-were drawn, and every point met its rows (slowest recovery 12.42 ns at ff, 1.98 V, 125 C with high
-resistors). fs at 1.62 V and 125 C, where the preamp pair has the least headroom, is kept as a
-corner of `signoff/fs_core.toml`. The slowest bias wake there is 586 ns at fs, 1.62 V, -40 C,
-which sets the 600 ns of wake that the datasheet asks of every clock. `tread` was not run at the
-crossings.
+`doc/crossings.md`. They were run again on the tree of f5c39fd, with every leaf drawn, and every
+point met its rows (slowest recovery 11.97 ns at ff, 1.98 V, 125 C with high resistors). fs at
+1.62 V and 125 C, where the preamp pair has the least headroom, is kept as a corner of
+`signoff/fs_core.toml`. The slowest bias wake is 592 ns at fs, 1.62 V, -40 C, under the 600 ns of
+wake that the datasheet asks of every clock. `tread` was not run at the crossings.
 
 ## The macro
 

@@ -371,6 +371,29 @@ schematic alone, and the bias bench the schematic blocks, so neither sees the cl
 are listed to show the run complete. The slowest recovery, 12.42 ns at ff_res_high, stays well
 inside the 30 ns row. The read time (`tread`) was not run at the crossings.
 
+## Drawn read path
+
+With the mirror and the select switches drawn and the core's pads added (the tree of commit f5c39fd,
+every leaf extracted), every bench of `make crossings` was run again at every point with
+`make -j 6 crossings`, 5 min 43 s on six cores. All 63 runs ended with exit status 0 and printed
+every figure.
+
+| Point | top: bit_errors, idd_read_ua | recovery: t_settle_ns | offset_mv, offset_t1k_mv, offset_top_mv | latch: t_decide_ns | cosim: word_errors, t_sel_strobe_ns | bias: wake_ns | idle_ua | Status |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0, 368.1 | 6.98 | -0.10, -0.10, -0.10 | 1.05 | 0, 40.29 | 286 | 0.06 | met |
+| ff_hot_low | 0, 373.3 | 10.16 | -0.10, -0.14, -0.10 | 0.71 | 0, 40.30 | 221 | 0.53 | met |
+| ff_cold_low | 0, 364.6 | 8.34 | 0.00, 0.00, 0.00 | 0.87 | 0, 40.33 | 266 | 0.01 | met |
+| sf_cold | 0, 363.2 | 3.36 | 0.02, 0.02, 0.02 | 1.39 | 0, 40.36 | 246 | 0.01 | met |
+| sf_hot | 0, 367.8 | 6.08 | -0.08, -0.08, -0.08 | 0.86 | 0, 40.38 | 286 | 0.06 | met |
+| fs_cold | 0, 362.7 | 3.81 | -0.02, -0.04, -0.02 | 1.18 | 0, 40.35 | 592 | 0.02 | met |
+| fs_hot | 0, 375.6 | 10.61 | -0.20, -0.49, -0.14 | 0.86 | 0, 40.22 | 140 | 0.31 | met |
+| ss_res_low | 0, 364.6 | 5.17 | 0.00, 0.00, 0.02 | 1.89 | 0, 40.41 | 258 | 0.02 | met |
+| ff_res_high | 0, 379.7 | 11.97 | -0.10, -0.12, -0.10 | 0.50 | 0, 40.18 | 208 | 0.98 | met |
+
+Every point reads the four words 0x96, 0x82, 0xDE and 0x8D. The bias wake is 6 to 110 ns slower
+than with the schematic mirror, and the slowest, 592 ns at fs_cold (the tail's), still sits under
+the 600 ns of wake that every clock is given. The slowest recovery is 11.97 ns at ff_res_high.
+
 ## Not run
 
 - The Monte Carlo at the crossing points, except at fs_hot and the diagnostic runs at ff_hot_low

@@ -58,8 +58,8 @@ wake). Taking re low for two edges aborts a read, and a later release starts a n
 ### Clock and wake
 
 When en rises the bias must settle before fuse 0 is strobed. The slowest wake over the crossings of
-process, supply and temperature is 586 ns (fs, 1.62 V, -40 C, `doc/crossings.md`), so W clock
-cycles must last at least 600 ns. The default of 16 cycles allows clocks up to 26.7 MHz. A faster
+process, supply and temperature is 592 ns with the drawn mirror (fs, 1.62 V, -40 C,
+`doc/crossings.md`), so W clock cycles must last at least 600 ns. The default of 16 cycles allows clocks up to 26.7 MHz. A faster
 clock needs a larger WAKE, set when the sequencer is built:
 
 | Clock | Period | WAKE (cycles) | Wake | Read, en to done |

@@ -576,7 +576,9 @@ previous netlist put back (outside CI).
 
 - **bias_wake**, 183 to 259 ns before, 212 to 272 ns now. The mirror's extraction adds its wiring
   and drawn junctions to pco, pb and the outputs. The mirror's own row shows the same step
-  (schematic against extraction in the table above).
+  (schematic against extraction in the table above). At the crossings the slowest wake, at fs,
+  1.62 V, -40 C, went from 586 to 592 ns, 8 ns under the 600 ns of wake that every clock gets
+  (`doc/crossings.md`).
 - **read_time**, 17.30 and 19.97 ns before, 18.63 and 21.29 ns now at slow, -40 and 125 C. The
   drawn mirror and switches together move the failing margin-blown read past an 18.44 ns clock,
   and read_time_stretch is missed (`doc/attempts/read_time.md`, "In CI with the drawn read path").
