@@ -387,3 +387,14 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
      - None needed in the design.
      - ``tests/faults/macro_enable_on_s0.patch``, a ``[[fault]]`` of ``signoff/fs_readpath.toml``
        on LVS, in CI.
+   * - T-3
+     - The mirror's wake was judged with I_REF from a sink of 100 MOhm and no capacitance. A copy
+       of the mirror bench with 1 pF on iref took the first wake at tt from 258 to 319 ns on the
+       schematic, because the charge that the cascode gates dump into pc recovers through the
+       reference branch. The slowest bias wake at the crossings is 592 ns against the 600 ns that
+       every clock gives, so a reference source with that much capacitance would overrun the wake.
+     - Wake margin that depends on the integrator
+     - None in the design. The datasheet asks for no capacitance on iref and gives the 60 ns that
+       1 pF adds at tt.
+     - Not covered in CI: the 1 pF run was a copy of ``benches/mirror.sp`` outside CI
+       (``doc/design_notes.md``, "Layout of the mirror").

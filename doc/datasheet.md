@@ -9,7 +9,7 @@ is above the trip of the selected mode.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| iref | input | bench reference current, 20 uA sunk from the pin |
+| iref | input | bench reference current, 20 uA sunk from the pin; the wake figures hold with no capacitance on the pin (1 pF adds about 60 ns at tt) |
 | clk | input | sequencer clock, 25 MHz nominal (see "Clock and wake") |
 | re | input | read enable, sampled by a two-flop synchroniser |
 | mode[1:0] | input | static mode pins, taken when en rises and held through the read |
