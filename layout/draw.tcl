@@ -95,6 +95,25 @@ proc device {name type x y args} {
     select clear
 }
 
+# A one-finger device of a pfet row over an nfet row (the latch, the mirror's en gating), placed at x.
+# Returns the y of its gate contact that faces the other row. key is its entry in the size table.
+proc row_device {instance key x row_y row} {
+    lassign [sizes $key] w l nf
+    set type [model $key]
+    set wf [expr {$w / double($nf)}]
+    device $instance $type $x $row_y w [format %g $wf] l $l nf 1 guard 0
+    set offset [pad_offset $wf $type]
+    set side [expr {$row eq "p" ? -1 : 1}]
+
+    # The unused gate contact of a minimum-length device is under metal1's minimum area.
+    set half [pad_half $l]
+    set far [expr {$row_y - $side * $offset}]
+    set beyond [expr {$far - $side * 0.3}]
+    rect metal1 [expr {$x - $half}] [expr {$far - 0.115}] [expr {$x + $half}] [expr {$far + 0.115}]
+    rect metal1 [expr {$x - $half}] $far [expr {$x + $half}] $beyond
+    return [expr {$row_y + $side * $offset}]
+}
+
 # Geometry of the kit's MOS generator, fingers sharing diffusion
 proc pitch {l} { expr {$l + 0.29} }
 proc column {x nf l k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }

@@ -374,24 +374,6 @@ set latch_upper {tail vdd}
 set latch_channel {{inp inn} op on q qb {dp dn eqdelay} clkb eq}
 set latch_local {qs qbs}
 
-# Draws one latch device at x and returns the y of its gate contact that faces the other row
-proc latch_device {instance key x row_y row} {
-    lassign [sizes latch.$key] w l nf
-    set type [model latch.$key]
-    set wf [expr {$w / double($nf)}]
-    device $instance $type $x $row_y w [format %g $wf] l $l nf 1 guard 0
-    set offset [pad_offset $wf $type]
-    set side [expr {$row eq "p" ? -1 : 1}]
-
-    # The unused gate contact of a minimum-length device is under metal1's minimum area.
-    set half [pad_half $l]
-    set far [expr {$row_y - $side * $offset}]
-    set beyond [expr {$far - $side * 0.3}]
-    rect metal1 [expr {$x - $half}] [expr {$far - 0.115}] [expr {$x + $half}] [expr {$far + 0.115}]
-    rect metal1 [expr {$x - $half}] $far [expr {$x + $half}] $beyond
-    return [expr {$row_y + $side * $offset}]
-}
-
 proc draw_latch {y} {
     global latch_slots latch_centre latch_upper latch_channel latch_local latch_pitch
     global vdd_trunk vss_trunk preamp latch
@@ -456,7 +438,7 @@ proc draw_latch {y} {
             set instance $name
             if {$nf > 1} { set instance ${name}_[expr {$j}] }
             set row_y [expr {$row eq "p" ? $y_p : $y_n}]
-            set pad_y [latch_device $instance $name $x($j) $row_y $row]
+            set pad_y [row_device $instance latch.$name $x($j) $row_y $row]
             set net($j,$row,west) $west
             set net($j,$row,east) $east
             set strip($j,$row,west) [expr {$x($j) - [pitch $l] / 2.0}]
@@ -469,7 +451,7 @@ proc draw_latch {y} {
     # EQUALIZER ON THE CENTRE LINE
     lassign $latch_centre name west centre_gate east
     set l [lindex [sizes latch.$name] 1]
-    set pad_y [latch_device $name $name 0 $y_n n]
+    set pad_y [row_device $name latch.$name 0 $y_n n]
     lappend gate_lines [list $centre_gate 0 $pad_y n]
     set centre_lines {}
     foreach centre_net [list $west $east] side {-1 1} {

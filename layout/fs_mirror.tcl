@@ -315,23 +315,6 @@ set gating_slots {
     {{xtailoff   pt   en  vdd}  {}}
 }
 
-# Draws one gating device at x and returns the y of its gate contact that faces the other row
-proc gating_device {name x row_y row} {
-    lassign [sizes mirror.$name] w l nf
-    set type [model mirror.$name]
-    device $name $type $x $row_y w [format %g $w] l $l nf 1 guard 0
-    set offset [pad_offset $w $type]
-    set side [expr {$row eq "p" ? -1 : 1}]
-
-    # The unused gate contact of a minimum-length device is under metal1's minimum area.
-    set half [pad_half $l]
-    set far [expr {$row_y - $side * $offset}]
-    set beyond [expr {$far - $side * 0.3}]
-    rect metal1 [expr {$x - $half}] [expr {$far - 0.115}] [expr {$x + $half}] [expr {$far + 0.115}]
-    rect metal1 [expr {$x - $half}] $far [expr {$x + $half}] $beyond
-    return [expr {$row_y + $side * $offset}]
-}
-
 proc draw_gating {} {
     global gating_slots gating_x gating_pitch gating_vdd_x en_x pt_x vss_x pb_x pc_x mirror
 
@@ -375,7 +358,7 @@ proc draw_gating {} {
                 continue
             }
             lassign $spec name net($j,$row,west) net($j,$row,gate) net($j,$row,east)
-            set pad($j,$row) [gating_device $name $x($j) $row_y($row) $row]
+            set pad($j,$row) [row_device $name mirror.$name $x($j) $row_y($row) $row]
             set strip [expr {[pitch [lindex [sizes mirror.$name] 1]] / 2.0}]
             hwire metal1 $row_y($row) [expr {$x($j) - $strip}] [expr {$x($j) - 0.85}] 0.26
             hwire metal1 $row_y($row) [expr {$x($j) + $strip}] [expr {$x($j) + 0.85}] 0.26
