@@ -114,6 +114,23 @@ proc row_device {instance key x row_y row} {
     return [expr {$row_y + $side * $offset}]
 }
 
+# Rings round a pfet row over an nfet row of row devices: an n-tap ring and a p-tap ring from x1 - 1.9
+# to x2 + 1.9, each strapped at both ends to its supply track. Returns the rings' west and east x.
+proc row_rings {x1 x2 y_p ring_p y_n ring_n vdd_y vss_y} {
+    set west [expr {$x1 - 1.9}]
+    set east [expr {$x2 + 1.9}]
+    set middle [expr {($west + $east) / 2.0}]
+    ring $middle $y_p [expr {$east - $west}] [expr {2 * $ring_p}] n {l r}
+    ring $middle $y_n [expr {$east - $west}] [expr {2 * $ring_n}] p {l r}
+    foreach side [list $west $east] {
+        vwire metal1 $side [expr {$y_p + $ring_p - 0.2}] $vdd_y 0.3
+        via1 $side $vdd_y
+        vwire metal1 $side [expr {$y_n - $ring_n + 0.2}] $vss_y 0.3
+        via1 $side $vss_y
+    }
+    list $west $east
+}
+
 # Geometry of the kit's MOS generator, fingers sharing diffusion
 proc pitch {l} { expr {$l + 0.29} }
 proc column {x nf l k} { expr {$x + ($k - $nf / 2.0) * ($l + 0.29)} }

@@ -404,17 +404,7 @@ proc draw_gating {} {
     }
 
     # RINGS
-    set west [expr {$x(0) - 1.9}]
-    set east [expr {$x([expr {$slots - 1}]) + 1.9}]
-    set middle [expr {($west + $east) / 2.0}]
-    ring $middle $y_p [expr {$east - $west}] [expr {2 * $ring_p}] n {l r}
-    ring $middle $y_n [expr {$east - $west}] [expr {2 * $ring_n}] p {l r}
-    foreach side [list $west $east] {
-        vwire metal1 $side [expr {$y_p + $ring_p - 0.2}] $track(vdd) 0.3
-        via1 $side $track(vdd)
-        vwire metal1 $side [expr {$y_n - $ring_n + 0.2}] $track(vss) 0.3
-        via1 $side $track(vss)
-    }
+    lassign [row_rings $x(0) $x([expr {$slots - 1}]) $y_p $ring_p $y_n $ring_n $track(vdd) $track(vss)] west east
     dict lappend extent vdd $west $east $gating_vdd_x
     dict lappend extent vss $west $east $vss_x
 
