@@ -30,9 +30,9 @@ clk, re, mode[1:0] ─► fs_seq ─► s0..s7, strobe, sn, smb, smi, en    q �
 
 ## Results
 
-Every figure below is from the `signoff run`s of `.ci/run` on a clean clone of commit 2e20d20 on
-2026-12-26, with an empty HOME on 8 cores. The runs of cae4651 and 67b75b1 before it gave the same
-figures in every row. In `signoff/fusesense.toml` the mirror, the select
+Every figure below is from the `signoff run`s of `.ci/run` on a clean clone of commit 512c021 on
+2026-12-26, with an empty HOME on 8 cores. The runs of cae4651, 67b75b1 and 2e20d20 before it gave
+the same figures in every row. In `signoff/fusesense.toml` the mirror, the select
 switches and the core are simulated from their Magic extractions, while the kit's buffers of the
 sequencer interface stay schematic. signoff labels a row "on the schematic" whenever any cell of
 its bench is schematic, so its table says so for every transistor row; the Source column below says
@@ -134,7 +134,8 @@ wrote, and fails unless every drawn leaf that it defines is labelled "extracted 
 defined once, and unless no other deck under that run folder defines a leaf again. Every bench that
 holds the read path (top, trip, margin, tread, recovery, seqtrip, idle and model) has all three
 leaves extracted, offset and ladder have the core, bias has the mirror and the switches beside the
-schematic preamp and ladder, and none of the 70 decks under those runs defines a leaf again.
+schematic preamp and ladder, and none of the 67 decks under those runs defines a leaf again (the count varies from run to run
+with the power-ups that `tread` starts before a wrong read).
 
 The model's parameters come from block decks that its bench runs at each corner, and every model
 figure is labelled as the model's; its noise figure is an estimate from `.noise`. The datasheet
@@ -208,13 +209,14 @@ datasheet's curves from the last whole sign-off run, and `make signoff` runs the
 CI does. `.ci/run` installs what it needs, builds the RTL, the layout and the Python environment,
 runs `signoff run` on every configuration in `signoff/`, lists the leaves that each bench simulated
 (`make extracted`), prints `signoff/pending` and runs `make check`. On 8 cores, with an empty HOME on a clean
-clone of commit 2e20d20, it took 20 min 13 s on 2026-12-26, and every configuration ended in
-SIGNOFF PASS (the spec check of `signoff/fusesense.toml` 1015 s of it, most of that the two `tread`
-searches at slow, each reading three power-ups at a time). The run of 67b75b1 took 21 min 22 s.
+clone of commit 512c021, it took 22 min 46 s on 2026-12-26, and every configuration ended in
+SIGNOFF PASS (the spec check of `signoff/fusesense.toml` 1147 s of it, most of that the two `tread`
+searches at slow, each reading three power-ups at a time). The runs of 2e20d20 and 67b75b1 took
+20 min 13 s and 21 min 22 s.
 The run of cae4651 took 22 min 32 s and gave the same figures, but `make extracted` failed there,
 because `tread` has no run at tt; the listing now takes a bench's first run when it has none at tt.
 No copy of the locked limits stood beside those clones, so signoff's lock check was not applicable
-there; `signoff/*.limits.toml` are the locked files unchanged. The commits after 2e20d20 change
+there; `signoff/*.limits.toml` are the locked files unchanged. The commits after 512c021 change
 only documents.
 
 ## Modes
