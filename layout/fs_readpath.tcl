@@ -37,24 +37,39 @@ proc leaf_pads {cell} {
     return $pads
 }
 
-# Places a leaf with its origin at x, y and returns its outline in the macro's coordinates
-proc place {instance cell x y} {
+# Places a leaf with its origin at the macro's and returns its outline in the macro's coordinates
+proc place {instance cell} {
     global leaf
     addpath [file normalize ../$cell]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell child 0 0 parent 0 0
     identify $instance
+    set leaf($instance,x) 0
+    set leaf($instance,y) 0
+    set leaf($instance,pads) [leaf_pads $cell]
+    return [outline $instance]
+}
+
+# Moves a placed leaf so that its outline's lower-left corner is at west, south
+proc move_leaf {instance west south} {
+    global leaf
+    lassign [outline $instance] x1 y1
     select cell $instance
-    set outline {}
+    move to [um $west] [um $south]
+    select clear
+    set leaf($instance,x) [expr {$leaf($instance,x) + $west - $x1}]
+    set leaf($instance,y) [expr {$leaf($instance,y) + $south - $y1}]
+    return [outline $instance]
+}
+
+proc outline {instance} {
+    select cell $instance
+    set corners {}
     foreach value [box values] {
-        lappend outline [expr {$value / 200.0}]
+        lappend corners [expr {$value / 200.0}]
     }
     select clear
-    set leaf($instance,x) $x
-    set leaf($instance,y) $y
-    set leaf($instance,pads) [leaf_pads $cell]
-    set leaf($instance,outline) $outline
-    return $outline
+    return $corners
 }
 
 # A leaf's pad centre in the macro's coordinates
@@ -65,11 +80,6 @@ proc at {instance port} {
     }
     lassign [dict get $leaf($instance,pads) $port] x y
     list [expr {$x + $leaf($instance,x)}] [expr {$y + $leaf($instance,y)}]
-}
-
-proc corner {instance index} {
-    global leaf
-    lindex $leaf($instance,outline) $index
 }
 
 
@@ -143,17 +153,14 @@ proc draw_readpath {} {
     global dd_offset dg_offset
 
     # PLACEMENT
-    set core [place xcore fs_core 0 0]
+    set core [place xcore fs_core]
     lassign $core core_west core_south core_east core_north
-    lassign [place xmirror fs_mirror 0 0] mirror_west mirror_south
-    delete_instance xmirror
-    set mirror [place xmirror fs_mirror [expr {$core_west - $mirror_west}] [expr {$core_north + $channel - $mirror_south}]]
-    lassign [place xselect fs_fusesel 0 0] select_west select_south select_east
-    delete_instance xselect
-    set select [place xselect fs_fusesel [expr {$core_east - $select_east}] [expr {$core_south - $select_south}]]
+    place xmirror fs_mirror
+    set mirror [move_leaf xmirror $core_west [expr {$core_north + $channel}]]
+    lassign [place xselect fs_fusesel] select_west - select_east
+    set select [move_leaf xselect [expr {$core_east - ($select_east - $select_west)}] $core_south]
     set east [expr {max($core_east, [lindex $select 2], [lindex $mirror 2]) + $east_margin}]
     set south [expr {min($core_south, [lindex $select 1])}]
-    set north [lindex $mirror 3]
 
     # CHANNEL TRACKS
     foreach net {bl pc pt ilad iref en} {
@@ -244,12 +251,6 @@ proc draw_readpath {} {
         via3 $trunk_x $strap_y
         strap_pin $net $trunk_x $south [expr {$strap_y + 0.5}] $strap_width
     }
-}
-
-proc delete_instance {instance} {
-    select cell $instance
-    delete
-    select clear
 }
 
 draw_or_exit fs_readpath draw_readpath
