@@ -1,5 +1,10 @@
 fs_fusesel select: select rising to the bitline settled within 0.1 %
 
+.include ../cells/fs_core.spice
+.include ../cells/fs_preamp.spice
+.include ../cells/fs_latch.spice
+.include ../cells/fs_ladder.spice
+
 * SUPPLY
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -7,11 +12,19 @@ cdecouple vdd 0 100p
 
 * BENCH CURRENTS
 * Each beside about the output resistance of its cascoded mirror output (the ladder's as in core.sp,
-* the fuse output's half of it for twice the units).
+* the fuse output's half of it for twice the units). The ladder current runs through the core's
+* ladder into the dummy, as in the read path.
 ifuse vdd bl 200u
 rfusesource vdd bl 10meg
-iladder vdd dd 100u
-rladdersource vdd dd 20meg
+iladder vdd top 100u
+rladdersource vdd top 20meg
+
+* TAIL BIAS
+* A copy of one fs_mirror unit, diode-connected at the reference's 20 uA, gives pb; the preamp's
+* tail is two units on it, 40 uA.
+ibias pb 0 20u
+rbiassource pb 0 20meg
+xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=3 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ENABLE
 ven enable_drive 0 {vdd}
@@ -44,14 +57,15 @@ rfuse6 bl f6 150
 rfuse7 bl f7 150
 
 * NEXT STAGE
-* The preamp's bitline device (xinf in fs_preamp) with its source and drain on a held node. A replica
-* of that device at 20 uA, half the tail, with its gate at the normal tap's 0.2 V, gives the pair's
-* common source at balance at every corner, and the ideal buffer holds the node there.
-ireplica vdd replica 20u
-xreplica 0 replica_gate replica vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
-vreplica replica_gate 0 0.2
-ecommon common 0 replica 0 1
-xinput common bl common vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
+* The core's schematic on the normal tap, strobe low: the bitline drives the preamp's xinf, whose
+* common source moves with it as in the read path, and the ladder returns through the dummy.
+vnormal normal_drive 0 {vdd}
+rnormal normal_drive sn 1k
+rmarginblown smb 0 1k
+rmarginintact smi 0 1k
+rstrobe strobe 0 1k
+* pc goes nowhere inside the core, so it is joined to pb, as in core.sp.
+xcore vdd 0 bl pb pb top t2k t1k dd sn smb smi strobe q qb fs_core
 
 * CHIP WIRING
 .include integrator_wiring.inc
@@ -60,7 +74,7 @@ xinput common bl common vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 a
 .option method=gear reltol=1e-5
 
 .control
-save v(bl) v(s1) v(f1) v(common)
+save v(bl) v(s1) v(f1)
 let supply_level = 0
 let half = 0
 let case = 0
@@ -117,8 +131,7 @@ while case < 2
   end
   let final_mv = final_v * 1e3
   let start_mv = start_v * 1e3
-  let common_mv = v(common)[last] * 1e3
-  echo "case $&previous_ohm ohm: bitline $&start_mv to $&final_mv mV, settled $&case_ns ns, current imbalance $&imbalance, common source $&common_mv mV"
+  echo "case $&previous_ohm ohm: bitline $&start_mv to $&final_mv mV, settled $&case_ns ns, current imbalance $&imbalance"
   destroy all
   let case = case + 1
 end

@@ -398,3 +398,13 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
        1 pF adds at tt.
      - Not covered in CI: the 1 pF run was a copy of ``benches/mirror.sp`` outside CI
        (``doc/design_notes.md``, "Layout of the mirror").
+   * - T-4
+     - The select bench loaded the bitline with a copy of the preamp's xinf whose source and drain
+       an ideal buffer held at the pair's common source at balance. In the read path the common
+       source falls from 0.83 to 0.75 V (fast) over 10 to 15 ns once the bitline has fallen from a
+       4 kOhm fuse, and xinf's gate drags the bitline 3.4 % under its final value. The held source
+       gave 8.18 to 9.06 ns; the core as the load gives 11.82 to 16.99 ns.
+     - Settling row judged on a load that hides the next stage's own settling
+     - None in the design. ``benches/select.sp`` loads the bitline with the core's schematic,
+       biased as in ``benches/core.sp``.
+     - ``select_settle`` in ``signoff/fs_fusesel.toml``, in CI.

@@ -3,7 +3,6 @@ select bench circuit on ideal switches, a bitline of 30 pF that has not settled 
 vsupply vdd 0 1.8
 ifuse vdd bl 200u
 rfusesource vdd bl 10meg
-vcommon common 0 0.9
 
 vprevious previous_drive 0 pwl(0 1.8 5n 1.8 5.3n 0)
 rs0 previous_drive s0 1k

@@ -90,7 +90,7 @@ Rows of the project's own configurations, from the same run:
 | core_offset_sigma_t1k | at most 3 mV | 1.65 mV at fs, 1.62 V, 125 C, 30 samples | extracted core alone | met |
 | mirror_wake | at most 320 ns | 258 to 295 ns (fast, a wake after a read) | extracted mirror alone | met |
 | mirror_area | reported | 4658.0 um2 | layout | reported |
-| select_settle | at most 20 ns | 8.18 to 9.06 ns (fast) | extracted switches alone | met |
+| select_settle | at most 20 ns | 11.82 to 16.99 ns (fast) | extracted switches, the core's schematic as their load | met |
 | fusesel_area | reported | 671.6 um2 | layout | reported |
 | macro_recovery_settle | at most 30 ns | 3.36 to 10.61 ns (fast, 125 C) | extracted macro | met |
 | macro_area | reported | 16192 um2 (101.1 by 160.3 um) | layout | reported |

@@ -107,7 +107,7 @@ capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 | Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 15.81, 18.88 | ns |
 | Recovery after the largest bitline step, select to strobe | -40 and 125 C | 8.80, 9.70 | 2.45 to 10.61 | ns |
 | Recovery as above, on the extracted macro | -40 and 125 C | 9.25, 10.16 | 3.36 to 10.61 | ns |
-| Select rising to the bitline within 0.1 %, select switches alone | 1 kOhm after 4 kOhm or 150 Ohm | 8.56 | 8.18 to 9.06 | ns |
+| Select rising to the bitline within 0.1 %, select switches into the core | 1 kOhm after 4 kOhm or 150 Ohm | 11.82 | 11.82 to 16.99 | ns |
 | Preamp tail current | margin bench | 42.9 | 41.5 to 45.8 | uA |
 | Core area | preamp, latch and ladder, drawn | 9659.7 | | um2 |
 | Mirror area, select switches' area | drawn | 4658.0, 671.6 | | um2 |

@@ -392,22 +392,29 @@ The outline runs from (-11.09, -8.085) to (11.09, 22.195) um in the cell's own c
   1.24 Ohm at 100 uA.
 - **Select row.** `benches/select.sp` steps the bitline from a 4 kOhm and from a 150 Ohm fuse to
   a 1 kOhm one and takes the last sample outside 0.1 % of the final value. The next stage is the
-  preamp's bitline device with its source and drain held at the pair's common source at balance,
-  which a replica sets at every corner (0.92, 1.06 and 0.74 V at tt, slow and fast). The bench
-  prints no figure when a case does not step as set up or when its bitline is still moving 40 ns
-  before the end, and `tests/test_select_bench.py` runs its search on ideal switches. From
-  `signoff sim signoff/fs_fusesel.toml select --corner tt,slow,fast`:
+  core's schematic on the normal tap with its strobe low, its tail biased from a copy of one mirror
+  unit at 20 uA and the ladder's bench current returning through the dummy. The bench prints no
+  figure when a case does not step as set up or when its bitline is still moving 40 ns before the
+  end, and `tests/test_select_bench.py` runs its search on ideal switches. From
+  `signoff sim signoff/fs_fusesel.toml select --corner tt,slow,fast`, and the same with the layout
+  left out of a copy of the configuration for the schematic column:
 
   | Corner | After 4 kOhm (bl falls) | After 150 Ohm (bl rises) | Schematic, worse order |
   |---|---|---|---|
-  | tt | 8.06 ns | 8.56 ns | 8.14 ns |
-  | slow | 7.78 ns | 8.18 ns | 7.76 ns |
-  | fast | 8.60 ns | 9.06 ns | 8.65 ns |
+  | tt | 11.82 ns | 7.47 ns | 11.57 ns |
+  | slow | 13.29 ns | 6.20 ns | 13.11 ns |
+  | fast | 16.99 ns | 8.65 ns | 16.78 ns |
 
-  The extraction adds 0.4 to 0.5 ns. It puts 8 to 14 fF of wiring on each f node, and every
-  fuse joins its f node to the bitline, so the bitline carries about 60 fF more. Through 1 kOhm
-  that is 0.06 ns of time constant, or 0.4 ns over the 6.7 to 8 time constants of a 0.1 %
-  settling.
+  The extraction adds 0.2 to 0.3 ns. It puts 8 to 14 fF of wiring on each f node, and every
+  fuse joins its f node to the bitline, so the bitline carries about 60 fF more.
+- **Select row judged on a held common source.** The first cut of the bench loaded the bitline
+  with a copy of the preamp's xinf whose source and drain an ideal buffer held at the pair's
+  common source at balance, and gave 8.18 to 9.06 ns. In the read path the common source moves:
+  after a 4 kOhm fuse xinf is off and the source sits near 0.83 V (fast); once the bitline has
+  fallen it settles to 0.75 V over 10 to 15 ns, and xinf's gate capacitance drags the bitline with
+  it, 3.4 % under its final value 7 ns after the select (probe of the fast run). Fix: the bench
+  loads the bitline with the core itself, and the fall is now the slower order, 16.99 ns at fast
+  against the 20 ns of the row.
 - **Recovery with the drawn switches.** On a copy of `signoff/fusesense.toml` with fs_fusesel's
   layout, the recovery bench at tt gave 9.25 ns at -40 C and 11.97 ns at 125 C, against 9.25 and
   11.52 ns with the schematic. The difference is one 0.45 ns step of its search, in the
