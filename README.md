@@ -30,9 +30,10 @@ clk, re, mode[1:0] ─► fs_seq ─► s0..s7, strobe, sn, smb, smi, en    q �
 
 ## Results
 
-Every figure below is from the `signoff run`s of `.ci/run` on a clean clone of commit feb1885 on
-2026-12-26, with an empty HOME on 8 cores. The runs of cae4651, 67b75b1, 2e20d20 and 512c021 before
-it gave the same figures in every row. In `signoff/fusesense.toml` the mirror, the select
+Every figure below is from the `signoff run`s of `.ci/run` on a clean clone of commit f1c7c70 on
+2026-12-26, with an empty HOME on 8 cores. The runs of cae4651, 67b75b1, 2e20d20, 512c021 and
+feb1885 before it gave the same figures in every row but select_settle, whose bench f1c7c70 gives
+the core as its load (`doc/design_notes.md`, "Select row judged on a held common source"). In `signoff/fusesense.toml` the mirror, the select
 switches and the core are simulated from their Magic extractions, while the kit's buffers of the
 sequencer interface stay schematic. signoff labels a row "on the schematic" whenever any cell of
 its bench is schematic, so its table says so for every transistor row; the Source column below says
@@ -209,17 +210,17 @@ datasheet's curves from the last whole sign-off run, and `make signoff` runs the
 CI does. `.ci/run` installs what it needs, builds the RTL, the layout and the Python environment,
 runs `signoff run` on every configuration in `signoff/`, lists the leaves that each bench simulated
 (`make extracted`), prints `signoff/pending` and runs `make check`. On 8 cores, with an empty HOME on a clean
-clone of commit feb1885, it took 27 min 40 s on 2026-12-26, and every configuration ended in
-SIGNOFF PASS (the spec check of `signoff/fusesense.toml` 1395 s of it, most of that the two `tread`
-searches at slow, each reading three power-ups at a time). The runs of 512c021, 2e20d20 and 67b75b1
-took 22 min 46 s, 20 min 13 s and 21 min 22 s with the same benches and figures; the spec check
-alone took 1147 s in the run of 512c021. feb1885 changes no cell, bench or layout output, so the longer
-time is not the design's; the margin to the
-30-minute aim is 2 min 20 s in the slowest run.
+clone of commit f1c7c70, it took 29 min 15 s on 2026-12-26, and every configuration ended in
+SIGNOFF PASS (the spec check of `signoff/fusesense.toml` 1473 s of it, most of that the two `tread`
+searches at slow, each reading three power-ups at a time). That is 45 s inside the 30-minute aim.
+The runs of feb1885, 512c021, 2e20d20 and 67b75b1 took 27 min 40 s, 22 min 46 s, 20 min 13 s and
+21 min 22 s with the same benches of `signoff/fusesense.toml` and the same figures there; its spec
+check took 1147 s in the run of 512c021 and 1395 s in that of feb1885. Nothing that those runs
+simulate changed between them, so the spread is not the design's.
 The run of cae4651 took 22 min 32 s and gave the same figures, but `make extracted` failed there,
 because `tread` has no run at tt; the listing now takes a bench's first run when it has none at tt.
 No copy of the locked limits stood beside those clones, so signoff's lock check was not applicable
-there; `signoff/*.limits.toml` are the locked files unchanged. The commits after feb1885 change
+there; `signoff/*.limits.toml` are the locked files unchanged. The commits after f1c7c70 change
 only documents.
 
 ## Modes

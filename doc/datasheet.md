@@ -79,7 +79,8 @@ shorter than that.
 
 Figures from `signoff run signoff/fusesense.toml`, `signoff/fs_core.toml`, `signoff/fs_mirror.toml`,
 `signoff/fs_fusesel.toml` and `signoff/fs_readpath.toml` in `.ci/run` on a clean clone of commit
-feb1885 on 2026-12-26 (the runs of cae4651, 67b75b1, 2e20d20 and 512c021 gave the same figures). The mirror,
+f1c7c70 on 2026-12-26 (the runs of cae4651, 67b75b1, 2e20d20, 512c021 and feb1885 gave the same
+figures, but for the select settling, whose bench now loads the switches with the core). The mirror,
 the select switches and the core (preamp, latch and reference ladder) are simulated from their
 Magic extractions. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with high resistors and
 capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.

@@ -414,7 +414,8 @@ The outline runs from (-11.09, -8.085) to (11.09, 22.195) um in the cell's own c
   fallen it settles to 0.75 V over 10 to 15 ns, and xinf's gate capacitance drags the bitline with
   it, 3.4 % under its final value 7 ns after the select (probe of the fast run). Fix: the bench
   loads the bitline with the core itself, and the fall is now the slower order, 16.99 ns at fast
-  against the 20 ns of the row.
+  against the 20 ns of the row (CI run of f1c7c70). signoff's run of `signoff/fs_fusesel.toml`
+  notes the load's 45 kit devices as in no layout: they are the core's schematic, on purpose.
 - **Recovery with the drawn switches.** On a copy of `signoff/fusesense.toml` with fs_fusesel's
   layout, the recovery bench at tt gave 9.25 ns at -40 C and 11.97 ns at 125 C, against 9.25 and
   11.52 ns with the schematic. The difference is one 0.45 ns step of its search, in the
