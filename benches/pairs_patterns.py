@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Patterns P and Q of the sixteen-fuse build, and the select-line faults that their four reads catch."""
+"""Patterns P, Q and Q2 of the sixteen-fuse build, and the select-line faults that their reads catch."""
 
 import argparse
 import itertools
@@ -79,10 +79,17 @@ def fuse_reads(pattern, mode, trip=None):
 
 def vote(pattern, mode, trip=None):
     """Word and split of one read. Trim bit i is the pair (f[i], f[i+8]) and lands in bit i."""
-    reads = fuse_reads(pattern, mode, trip)
+    return vote_bits(fuse_reads(pattern, mode, trip), mode)
+
+
+def vote_bits(reads, mode):
+    """Word and split of sixteen fuse reads, True or 1 for blown, in a mode."""
+    if len(reads) != FUSES:
+        raise PatternError(f"a read holds {FUSES} fuses, not {len(reads)}")
+    trip_of(mode)
     word, split = 0, 0
     for bit in range(PAIRS):
-        first, second = reads[bit], reads[bit + PAIRS]
+        first, second = bool(reads[bit]), bool(reads[bit + PAIRS])
         blown = first and second if mode in BOTH_BLOWN else first or second
         word |= blown << bit
         split |= first != second
@@ -137,15 +144,25 @@ def decodes(modes):
             if behaviour(decoded) != behaviour(code)]
 
 
+# POWER-UPS
+# P in three modes, then Q, whose pairs agree, in 11 and both margin modes, then Q2, whose pairs agree,
+# in 11. Across P's three reads a fuse reads one of four ways and in one read in 11 one of two, so eight
+# signatures serve sixteen lines and P's disagreeing pairs; Q's margin reads and Q2 give every pair a
+# signature of its own.
+POWER_UPS = (("p", ("normal", "margin_blown", "margin_intact")),
+             ("q", ("reserved", "margin_blown", "margin_intact")),
+             ("q2", ("reserved",)))
+
+
 class Plan(NamedTuple):
     p: tuple
     q: tuple
+    q2: tuple
 
     @property
     def reads(self):
-        """(name, pattern, mode) of the four reads: P in three modes after one power-up, Q in 11 after another."""
-        return [("P normal", self.p, "normal"), ("P margin_blown", self.p, "margin_blown"),
-                ("P margin_intact", self.p, "margin_intact"), ("Q reserved", self.q, "reserved")]
+        """(name, pattern, mode) of every read, in the order of the power-ups."""
+        return [(f"{name.upper()} {mode}", getattr(self, name), mode) for name, modes in POWER_UPS for mode in modes]
 
 
 def faults_of(reads):
@@ -175,18 +192,24 @@ def missed(rows):
 # a fuse that failed to blow, a weak blown fuse, a weak intact fuse and a regrown fuse.
 P_KINDS = ((4000, 150), (150, 4000), (4000, 1500), (1500, 4000),
            (150, 700), (700, 150), (4000, 300), (300, 4000))
-Q_INTACT = (150, 700)  # like pairs only, so no pair of Q splits in 11
-Q_BLOWN = (4000, 1500)
-WEAK = frozenset({300, 700, 1500})
+
+# Like pairs: a value of Q for each way a fuse reads across 11, 01 and 10, and a value of Q2 for each
+# way it reads in 11.
+Q_VALUES = (150, 700, 1500, 4000)
+Q2_VALUES = {0: (150, 700), 1: (4000, 1500)}
 
 # Hard histories, (before, after): a weak fuse read right after the extreme that pulls it toward the
 # wrong side of a trip it must clear. Fuse 1 follows fuse 0's value, settled through the wake.
 P_HARD = frozenset({(4000, 300), (4000, 700), (150, 700), (4000, 1500), (150, 1500)})
-Q_HARD = frozenset({(4000, 700), (150, 1500)})
+Q_HARD = frozenset({(4000, 700), (150, 700), (4000, 1500), (150, 1500)})
 
 
 def pattern_of(pairs):
     return tuple(first for first, _ in pairs) + tuple(second for _, second in pairs)
+
+
+def like_pairs(values):
+    return pattern_of([(ohms, ohms) for ohms in values])
 
 
 def histories(pattern, hard):
@@ -196,56 +219,38 @@ def histories(pattern, hard):
 
 
 def search():
-    """P and Q, picked in a fixed order.
+    """P, Q and Q2, picked in a fixed order.
 
     P is the arrangement of P_KINDS over the trim bits that holds most hard histories, the first
-    one found in permutation order. Which swaps P misses changes with the arrangement only by a
-    relabelling of the pairs, so the count that Q can reach is the same for every arrangement.
-    Q is then the word, one bit a pair of like fuses, that misses fewest swaps over the four reads
-    (256 words), and the like values of those words that miss fewest decodes of code 11 and hold
-    most hard histories (256 choices a word), the first best in word and value order."""
+    one found in permutation order. Q and Q2 give each pair one of the eight signatures of like
+    pairs (a Q value, and whether Q2's pair reads blown in 11), so that a swap between any two pairs
+    splits a read of Q or Q2. The arrangement of the signatures is the one whose Q holds most hard
+    histories, and Q2's values those that then hold most, the first best in order."""
     best = max(itertools.permutations(P_KINDS), key=lambda pairs: histories(pattern_of(pairs), P_HARD))
     p = pattern_of(best)
 
-    # P's reads of each swap, once
-    swaps = cross_pair_swaps()
-    p_rows = table(Plan(p, p).reads[:3], swaps)
-
-    def like_pairs(values):
-        return pattern_of([(ohms, ohms) for ohms in values])
-
-    def swaps_missed(word):
-        q = like_pairs([Q_BLOWN[0] if word >> bit & 1 else Q_INTACT[0] for bit in range(PAIRS)])
-        expected = vote(q, "reserved")
-        return sum(1 for fault in swaps if not any(p_rows[fault]) and fault.read(q, "reserved") == expected)
-
-    counts = [swaps_missed(word) for word in range(2 ** PAIRS)]
-    least = min(counts)
-
-    # Values of the best words: a swap between two like pairs reads as their 11 word alone
-    decode_faults = decodes(["reserved"])
-    chosen, score = None, None
-    for word in (word for word, count in enumerate(counts) if count == least):
-        choices = [Q_BLOWN if word >> bit & 1 else Q_INTACT for bit in range(PAIRS)]
-        for values in itertools.product(*choices):
-            q = like_pairs(values)
-            rows = table([("Q reserved", q, "reserved")], decode_faults)
-            candidate = (-len(missed(rows)), histories(q, Q_HARD))
-            if score is None or candidate > score:
-                chosen, score = q, candidate
-    return Plan(p, chosen)
+    signatures = [(value, blown) for value in Q_VALUES for blown in (0, 1)]
+    arrangement = max(itertools.permutations(signatures),
+                      key=lambda chosen: histories(like_pairs(value for value, _ in chosen), Q_HARD))
+    q = like_pairs(value for value, _ in arrangement)
+    q2_values = max(itertools.product(*(Q2_VALUES[blown] for _, blown in arrangement)),
+                    key=lambda values: histories(like_pairs(values), Q_HARD))
+    return Plan(p, q, like_pairs(q2_values))
 
 
 # CHOSEN PATTERNS
 # Written out by search(), f0 to f15 in ohms. The test of this file checks that the search still picks them.
-# These four reads can't catch every swap. Six pairs of P hold a 4 kOhm fuse, a swap of two of those
-# changes no read of P, and Q's one bit a pair parts the six into two groups of three at best, so at
-# least 12 swaps are missed whatever Q is. The search's least is 16.
 P_PATTERN = (4000, 1500, 150, 150, 700, 4000, 4000, 300, 150, 4000, 4000, 700, 150, 1500, 300, 4000)
-Q_PATTERN = (4000, 700, 4000, 4000, 150, 1500, 150, 150, 4000, 700, 4000, 4000, 150, 1500, 150, 150)
-PLAN = Plan(P_PATTERN, Q_PATTERN)
-EXPECTED = {("p", "normal"): Read(0xE7, 1), ("p", "margin_blown"): Read(0x00, 1),
-            ("p", "margin_intact"): Read(0xFF, 1), ("q", "reserved"): Read(0x2D, 0)}
+Q_PATTERN = (150, 700, 150, 1500, 4000, 700, 4000, 1500, 150, 700, 150, 1500, 4000, 700, 4000, 1500)
+Q2_PATTERN = (150, 700, 4000, 700, 150, 1500, 4000, 1500, 150, 700, 4000, 700, 150, 1500, 4000, 1500)
+PLAN = Plan(P_PATTERN, Q_PATTERN, Q2_PATTERN)
+EXPECTED = {("p", "normal"): Read(0xe7, 1),
+            ("p", "margin_blown"): Read(0x00, 1),
+            ("p", "margin_intact"): Read(0xff, 1),
+            ("q", "reserved"): Read(0xd8, 0),
+            ("q", "margin_blown"): Read(0x50, 0),
+            ("q", "margin_intact"): Read(0xfa, 0),
+            ("q2", "reserved"): Read(0xe4, 0)}
 
 
 # REPORT
@@ -254,7 +259,7 @@ def report(plan):
     reads = plan.reads
     rows = table(reads)
     lines = ["P = " + " ".join(map(str, plan.p)) + "  (f0 to f15, ohm)",
-             "Q = " + " ".join(map(str, plan.q)), "",
+             "Q = " + " ".join(map(str, plan.q)), "Q2 = " + " ".join(map(str, plan.q2)), "",
              f"{'read':<17} {'mode':<5} {'word':<5} split"]
     for name, pattern, mode in reads:
         expected = vote(pattern, mode)
@@ -285,11 +290,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--p", help="pattern P, 16 values in ohms (default: the chosen P)")
     parser.add_argument("--q", help="pattern Q, 16 values in ohms (default: the chosen Q)")
+    parser.add_argument("--q2", help="pattern Q2, 16 values in ohms (default: the chosen Q2)")
     args = parser.parse_args(argv)
     try:
-        plan = Plan(PLAN.p if args.p is None else parsed(args.p), PLAN.q if args.q is None else parsed(args.q))
-        if vote(plan.q, "reserved").split:
-            raise PatternError("a pair of Q splits in 11")
+        plan = Plan(*(getattr(PLAN, name) if getattr(args, name) is None else parsed(getattr(args, name))
+                      for name in Plan._fields))
+        for name in ("q", "q2"):
+            if any(vote(getattr(plan, name), mode).split for mode in MODES):
+                raise PatternError(f"a pair of {name.upper()} splits")
         lines, every = report(plan)
     except PatternError as error:
         print(f"pairs_patterns: {error}", file=sys.stderr)

@@ -14,12 +14,6 @@ vmarginblown blown_drive 0 0
 rmarginblown blown_drive smb 1k
 vmarginintact intact_drive 0 0
 rmarginintact intact_drive smi 1k
-rs0 s0 0 1k
-rs3 s3 0 1k
-rs4 s4 0 1k
-rs5 s5 0 1k
-rs6 s6 0 1k
-rs7 s7 0 1k
 
 * SELECTS
 * Sequence: fuse 1 is selected in the operating point, as the sequencer holds s0 through the wake,
@@ -38,9 +32,7 @@ rstrobe strobe_source strobe_in 1k
 xstrobe strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_4
 cstrobe strobe 0 30f $ estimated wire load
 
-* READ PATH AND THE CHIP'S WIRING TO IT
-xread vdd 0 iref bl f0 f1 f2 f3 f4 f5 f6 f7 s0 s1 s2 s3 s4 s5 s6 s7 en sn smb smi strobe q qb fs_readpath
-.include integrator_wiring.inc
+* STEPPED FUSES
 rfuse1 bl f1 4k
 rfuse2 bl f2 1k
 

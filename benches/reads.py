@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-circuit reads through the sequencer in d_cosim, for the top and tread benches."""
+"""Whole-circuit reads through the sequencer in d_cosim, for the top and tread benches of both builds."""
 
 import argparse
 import math
@@ -12,6 +12,22 @@ from pathlib import Path
 from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import pairs_patterns  # noqa: E402
+
+
+# BUILDS
+class Build(NamedTuple):
+    fuses: int
+    pairs: int
+    reads: str  # fuses, read path, wiring and sequencer of the whole-circuit deck
+    readpath: str  # the read path's netlist, for the static trips
+    bench: str  # its idle selects and resting fuses
+    compiled: str
+
+
+EIGHT = Build(8, 0, "reads8.inc", "../cells/fs_readpath.spice", "readpath8.inc", "build/rtl/fs_seq.vvp")
+SIXTEEN = Build(16, 1, "reads16.inc", "../cells/fs_readpath16.spice", "readpath16.inc", "build/rtl/fs_seq_pairs.vvp")
 
 # PATTERNS AND MODES
 PATTERN_A = (150, 4000, 1500, 700, 1500, 150, 700, 4000)
@@ -20,13 +36,14 @@ MODE_PINS = {"normal": (0, 0), "margin_blown": (0, 1), "margin_intact": (1, 0), 
 NOMINAL_TRIP = {"normal": 1000, "margin_blown": 2000, "margin_intact": 500, "reserved": 1000}
 EXPECTED = {("a", "normal"): 0x96, ("a", "margin_blown"): 0x82, ("a", "margin_intact"): 0xDE,
             ("b", "reserved"): 0x8D}
-PATTERNS = {"a": PATTERN_A, "b": PATTERN_B}
+PATTERNS = {"a": PATTERN_A, "b": PATTERN_B, "p": pairs_patterns.P_PATTERN, "q": pairs_patterns.Q_PATTERN,
+            "q2": pairs_patterns.Q2_PATTERN}
 
 # SEQUENCER TIMING, IN CLOCK EDGES FROM THE FIRST
-# re rises at edge 3.5 and en at edge 6. With a wake of W cycles, bit i's slot opens at edge
-# 6 + W + 2i, its strobe rises one edge later and shadow takes q at the next; done rises at edge
-# 22 + W. re falls 2.5 cycles after done and is low at four rising edges, so a read takes W + 25
-# cycles from release to release.
+# re rises at edge 3.5 and en at edge 6. With a wake of W cycles and N fuses, fuse i's slot opens at
+# edge 6 + W + 2i, its strobe rises one edge later and shadow takes q at the next; done rises at edge
+# 6 + W + 2N. re falls 2.5 cycles after done and is low at four rising edges, so a read takes
+# W + 2N + 9 cycles from release to release.
 WAKE = 16  # the sequencer's default, 640 ns at 25 MHz
 WAKE_TIME = 600e-9  # least bias settling before fuse 0 is strobed
 RELEASE = 3.5
@@ -40,8 +57,8 @@ class Timing(NamedTuple):
     idd_window: tuple
 
 
-def timing(wake=WAKE):
-    return Timing(wake, wake + 25, wake + 6, wake + 23.5, (7, wake + 21))
+def timing(wake=WAKE, fuses=8):
+    return Timing(wake, wake + 2 * fuses + 9, wake + 6, wake + 2 * fuses + 7.5, (7, wake + 2 * fuses + 5))
 
 
 def wake_for(tclk):
@@ -52,6 +69,11 @@ def wake_for(tclk):
 TRAMP = 1.0e-6
 TSTART = 1.5e-6
 TEDGE = 1.0e-9
+
+# The transient's step ceiling. ngspice would take the 0.1 ns print step as its ceiling, and spend
+# most of a run on the supply ramp and the wake, where nothing moves; the truncation error still sets
+# the step on every edge.
+STEP_CEILING = 1.0e-9
 
 
 class ReadFailed(Exception):
@@ -67,6 +89,16 @@ def word_above(pattern, trip):
     return sum(1 << bit for bit, ohms in enumerate(pattern) if ohms > trip)
 
 
+def expected_read(pattern, mode, trip=None):
+    """(word, split) that a pattern reads in a mode; split is None in the eight-fuse build."""
+    trip = NOMINAL_TRIP[mode] if trip is None else trip
+    if len(pattern) == 8:
+        return word_above(pattern, trip), None
+    if len(pattern) != 16:
+        raise ReadFailed(f"a pattern of {len(pattern)} fuses belongs to no build")
+    return tuple(pairs_patterns.vote_bits([ohms > trip for ohms in pattern], mode))
+
+
 def word_from_levels(levels, half):
     """Shadow levels, fuse 0 first, as a word with fuse 0 in bit 0."""
     if len(levels) != 8:
@@ -80,9 +112,11 @@ def bit_errors(word, expected, done):
 
 
 # DECK
-def deck_text(header, netlist, reads, pattern, tclk, name, wake=WAKE):
+def deck_text(header, netlist, reads, pattern, tclk, name, wake=WAKE, build=EIGHT):
     """The deck of one power-up: reads is a list of mode names, read in order."""
-    steps = timing(wake)
+    if len(pattern) != build.fuses:
+        raise ReadFailed(f"a pattern of {len(pattern)} fuses for the {build.fuses}-fuse build")
+    steps = timing(wake, build.fuses)
     modes = list(reads) + [reads[-1]] * (3 - len(reads))
     params = {"tclk": tclk, "tstart": TSTART, "tramp": TRAMP, "tedge": TEDGE, "read_cycles": steps.read_cycles}
     params |= {f"fuse{bit}": ohms for bit, ohms in enumerate(pattern)}
@@ -93,15 +127,21 @@ def deck_text(header, netlist, reads, pattern, tclk, name, wake=WAKE):
     def edge(count):
         return TSTART + count * tclk
 
+    given = defined(Path(netlist).read_text())
     lines = [f"fusesense {name}", f'.include "{header}"', f'.include "{netlist}"',
              ".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()),
-             inlined(ROOT / "benches/reads.inc", defined(Path(netlist).read_text())), f".tran 0.1n {stop:.6g}"]
+             inlined(ROOT / "benches/reads.inc", given), inlined(ROOT / "benches" / build.reads, given),
+             f".tran 0.1n {stop:.6g} 0 {STEP_CEILING:.6g}"]
     for read in range(len(reads)):
         base = read * steps.read_cycles
-        lines.append(f".meas tran level{read} find v(vdd) at={edge(base + steps.sample):.6g}")
-        lines.append(f".meas tran done{read} find v(done) at={edge(base + steps.sample):.6g}")
-        for bit in range(8):
-            lines.append(f".meas tran shadow{read}_{bit} find v(shadow{bit}) at={edge(base + steps.sample):.6g}")
+        sample = edge(base + steps.sample)
+        lines.append(f".meas tran level{read} find v(vdd) at={sample:.6g}")
+        lines.append(f".meas tran done{read} find v(done) at={sample:.6g}")
+        if build.pairs:
+            lines.append(f".meas tran split{read} find v(split) at={sample:.6g}")
+        for bit in range(build.fuses):
+            if bit < 8:
+                lines.append(f".meas tran shadow{read}_{bit} find v(shadow{bit}) at={sample:.6g}")
             if bit:
                 lines.append(f".meas tran select{read}_{bit} when v(s{bit})={{vdd/2}} rise={read + 1}")
             lines.append(f".meas tran q{read}_{bit} when v(q)={{vdd/2}} cross=1 td={edge(base + steps.slot + 2 * bit):.6g}")
@@ -116,12 +156,15 @@ def defined(text):
     return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
 
 
-def inlined(path, given=frozenset()):
+COMPILED_RTL = re.compile(r"\$ROOT/build/rtl/fs_seq\w*\.vvp")
+
+
+def inlined(path, given=frozenset(), text=None):
     """A project file with its own includes written out. An included file whose subcircuits are all
     given already is left out, since ngspice would keep the first definition and only warn. The compiled
     RTL is named as linked here."""
     lines = []
-    for line in path.read_text().splitlines():
+    for line in (path.read_text() if text is None else text).splitlines():
         match = re.match(r"""\s*\.include\s+["']?([^"'\s]+)""", line, re.I)
         if match:
             included = (path.parent / match[1]).resolve()
@@ -129,13 +172,13 @@ def inlined(path, given=frozenset()):
             if not own or not own <= given:
                 lines.append(inlined(included, given))
         else:
-            lines.append(line.replace("$ROOT/build/rtl/fs_seq.vvp", "./fs_seq.vvp"))
+            lines.append(COMPILED_RTL.sub("./fs_seq.vvp", line))
     return "\n".join(lines)
 
 
 def link_sequencer(folder, compiled=None):
     """d_cosim takes the compiled RTL by a lower-case path, so it is linked into the run folder."""
-    compiled = compiled or ROOT / "build/rtl/fs_seq.vvp"
+    compiled = compiled or ROOT / EIGHT.compiled
     if not compiled.is_file():
         raise ReadFailed(f"{compiled} is missing: run make rtl")
     place = folder / "fs_seq.vvp"
@@ -143,33 +186,37 @@ def link_sequencer(folder, compiled=None):
     place.symlink_to(compiled)
 
 
-COMPILED_WAKE = re.compile(r'^\S+ \.param/l "WAKE" .*\+C4<([01]+)>;', re.M)
-
-
-def compiled_wake(path):
-    """The wake that a compiled sequencer holds, or None."""
+def compiled_parameter(path, name):
+    """The value of a parameter that a compiled sequencer holds, or None."""
     try:
-        match = COMPILED_WAKE.search(Path(path).read_text(errors="replace"))
+        text = Path(path).read_text(errors="replace")
     except OSError:
         return None
+    match = re.search(rf'^\S+ \.param/l "{name}" .*\+C4<([01]+)>;', text, re.M)
     return int(match[1], 2) if match else None
 
 
-def compile_sequencer(folder, wake):
-    """The sequencer compiled with its own wake, in folder."""
+def compiled_wake(path):
+    return compiled_parameter(path, "WAKE")
+
+
+def compile_sequencer(folder, wake, build=EIGHT):
+    """The sequencer of a build compiled with its own wake, in folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    compiled = folder / f"fs_seq_wake{wake}.vvp"
+    compiled = folder / f"fs_seq_pairs{build.pairs}_wake{wake}.vvp"
     compiled.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", f"-Pfs_seq.WAKE={wake}", "-o", str(compiled), str(ROOT / "rtl/fs_seq.sv")]
+    command = ["iverilog", "-g2012", f"-Pfs_seq.WAKE={wake}", f"-Pfs_seq.PAIRS={build.pairs}", "-o", str(compiled),
+               str(ROOT / "rtl/fs_seq.sv")]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
         raise ReadFailed(f"iverilog did not start: {error}") from None
 
-    # iverilog exits 0 when -P names no parameter or gives a bad value, so the wake is read back.
-    if done.returncode or compiled_wake(compiled) != wake:
+    # iverilog exits 0 when -P names no parameter or gives a bad value, so both are read back.
+    if done.returncode or compiled_wake(compiled) != wake or compiled_parameter(compiled, "PAIRS") != build.pairs:
         said = " ".join((done.stdout + done.stderr).split())[:200]
-        raise ReadFailed(f"the sequencer with a wake of {wake} cycles did not compile: {said or 'no WAKE in the output'}")
+        raise ReadFailed(f"the sequencer with a wake of {wake} cycles and PAIRS = {build.pairs} did not compile: "
+                         f"{said or 'a parameter is missing from the output'}")
     return compiled
 
 
@@ -196,38 +243,51 @@ def read_log(text):
 
 
 def expected_words(pattern_name, reads):
-    """Expected words of a named pattern, checked against the nominal trips."""
-    words = []
+    """Expected (word, split) of a named pattern in each read, the eight-fuse words checked against
+    the nominal trips."""
+    expected = []
     for mode in reads:
-        expected = EXPECTED[(pattern_name, mode)]
-        if expected != expected_word(PATTERNS[pattern_name], mode):
+        found = expected_read(PATTERNS[pattern_name], mode)
+        written = EXPECTED.get((pattern_name, mode)), pairs_patterns.EXPECTED.get((pattern_name, mode))
+        if written[0] is not None and written[0] != found[0] or written[1] is not None and tuple(written[1]) != found:
             raise ReadFailed(f"expected word of pattern {pattern_name} in {mode} disagrees with the trips")
-        words.append(expected)
-    return words
+        expected.append(found)
+    return expected
 
 
-def outcome(values, expected, tclk, wake=WAKE):
-    """Words, bit errors and select-to-q times of one power-up, one expected word a read."""
-    result = {"words": [], "errors": 0, "read_ns": [], "idd_ua": None}
+def outcome(values, expected, tclk, wake=WAKE, fuses=8):
+    """Words, split flags, bit and split errors and select-to-q times of one power-up, one expected
+    (word, split) a read; split None where the build has none."""
+    result = {"words": [], "splits": [], "errors": 0, "split_errors": 0, "read_ns": [], "idd_ua": None}
     if "idd_read" in values:
         result["idd_ua"] = -values["idd_read"] * 1e6
-    for read, wanted_word in enumerate(expected):
+    for read, (wanted_word, wanted_split) in enumerate(expected):
         wanted = [f"level{read}", f"done{read}"] + [f"shadow{read}_{bit}" for bit in range(8)]
+        wanted += [f"split{read}"] if wanted_split is not None else []
         if missing := [name for name in wanted if name not in values]:
             raise ReadFailed(f"measures missing from the log: {', '.join(missing)}")
         half = values[f"level{read}"] / 2
+        done = values[f"done{read}"] > half
         word = word_from_levels([values[f"shadow{read}_{bit}"] for bit in range(8)], half)
         result["words"].append(word)
-        result["errors"] += bit_errors(word, wanted_word, values[f"done{read}"] > half)
-        result["read_ns"] += select_to_q(values, read, tclk, wake)
+        result["errors"] += bit_errors(word, wanted_word, done)
+        if wanted_split is not None:
+            split = int(values[f"split{read}"] > half)
+            result["splits"].append(split)
+            result["split_errors"] += int(not done or split != wanted_split)
+        result["read_ns"] += select_to_q(values, read, tclk, wake, fuses)
     return result
 
 
-def select_to_q(values, read, tclk, wake=WAKE):
-    """Select to q of every bit whose q moved inside its own slot. Bit 0 counts from its slot's edge."""
-    steps = timing(wake)
+def wrong(result):
+    return result["errors"] + result["split_errors"]
+
+
+def select_to_q(values, read, tclk, wake=WAKE, fuses=8):
+    """Select to q of every fuse whose q moved inside its own slot. Fuse 0 counts from its slot's edge."""
+    steps = timing(wake, fuses)
     times = []
-    for bit in range(8):
+    for bit in range(fuses):
         slot = TSTART + (read * steps.read_cycles + steps.slot + 2 * bit) * tclk
         start = values.get(f"select{read}_{bit}", slot) if bit else slot
         moved = values.get(f"q{read}_{bit}")
@@ -249,22 +309,24 @@ def run_deck(folder, name, text):
     return log.read_text(errors="replace")
 
 
-def simulate(folder, name, reads, pattern, expected, tclk, wake=WAKE, compiled=None):
+def simulate(folder, name, reads, pattern, expected, tclk, wake=WAKE, compiled=None, build=EIGHT):
     folder.mkdir(parents=True, exist_ok=True)
-    link_sequencer(folder, compiled)
-    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads, pattern, tclk, name, wake)
+    link_sequencer(folder, compiled or ROOT / build.compiled)
+    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads, pattern, tclk, name, wake, build)
     values, _ = read_log(run_deck(folder, name, text))
-    return outcome(values, expected, tclk, wake)
+    return outcome(values, expected, tclk, wake, build.fuses)
 
 
 # STATIC TRIPS
 STATIC_FIGURES = {"normal": "static_normal_ohm", "margin_blown": "static_mb_ohm", "margin_intact": "static_mi_ohm"}
 
 
-def static_deck_text(header, netlist):
+def static_deck_text(header, netlist, build=EIGHT):
     """One strobe a fuse value, select settled in the operating point, as in the seqtrip bench."""
+    benches = ROOT / "benches"
+    includes = "\n".join(f".include {name}" for name in (build.readpath, "readpath_bench.inc", build.bench, "trips.inc"))
     return "\n".join(["fusesense static trips", f'.include "{header}"', f'.include "{netlist}"',
-                      inlined(ROOT / "benches/trips.inc", defined(Path(netlist).read_text())), ".end"]) + "\n"
+                      inlined(benches / "trips.inc", defined(Path(netlist).read_text()), includes), ".end"]) + "\n"
 
 
 def trips_from(values):
@@ -278,8 +340,8 @@ def trips_from(values):
     return trips
 
 
-def static_trips(folder):
-    text = static_deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+def static_trips(folder, build=EIGHT):
+    text = static_deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], build)
     values, _ = read_log(run_deck(folder, "static", text))
     return trips_from(values)
 
@@ -287,7 +349,8 @@ def static_trips(folder):
 # NEAR-TRIP PATTERNS
 # Fuse 0's select is high through the wake, so f1 follows a bitline and tap settled at f0's value.
 # Each mode gets two power-ups, one with each far fuse at f0, and every near-trip fuse follows the
-# largest opposite step of its mode.
+# largest opposite step of its mode. In the sixteen-fuse build both fuses of a pair are alike, so a
+# single wrong fuse shows as split and two as a wrong bit, whatever the vote.
 NEAR_BELOW, NEAR_ABOVE = 0.97, 1.03
 FAR_FUSES = (150, 4000)
 
@@ -296,28 +359,29 @@ class NearTripRead(NamedTuple):
     mode: str
     power_up: str
     pattern: tuple
-    expected: int
+    expected: tuple  # (word, split)
 
     @property
     def name(self):
         return f"{self.mode}_{self.power_up}"
 
 
-def near_trip_patterns(trip):
+def near_trip_patterns(trip, fuses=8):
     """The two power-ups of one mode, by the fuse at f0."""
     below, above = round(NEAR_BELOW * trip, 1), round(NEAR_ABOVE * trip, 1)
     for ohms in FAR_FUSES:
         if abs(ohms / trip - 1) <= NEAR_ABOVE - 1:
             raise ReadFailed(f"a {ohms} ohm fuse is within 3 % of the {trip:.4g} ohm trip")
-    return {"f0_4k": (4000, below, 150, above) * 2, "f0_150": (150, above, 4000, below) * 2}
+    repeats = fuses // 4
+    return {"f0_4k": (4000, below, 150, above) * repeats, "f0_150": (150, above, 4000, below) * repeats}
 
 
-def near_trip_reads(trips):
+def near_trip_reads(trips, build=EIGHT):
     """Every power-up of every mode, each read once in its own mode."""
     runs = []
     for mode, trip in trips.items():
-        for power_up, pattern in near_trip_patterns(trip).items():
-            runs.append(NearTripRead(mode, power_up, pattern, word_above(pattern, trip)))
+        for power_up, pattern in near_trip_patterns(trip, build.fuses).items():
+            runs.append(NearTripRead(mode, power_up, pattern, expected_read(pattern, mode, trip)))
     return runs
 
 
@@ -328,7 +392,7 @@ def read_period(runs, read_one, jobs):
     waiting, running, finished, errors = list(enumerate(runs)), {}, [], []
     with ThreadPoolExecutor(jobs) as pool:
         while waiting or running:
-            stopped = errors or any(result["errors"] for _, result in finished)
+            stopped = errors or any(wrong(result) for _, result in finished)
             while waiting and not stopped and len(running) < jobs:
                 index, run = waiting.pop(0)
                 running[pool.submit(read_one, run)] = (index, run)
@@ -347,56 +411,66 @@ def read_period(runs, read_one, jobs):
 
 
 def failure_line(tclk, wake, run, result):
-    return (f"period {tclk * 1e9:.4g} ns, wake {wake} cycles: {run.mode} power-up {run.power_up} "
-            f"read {result['words'][0]:#04x} for {run.expected:#04x}, {result['errors']} of 8 bits wrong")
+    word, split = run.expected
+    line = (f"period {tclk * 1e9:.4g} ns, wake {wake} cycles: {run.mode} power-up {run.power_up} "
+            f"read {result['words'][0]:#04x} for {word:#04x}, {result['errors']} of 8 bits wrong")
+    if split is not None:
+        line += f", split {result['splits'][0]} for {split}"
+    return line
 
 
 # BENCHES
-TOP_RUNS = (("a", ("normal", "margin_blown", "margin_intact")), ("b", ("reserved",)))
+TOP_RUNS = {EIGHT: (("a", ("normal", "margin_blown", "margin_intact")), ("b", ("reserved",))),
+            SIXTEEN: pairs_patterns.POWER_UPS}
 TREAD_FLOOR = 4e-9
 TREAD_CEILING = 60e-9
 TREAD_STEPS = 7
 TREAD_JOBS = 3  # ngspice runs side by side, one thread each
 
 
-def top(folder):
-    """Pattern A in three modes, then a new power-up with pattern B in mode 11."""
-    errors, lines, idd = 0, [], None
-    for pattern_name, reads in TOP_RUNS:
+def top(folder, build=EIGHT):
+    """Each power-up of the build's patterns, its reads in order."""
+    errors, split_errors, lines, idd = 0, 0, [], None
+    for pattern_name, reads in TOP_RUNS[build]:
         result = simulate(folder / f"pattern_{pattern_name}", f"pattern_{pattern_name}", reads,
-                          PATTERNS[pattern_name], expected_words(pattern_name, reads), 40e-9)
+                          PATTERNS[pattern_name], expected_words(pattern_name, reads), 40e-9, build=build)
         errors += result["errors"]
+        split_errors += result["split_errors"]
         lines += [f"word_{pattern_name}_{mode} = {word}" for mode, word in zip(reads, result["words"])]
+        lines += [f"split_{pattern_name}_{mode} = {split}" for mode, split in zip(reads, result["splits"])]
         idd = idd if idd is not None else result["idd_ua"]
     if idd is None:
         raise ReadFailed("the supply current was not measured")
-    return lines + [f"bit_errors = {errors}", f"idd_read_ua = {idd:.4g}"]
+    lines.append(f"bit_errors = {errors}")
+    if build.pairs:
+        lines.append(f"split_errors = {split_errors}")
+    return lines + [f"idd_read_ua = {idd:.4g}"]
 
 
-def tread(folder, low=TREAD_FLOOR, high=TREAD_CEILING, steps=TREAD_STEPS, jobs=TREAD_JOBS):
+def tread(folder, low=TREAD_FLOOR, high=TREAD_CEILING, steps=TREAD_STEPS, jobs=TREAD_JOBS, build=EIGHT):
     """Shortest clock period at which fuses 3 % from each mode's static trip read right."""
-    trips = static_trips(folder / "static")
-    order = near_trip_reads(trips)
+    trips = static_trips(folder / "static", build)
+    order = near_trip_reads(trips, build)
     sequencers = {}
 
     # A period stops at its first wrong read, so the power-up that failed last is read first.
     def reads_right(tclk, label):
         wake = wake_for(tclk)
         if wake not in sequencers:
-            sequencers[wake] = compile_sequencer(folder, wake)
+            sequencers[wake] = compile_sequencer(folder, wake, build)
 
         def read_one(run):
             return simulate(folder / label / run.name, run.name, (run.mode,), run.pattern, [run.expected],
-                            tclk, wake, sequencers[wake])
+                            tclk, wake, sequencers[wake], build)
 
         outcomes = []
         for run, result in read_period(order, read_one, jobs):
             outcomes.append(result)
-            if result["errors"]:
+            if wrong(result):
                 order.remove(run)
                 order.insert(0, run)
                 print(failure_line(tclk, wake, run, result), flush=True)
-        right = not any(result["errors"] for result in outcomes)
+        right = not any(wrong(result) for result in outcomes)
         if right:
             print(f"period {tclk * 1e9:.4g} ns, wake {wake} cycles: every read right", flush=True)
         return right, outcomes
@@ -431,10 +505,12 @@ def bisect_period(reads_right, low, high, steps):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=("top", "tread"))
+    parser.add_argument("--pairs", action="store_true", help="the sixteen-fuse build")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/reads"))
+    build = SIXTEEN if args.pairs else EIGHT
     try:
-        lines = top(folder) if args.bench == "top" else tread(folder)
+        lines = top(folder, build) if args.bench == "top" else tread(folder, build=build)
     except (ReadFailed, KeyError) as error:
         print(f"reads: {args.bench} failed: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,5 @@
-* fusesense static trips of the whole read path, one strobe, for the tread bench
-
-.include ../cells/fs_readpath.spice
-.include readpath_bench.inc
+* fusesense static trips of the whole read path, one strobe, for the tread bench. The deck
+* includes the read path and its bench first.
 
 .control
 save v(q) v(supply)

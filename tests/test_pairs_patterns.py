@@ -1,4 +1,4 @@
-"""The vote over fuse pairs, and patterns P and Q with the select-line faults that their reads catch."""
+"""The vote over fuse pairs, and patterns P, Q and Q2 with the select-line faults that their reads catch."""
 
 import math
 import re
@@ -133,7 +133,23 @@ def test_garbled_pattern_on_the_command_line_fails(capsys):
 
 def test_q_with_a_split_pair_is_refused(capsys):
     assert pairs.main(["--q", " ".join(map(str, pairs.P_PATTERN))]) == 2
-    assert "splits in 11" in capsys.readouterr().err
+    assert "a pair of Q splits" in capsys.readouterr().err
+    assert pairs.main(["--q2", " ".join(map(str, pairs.P_PATTERN))]) == 2
+    assert "a pair of Q2 splits" in capsys.readouterr().err
+
+
+def test_vote_of_fuse_reads_matches_the_vote_of_ohms():
+    for _, pattern, mode in pairs.PLAN.reads:
+        bits = [int(ohms > pairs.NOMINAL_TRIP[mode]) for ohms in pattern]
+        assert pairs.vote_bits(bits, mode) == pairs.vote(pattern, mode)
+    first_only = [1] + [0] * 15
+    assert pairs.vote_bits(first_only, "margin_blown") == (0x00, 1)
+    assert pairs.vote_bits(first_only[::-1], "normal") == (0x80, 1)
+    for garbled in ([1] * 15, [1] * 17):
+        with pytest.raises(pairs.PatternError):
+            pairs.vote_bits(garbled, "normal")
+    with pytest.raises(pairs.PatternError):
+        pairs.vote_bits([0] * 16, "margin")
 
 
 # FAULTS
@@ -151,7 +167,7 @@ def test_swap_exchanges_the_two_fuses_read():
 def test_swap_between_two_like_pairs_is_missed():
     p = with_pairs(pairs.P_KINDS, bit1=pairs.P_KINDS[0])
     q = pairs.pattern_of(like(150)[:2] + like(4000)[2:])
-    rows = pairs.table(pairs.Plan(p, q).reads)
+    rows = pairs.table(pairs.Plan(p, q, q).reads)
     assert pairs.Fault("swap", (0, 1)) in pairs.missed(rows)
     assert pairs.Fault("swap", (8, 9)) in pairs.missed(rows)
 
@@ -162,22 +178,22 @@ def test_pattern_that_misses_a_swap_is_reported_and_fails(capsys):
     assert pairs.main(["--p", " ".join(map(str, p)), "--q", " ".join(map(str, q))]) == 1
     printed = capsys.readouterr().out.splitlines()
     row = next(line for line in printed if line.startswith("s0 s1 "))
-    assert row.split()[2:] == [".", ".", ".", ".", "missed"]
+    assert row.split()[2:] == ["."] * 7 + ["missed"]
     assert any(line.startswith("swaps missed = ") and "s0 s1," in line for line in printed)
 
 
 def test_ties_missed_when_no_read_has_split_low_or_high():
     agreeing = pairs.pattern_of(like(150)[:4] + like(4000)[4:])
-    rows = pairs.table(pairs.Plan(agreeing, agreeing).reads)
+    rows = pairs.table(pairs.Plan(agreeing, agreeing, agreeing).reads)
     assert [fault.name for fault in pairs.missed(rows) if fault.kind == "tie"] == ["split tied low"]
     splitting = pairs.pattern_of(pairs.P_KINDS)
-    rows = pairs.table(pairs.Plan(splitting, splitting).reads, list(pairs.TIES))
+    rows = pairs.table(pairs.Plan(splitting, splitting, splitting).reads, list(pairs.TIES))
     assert [fault.name for fault in pairs.missed(rows)] == ["split tied high"]
 
 
 def test_decodes_of_11_need_weak_fuses_in_q():
     q = pairs.pattern_of(like(150)[:4] + like(4000)[4:])
-    rows = pairs.table(pairs.Plan(pairs.P_PATTERN, q).reads)
+    rows = pairs.table(pairs.Plan(pairs.P_PATTERN, q, q).reads)
     assert sorted(fault.name for fault in pairs.missed(rows) if fault.kind == "decode") == [
         "11 as margin_blown", "11 as margin_intact"]
 
@@ -198,35 +214,38 @@ def test_search_picks_the_written_patterns():
     assert pairs.search() == pairs.PLAN
 
 
-def test_p_holds_every_kind_in_both_orders_and_q_like_pairs():
-    p, q = pairs.PLAN
+def test_p_holds_every_kind_in_both_orders_and_q_and_q2_like_pairs():
+    p, q, q2 = pairs.PLAN
     assert sorted(zip(p[:8], p[8:])) == sorted(pairs.P_KINDS)
-    assert all(first == second for first, second in zip(q[:8], q[8:]))
-    assert {700, 1500} <= set(q)
+    for agreeing in (q, q2):
+        assert all(first == second for first, second in zip(agreeing[:8], agreeing[8:]))
+    assert set(q) == {150, 700, 1500, 4000}
 
 
 def test_expected_reads_follow_the_vote():
-    plan = {"p": pairs.P_PATTERN, "q": pairs.Q_PATTERN}
+    plan = {"p": pairs.P_PATTERN, "q": pairs.Q_PATTERN, "q2": pairs.Q2_PATTERN}
+    assert list(pairs.EXPECTED) == [(name, mode) for name, modes in pairs.POWER_UPS for mode in modes]
     for (name, mode), expected in pairs.EXPECTED.items():
         assert pairs.vote(plan[name], mode) == expected
-    assert pairs.EXPECTED[("q", "reserved")].split == 0
-    assert all(pairs.EXPECTED[("p", mode)].split == 1 for mode in MODES[:3])
+        assert expected.split == (name == "p")
+    assert ("q", "reserved") in pairs.EXPECTED and ("q2", "reserved") in pairs.EXPECTED
 
 
-@pytest.mark.xfail(strict=True, reason="four reads can't tell apart the six pairs of P that hold a 4 kOhm fuse: "
-                   "16 of 112 swaps change no read")
-def test_every_swap_and_tie_of_p_and_q_changes_a_read(chosen_rows):
+def test_every_swap_tie_and_decode_changes_a_read(chosen_rows):
+    assert len(chosen_rows) == 112 + 2 + 8
     assert pairs.missed(chosen_rows) == []
 
 
-def test_every_tie_and_decode_of_p_and_q_changes_a_read(chosen_rows):
-    assert [fault for fault in pairs.missed(chosen_rows) if fault.kind != "swap"] == []
+def test_every_trim_bit_has_its_own_history_over_the_reads():
+    histories = {tuple(pairs.vote(pattern, mode).word >> bit & 1 for _, pattern, mode in pairs.PLAN.reads)
+                 for bit in range(8)}
+    assert len(histories) == 8
 
 
-def test_another_arrangement_of_p_reaches_the_same_least_miss_count():
+def test_p_and_one_read_of_q_in_11_leave_sixteen_swaps_whatever_q_is():
     p = pairs.pattern_of([(second, first) for first, second in reversed(pairs.P_KINDS)])
     swaps = pairs.cross_pair_swaps()
-    p_rows = pairs.table(pairs.Plan(p, p).reads[:3], swaps)
+    p_rows = pairs.table(pairs.Plan(p, p, p).reads[:3], swaps)
 
     def swaps_missed(word):
         q = pairs.pattern_of([(4000, 4000) if word >> bit & 1 else (150, 150) for bit in range(8)])
@@ -236,14 +255,15 @@ def test_another_arrangement_of_p_reaches_the_same_least_miss_count():
     assert min(swaps_missed(word) for word in range(256)) == 16
 
 
-def test_command_line_prints_the_reads_and_fails_on_a_miss(capsys):
-    assert pairs.main([]) == 1
+def test_command_line_prints_the_reads_and_passes(capsys):
+    assert pairs.main([]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert printed[0].startswith("P = 4000 1500 150 150 700")
-    assert any(line.split()[:4] == ["Q", "reserved", "11", "0x2d"] for line in printed)
+    assert any(line.split()[:4] == ["Q", "reserved", "11", "0xd8"] for line in printed)
+    assert any(line.split()[:4] == ["Q2", "reserved", "11", "0xe4"] for line in printed)
     assert sum(1 for line in printed if re.match(r"s\d+ s\d+ ", line)) == 112
+    assert "swaps missed = 0 of 112" in printed
     assert "ties missed = 0 of 2" in printed and "decodes missed = 0 of 8" in printed
-    assert any(line.startswith("swaps missed = 16 of 112: ") for line in printed)
 
 
 def test_reads_imports_alongside():

@@ -43,8 +43,9 @@ def test_expected_words_follow_the_trips():
 
 
 def test_expected_words_of_a_named_pattern():
-    assert reads.expected_words("a", ("normal", "margin_blown", "margin_intact")) == [0x96, 0x82, 0xDE]
-    assert reads.expected_words("b", ("reserved",)) == [0x8D]
+    assert reads.expected_words("a", ("normal", "margin_blown", "margin_intact")) == [(0x96, None), (0x82, None),
+                                                                                       (0xDE, None)]
+    assert reads.expected_words("b", ("reserved",)) == [(0x8D, None)]
 
 
 def test_expected_word_that_disagrees_with_the_trips_fails(monkeypatch):
@@ -76,12 +77,12 @@ def test_bit_errors_count_differences_and_a_missing_done():
 
 def test_outcome_of_a_right_and_a_wrong_read():
     values, _ = reads.read_log(log_of([0x96, 0x82, 0xDE]))
-    result = reads.outcome(values, [0x96, 0x82, 0xDE], TCLK)
+    result = reads.outcome(values, [(0x96, None), (0x82, None), (0xDE, None)], TCLK)
     assert result["words"] == [0x96, 0x82, 0xDE] and result["errors"] == 0
     assert result["idd_ua"] == pytest.approx(368.152)
     values, _ = reads.read_log(log_of([0x96, 0x96, 0xDE]))
-    result = reads.outcome(values, [0x96, 0x82, 0xDE], TCLK)
-    assert result["errors"] == 2
+    result = reads.outcome(values, [(0x96, None), (0x82, None), (0xDE, None)], TCLK)
+    assert result["errors"] == 2 and result["split_errors"] == 0
 
 
 def test_mode_ten_read_as_normal_is_caught():
@@ -92,7 +93,7 @@ def test_mode_ten_read_as_normal_is_caught():
 
 def test_read_without_done_counts_eight():
     values, _ = reads.read_log(log_of([0x8D], done=False))
-    assert reads.outcome(values, [0x8D], TCLK)["errors"] == 8
+    assert reads.outcome(values, [(0x8D, None)], TCLK)["errors"] == 8
 
 
 # SELECT TO Q
@@ -120,7 +121,7 @@ def test_q_moving_after_its_slot_is_not_a_read_time():
 def test_garbled_log_fails():
     with pytest.raises(reads.ReadFailed):
         values, _ = reads.read_log((CASES / "garbled.log").read_text())
-        reads.outcome(values, [0x96], TCLK)
+        reads.outcome(values, [(0x96, None)], TCLK)
 
 
 def test_aborted_run_fails():
@@ -159,9 +160,9 @@ def test_near_trip_patterns_of_a_known_trip():
 def test_near_trip_reads_give_every_mode_two_power_ups_and_their_words():
     runs = reads.near_trip_reads(TRIPS)
     assert [(run.mode, run.power_up, run.expected) for run in runs] == [
-        ("normal", "f0_4k", 0x99), ("normal", "f0_150", 0x66),
-        ("margin_blown", "f0_4k", 0x99), ("margin_blown", "f0_150", 0x66),
-        ("margin_intact", "f0_4k", 0x99), ("margin_intact", "f0_150", 0x66)]
+        ("normal", "f0_4k", (0x99, None)), ("normal", "f0_150", (0x66, None)),
+        ("margin_blown", "f0_4k", (0x99, None)), ("margin_blown", "f0_150", (0x66, None)),
+        ("margin_intact", "f0_4k", (0x99, None)), ("margin_intact", "f0_150", (0x66, None))]
     assert runs[2].pattern == (4000, 2143.8, 150, 2276.4, 4000, 2143.8, 150, 2276.4)
     assert runs[5].pattern == (150, 567.7, 4000, 534.6, 150, 567.7, 4000, 534.6)
     assert len({run.name for run in runs}) == 6
@@ -348,7 +349,7 @@ def timing_lines(text):
             inside = False
             if not re.match(r"(?i)^\.(param|tran|meas)\b", line):
                 continue
-        lines.append(line)
+        lines.append(" ".join(line.split()[:3]) if line.startswith(".tran") else line)
     scope = {"vdd": 1.8}
     for line in lines:
         if line.startswith(".param"):
@@ -391,7 +392,7 @@ def test_deck_timing_follows_the_wake(tmp_path):
     def measure(name):
         return numbers_of(next(line for line in lines if re.match(rf"\.meas tran {name} ", line)))[-1]
 
-    assert numbers_of(next(line for line in lines if line.startswith(".tran")))[-1] == pytest.approx(edge(59), rel=1e-5)
+    assert numbers_of(next(line for line in lines if line.startswith(".tran")))[1] == pytest.approx(edge(59), rel=1e-5)
     assert measure("q0_0") == pytest.approx(edge(41), rel=1e-5)
     assert measure("q0_7") == pytest.approx(edge(55), rel=1e-5)
     assert measure("shadow0_3") == pytest.approx(edge(58.5), rel=1e-5)
@@ -416,7 +417,7 @@ def test_simulate_runs_the_deck_and_reads_the_log_at_its_wake(tmp_path, monkeypa
     monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setattr(reads, "run_deck", run_deck)
-    result = reads.simulate(tmp_path / "run", "margin_blown_f0_4k", ("margin_blown",), (4000,) * 8, [0x99],
+    result = reads.simulate(tmp_path / "run", "margin_blown_f0_4k", ("margin_blown",), (4000,) * 8, [(0x99, None)],
                             TCLK, 35, compiled)
     assert result["errors"] == 0 and max(result["read_ns"]) == pytest.approx(14.5, abs=0.01)
     assert timing_lines(decks[0])[0]["read_cycles"] == 60
@@ -425,7 +426,8 @@ def test_simulate_runs_the_deck_and_reads_the_log_at_its_wake(tmp_path, monkeypa
 
 # ONE PERIOD, SIDE BY SIDE
 def fake_result(wrong=0):
-    return {"errors": wrong, "words": [0x99 ^ ((1 << wrong) - 1)], "read_ns": [19.0], "idd_ua": None}
+    return {"errors": wrong, "split_errors": 0, "words": [0x99 ^ ((1 << wrong) - 1)], "splits": [], "read_ns": [19.0],
+            "idd_ua": None}
 
 
 def test_one_at_a_time_stops_at_the_first_wrong_read():
@@ -478,7 +480,7 @@ def test_an_error_fails_the_period_after_the_running_reads_end():
 
 
 def test_failure_line_names_the_read():
-    run = reads.NearTripRead("margin_blown", "f0_4k", (4000,) * 8, 0x99)
+    run = reads.NearTripRead("margin_blown", "f0_4k", (4000,) * 8, (0x99, None))
     line = reads.failure_line(17.56e-9, 35, run, {"errors": 1, "words": [0x9B]})
     assert line == ("period 17.56 ns, wake 35 cycles: margin_blown power-up f0_4k read 0x9b for 0x99, "
                     "1 of 8 bits wrong")
@@ -493,21 +495,23 @@ LIMITS = {("normal", "f0_4k"): 14e-9, ("normal", "f0_150"): 11e-9, ("margin_blow
 def fake_tread(tmp_path, monkeypatch, jobs):
     calls, compiled = [], []
 
-    def simulate(folder, name, modes, pattern, expected, tclk, wake, sequencer):
+    def simulate(folder, name, modes, pattern, expected, tclk, wake, sequencer, build):
         mode, power_up = name.split("_f0_")[0], "f0_" + name.split("_f0_")[1]
         assert modes == (mode,) and wake == reads.wake_for(tclk) and sequencer == f"wake{wake}"
-        assert expected == [reads.word_above(pattern, {"normal": 1000, "margin_blown": 2000, "margin_intact": 500}[mode])]
+        assert build == reads.EIGHT
+        trip = {"normal": 1000, "margin_blown": 2000, "margin_intact": 500}[mode]
+        assert expected == [(reads.word_above(pattern, trip), None)]
         calls.append(((mode, power_up), tclk))
         right = tclk >= LIMITS[(mode, power_up)]
-        return {"errors": 0 if right else 1, "words": [expected[0] ^ (0 if right else 2)],
+        return {"errors": 0 if right else 1, "split_errors": 0, "words": [expected[0][0] ^ (0 if right else 2)],
                 "read_ns": [tclk * 1e9 + (2.0 if power_up == "f0_4k" else 1.0)], "idd_ua": None}
 
-    def compile_sequencer(folder, wake):
+    def compile_sequencer(folder, wake, build):
         compiled.append(wake)
         return f"wake{wake}"
 
-    monkeypatch.setattr(reads, "static_trips", lambda folder: {"normal": 1000, "margin_blown": 2000,
-                                                               "margin_intact": 500})
+    monkeypatch.setattr(reads, "static_trips", lambda folder, build: {"normal": 1000, "margin_blown": 2000,
+                                                                      "margin_intact": 500})
     monkeypatch.setattr(reads, "simulate", simulate)
     monkeypatch.setattr(reads, "compile_sequencer", compile_sequencer)
     figures = dict(line.split(" = ", 1) for line in reads.tread(tmp_path, jobs=jobs) if " = " in line)
@@ -552,12 +556,96 @@ def subcircuits_of(text):
 
 
 def test_deck_keeps_the_schematic_core_when_the_netlist_lacks_it():
-    text = reads.inlined(reads.ROOT / "benches/reads.inc", reads.defined(".subckt fs_mirror a b\n.ends\n"))
+    text = reads.inlined(reads.ROOT / "benches/reads8.inc", reads.defined(".subckt fs_mirror a b\n.ends\n"))
     assert subcircuits_of(text) == ["fs_control", "fs_core", "fs_readpath"]
 
 
 def test_deck_leaves_out_the_schematic_core_that_the_netlist_gives():
     netlist = "* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n"
-    text = reads.inlined(reads.ROOT / "benches/reads.inc", reads.defined(netlist))
+    text = reads.inlined(reads.ROOT / "benches/reads8.inc", reads.defined(netlist))
     assert subcircuits_of(text) == ["fs_control", "fs_readpath"]
     assert ".include" not in text.lower()
+
+
+# SIXTEEN-FUSE BUILD
+def test_timing_of_the_sixteen_fuse_build():
+    assert reads.timing(16, 16) == (16, 57, 22, 55.5, (7, 53))
+    assert reads.timing(35, 16) == (35, 76, 41, 74.5, (7, 72))
+
+
+def test_expected_reads_of_the_pairs_patterns():
+    assert reads.expected_words("p", ("normal", "margin_blown", "margin_intact")) == [(0xE7, 1), (0x00, 1), (0xFF, 1)]
+    assert reads.expected_words("q", ("reserved", "margin_blown", "margin_intact")) == [(0xD8, 0), (0x50, 0), (0xFA, 0)]
+    assert reads.expected_words("q2", ("reserved",)) == [(0xE4, 0)]
+    assert [reads for _, reads in reads.TOP_RUNS[reads.SIXTEEN]][1][0] == "reserved"
+
+
+def test_pairs_expectation_that_disagrees_with_the_vote_fails(monkeypatch):
+    monkeypatch.setitem(reads.pairs_patterns.EXPECTED, ("q", "reserved"), reads.pairs_patterns.Read(0xD8, 1))
+    with pytest.raises(reads.ReadFailed):
+        reads.expected_words("q", ("reserved",))
+
+
+def pairs_log(word, split, done=True, supply=1.62):
+    lines = [f"level0 = {supply}", f"done0 = {supply if done else 0}", f"split0 = {supply if split else 0}"]
+    lines += [f"shadow0_{bit} = {supply if word >> bit & 1 else 0}" for bit in range(8)]
+    return "\n".join(lines)
+
+
+def test_split_errors_both_ways_and_a_missing_done():
+    for split, wanted in ((1, 0), (0, 1)):
+        values, _ = reads.read_log(pairs_log(0xD8, split))
+        result = reads.outcome(values, [(0xD8, wanted)], TCLK, fuses=16)
+        assert result["errors"] == 0 and result["split_errors"] == 1 and reads.wrong(result) == 1
+    values, _ = reads.read_log(pairs_log(0xD9, 1))
+    result = reads.outcome(values, [(0xD8, 1)], TCLK, fuses=16)
+    assert (result["errors"], result["split_errors"], result["splits"]) == (1, 0, [1])
+    values, _ = reads.read_log(pairs_log(0xD8, 0, done=False))
+    result = reads.outcome(values, [(0xD8, 0)], TCLK, fuses=16)
+    assert (result["errors"], result["split_errors"]) == (8, 1)
+
+
+def test_pairs_log_without_split_fails():
+    values, _ = reads.read_log(pairs_log(0xD8, 0).replace("split0", "spilt0"))
+    with pytest.raises(reads.ReadFailed):
+        reads.outcome(values, [(0xD8, 0)], TCLK, fuses=16)
+
+
+def test_near_trip_pairs_agree_so_one_wrong_fuse_splits():
+    patterns = reads.near_trip_patterns(1000, 16)
+    for pattern in patterns.values():
+        assert len(pattern) == 16 and pattern[:8] == pattern[8:]
+    runs = reads.near_trip_reads({"normal": 1000, "margin_blown": 2000, "margin_intact": 500}, reads.SIXTEEN)
+    assert [run.expected for run in runs] == [(0x99, 0), (0x66, 0)] * 3
+    for run in runs:
+        trip = {"normal": 1000, "margin_blown": 2000, "margin_intact": 500}[run.mode]
+        bits = [ohms > trip for ohms in run.pattern]
+        for fuse in range(16):
+            wrong = list(bits)
+            wrong[fuse] = not wrong[fuse]
+            assert reads.pairs_patterns.vote_bits(wrong, run.mode).split == 1
+
+
+def test_deck_of_the_sixteen_fuse_build(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n")
+    text = reads.deck_text("/corner/header.spice", str(netlist), ("reserved", "margin_blown", "margin_intact"),
+                           reads.pairs_patterns.Q_PATTERN, 40e-9, "pattern_q", build=reads.SIXTEEN)
+    assert sum(1 for line in text.splitlines() if re.match(r"\.meas tran q\d+_\d+ ", line)) == 3 * 16
+    assert sum(1 for line in text.splitlines() if re.match(r"\.meas tran select2_\d+ ", line)) == 15
+    assert sum(1 for line in text.splitlines() if re.match(r"\.meas tran split\d ", line)) == 3
+    assert "fuse15=1500" in text and "fs_readpath16" in text and "./fs_seq.vvp" in text
+    assert subcircuits_of(text) == ["fs_control16", "fs_readpath16"]
+    scope, lines = timing_lines(text)
+    assert scope["read_cycles"] == 57
+    with pytest.raises(reads.ReadFailed):
+        reads.deck_text("/corner/header.spice", str(netlist), ("normal",), reads.PATTERN_A, 40e-9, "a",
+                        build=reads.SIXTEEN)
+
+
+def test_step_ceiling_is_written_on_the_transient(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n")
+    text = reads.deck_text("/corner/header.spice", str(netlist), ("normal",), reads.PATTERN_A, 40e-9, "a")
+    tran = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    assert tran[1] == "0.1n" and tran[3] == "0" and float(tran[4]) == reads.STEP_CEILING == 1e-9
