@@ -55,11 +55,14 @@ signoff: rtl layout
 
 # EXTRACTED LEAVES
 # After a signoff run of $(CONFIG): every bench at tt must simulate each drawn leaf that it holds as
-# Magic's extraction, defined once. The logic benches hold no netlist.
+# Magic's extraction, defined once. The logic benches hold no netlist. The sixteen-fuse build:
+# make extracted SPEC=build/signoff/fusesense_pairs/spec LEAVES="fs_mirror fs_fusesel16 fs_core"
 .PHONY: extracted
 
+LEAVES ?= fs_mirror fs_fusesel fs_core
+
 extracted:
-	$(PYTHON) benches/extracted.py $(SPEC) --corner tt --no-cells seqbench seqreset flow
+	$(PYTHON) benches/extracted.py $(SPEC) --corner tt --no-cells seqbench seqreset flow --leaves $(LEAVES)
 
 # DATASHEET CURVES
 # Drawn from the figures of a whole signoff run of $(CONFIG), by default the last one in build/.

@@ -79,13 +79,15 @@ def main():
     parser.add_argument("spec", type=Path, help="a run's spec folder, e.g. build/signoff/fusesense/spec")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--no-cells", nargs="*", default=[], help="benches that hold no netlist")
+    parser.add_argument("--leaves", nargs="+", default=list(LEAVES), help="the drawn leaves of the configuration")
     args = parser.parse_args()
 
-    rows, failures = check(args.spec, args.corner, args.no_cells)
-    print("| Bench | Run | " + " | ".join(LEAVES) + " |")
-    print("|---|---|" + "---|" * len(LEAVES))
+    leaves = tuple(args.leaves)
+    rows, failures = check(args.spec, args.corner, args.no_cells, leaves)
+    print("| Bench | Run | " + " | ".join(leaves) + " |")
+    print("|---|---|" + "---|" * len(leaves))
     for bench, run, states in rows:
-        cells = ["no netlist"] * len(LEAVES) if states is None else [states[leaf] for leaf in LEAVES]
+        cells = ["no netlist"] * len(leaves) if states is None else [states[leaf] for leaf in leaves]
         print(f"| {bench} | {run} | " + " | ".join(cells) + " |")
     for failure in failures:
         print(f"extracted: {failure}")

@@ -70,10 +70,10 @@ TRAMP = 1.0e-6
 TSTART = 1.5e-6
 TEDGE = 1.0e-9
 
-# The transient's step ceiling. ngspice would take the 0.1 ns print step as its ceiling, and spend
-# most of a run on the supply ramp and the wake, where nothing moves; the truncation error still sets
-# the step on every edge.
-STEP_CEILING = 1.0e-9
+# The transient's step ceiling. ngspice would take the 0.1 ns print step as its ceiling and spend
+# most of a run on the supply ramp and the wake, where nothing moves. At 1 ns a read one step from
+# the shortest period decided differently from the 0.1 ns ceiling, and at 0.5 ns it did not.
+STEP_CEILING = 0.5e-9
 
 
 class ReadFailed(Exception):
@@ -284,14 +284,26 @@ def wrong(result):
 
 
 def select_to_q(values, read, tclk, wake=WAKE, fuses=8):
-    """Select to q of every fuse whose q moved inside its own slot. Fuse 0 counts from its slot's edge."""
+    """Select to q of every fuse whose q moved inside its own slot.
+
+    Fuse 0 is selected through the wake, so it counts from where its select would have risen: its
+    slot's clock edge plus the edge-to-select delay of fuse 1 in the same read, which holds the
+    sequencer's clock-to-output and select buffer. Without fuse 1's select, fuse 0 is not timed."""
     steps = timing(wake, fuses)
+
+    def slot(bit):
+        return TSTART + (read * steps.read_cycles + steps.slot + 2 * bit) * tclk
+
     times = []
     for bit in range(fuses):
-        slot = TSTART + (read * steps.read_cycles + steps.slot + 2 * bit) * tclk
-        start = values.get(f"select{read}_{bit}", slot) if bit else slot
+        if bit:
+            start = values.get(f"select{read}_{bit}")
+        elif f"select{read}_1" in values:
+            start = slot(0) + values[f"select{read}_1"] - slot(1)
+        else:
+            start = None
         moved = values.get(f"q{read}_{bit}")
-        if moved is not None and start <= moved < slot + 2 * tclk:
+        if start is not None and moved is not None and start <= moved < slot(bit) + 2 * tclk:
             times.append((moved - start) * 1e9)
     return times
 

@@ -76,3 +76,15 @@ def test_a_deck_of_a_command_bench_that_defines_a_leaf_again_fails():
     rows, failures = extracted.check(CASES / "redefined", "tt")
     assert rows[0][2]["fs_core"] == "extracted"
     assert failures == ["top: fs_core defined again in pattern_a/pattern_a.sp"]
+
+
+def test_the_sixteen_fuse_leaves_are_named_on_the_command_line():
+    script = ROOT / "benches" / "extracted.py"
+    leaves = ["fs_mirror", "fs_fusesel16", "fs_core"]
+    run = subprocess.run([sys.executable, str(script), str(CASES / "good"), "--no-cells", "seqreset",
+                          "--leaves", *leaves], capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout
+    assert "| Bench | Run | fs_mirror | fs_fusesel16 | fs_core |" in run.stdout
+    assert "| top | tt_temp_-40 | extracted | absent | extracted |" in run.stdout
+    rows, failures = extracted.check(CASES / "twice", "tt", leaves=leaves)
+    assert failures == [] and rows[0][2]["fs_fusesel16"] == "absent"

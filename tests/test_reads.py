@@ -28,8 +28,7 @@ def log_of(words, done=True, supply=1.8, read_ns=None, wake=reads.WAKE):
             if bit:
                 lines.append(f"select{read}_{bit}          =  {select:.6e}")
             if read_ns is not None:
-                start = select if bit else slot
-                lines.append(f"q{read}_{bit}              =  {start + read_ns[bit] * 1e-9:.6e}")
+                lines.append(f"q{read}_{bit}              =  {select + read_ns[bit] * 1e-9:.6e}")
     lines.append("idd_read            =  -3.681520e-04 from=  1.780000e-06 to=  2.980010e-06")
     return "\n".join(lines)
 
@@ -648,4 +647,20 @@ def test_step_ceiling_is_written_on_the_transient(tmp_path):
     netlist.write_text("* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n")
     text = reads.deck_text("/corner/header.spice", str(netlist), ("normal",), reads.PATTERN_A, 40e-9, "a")
     tran = next(line for line in text.splitlines() if line.startswith(".tran")).split()
-    assert tran[1] == "0.1n" and tran[3] == "0" and float(tran[4]) == reads.STEP_CEILING == 1e-9
+    assert tran[1] == "0.1n" and tran[3] == "0" and float(tran[4]) == reads.STEP_CEILING == 0.5e-9
+
+
+def test_fuse_zero_counts_from_where_its_select_would_rise():
+    # q of every fuse 20 ns after its slot's edge; the selects of fuses 1 to 7 cross 1.3 ns after theirs
+    steps = reads.timing()
+    values = {}
+    for bit in range(8):
+        slot = reads.TSTART + (steps.slot + 2 * bit) * TCLK
+        values[f"q0_{bit}"] = slot + 20e-9
+        if bit:
+            values[f"select0_{bit}"] = slot + 1.3e-9
+    assert reads.select_to_q(values, 0, TCLK) == pytest.approx([18.7] * 8, abs=1e-6)
+    values["q0_0"] += 2e-9
+    assert max(reads.select_to_q(values, 0, TCLK)) == pytest.approx(20.7, abs=1e-6)
+    del values["select0_1"]
+    assert len(reads.select_to_q(values, 0, TCLK)) == 6
