@@ -21,7 +21,7 @@ rtl: build/rtl/fs_seq.vvp
 # Magic draws each block with the kit's device generators, its .mag files into build/layout/NAME/
 # and its GDS to build/layout/NAME.gds. The macro is placed from the leaves, so it comes last.
 MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_LEAVES := $(filter-out fs_readpath,$(basename $(notdir $(wildcard layout/fs_*.tcl))))
+LAYOUT_LEAVES := $(filter-out fs_readpath%,$(basename $(notdir $(wildcard layout/fs_*.tcl))))
 LAYOUT_MACRO  := $(basename $(notdir $(wildcard layout/fs_readpath.tcl)))
 
 .PHONY: layout layout-png

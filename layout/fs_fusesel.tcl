@@ -5,10 +5,19 @@ set size {
     fusesel.xdummy  {nfet_01v8 10 0.15 1}
 }
 
+# SWITCH COUNT
+# layout/fs_fusesel16.tcl sets 16 before it sources this script, for the sixteen-fuse build.
+if {![info exists switch_count]} {
+    set switch_count 8
+}
+set cell_name [expr {$switch_count == 8 ? "fs_fusesel" : "fs_fusesel$switch_count"}]
+
 # FLOORPLAN (um)
-# Fingers from west to east: s0 to s3, the dummy at x = 0, s4 to s7. Each finger is a diffusion of
-# its own, so that a switch finger and the dummy carry 100 uA through the same source and drain
-# contacts (a shared drain column would carry both of a switch's fingers).
+# Fingers from west to east: the first half of the switches, the dummy at x = 0, then the second
+# half (s0 to s3 and s4 to s7, or s0 to s7 and s8 to s15). The two fuses of a pair, f[i] and
+# f[i + 8], thus have their switches in opposite halves. Each finger is a diffusion of its own, so
+# that a switch finger and the dummy carry 100 uA through the same source and drain contacts (a
+# shared drain column would carry both of a switch's fingers).
 set finger_pitch 1.1
 set ring_margin  0.5         ;# guard ring beyond where the generator would put a finger's own
 set edge_margin  1.0         ;# guard ring to the block's outline
@@ -22,7 +31,7 @@ set track_space  0.4
 
 # SETUP
 source [file join [file dirname [info script]] draw.tcl]
-begin_cell fs_fusesel
+begin_cell $cell_name
 
 
 # PADS
@@ -44,10 +53,23 @@ proc stack {x y} {
 
 
 # FINGERS
+# Switches and the dummy from west to east
+proc row_order {} {
+    global switch_count
+    set order {}
+    for {set switch 0} {$switch < $switch_count} {incr switch} {
+        if {$switch == $switch_count / 2} {
+            lappend order dummy
+        }
+        lappend order $switch
+    }
+    return $order
+}
+
 # Slot k holds {instance net side}, side -1 for the source column west of the gate, 1 for east.
 proc finger_slots {} {
     set slots {}
-    foreach switch {0 1 2 3 dummy 4 5 6 7} {
+    foreach switch [row_order] {
         if {$switch eq "dummy"} {
             lappend slots [list xdummy dummy -1]
             continue
@@ -135,13 +157,14 @@ proc draw_return {} {
 
 
 # DRAINS
-# f0 to f7 leave on metal3 tracks north of the ring, f7 nearest, so that each riser meets its own
-# track before any track that passes over it. dd leaves on a metal2 strap under the tracks.
+# The f lines leave on metal3 tracks north of the ring, the last switch's nearest, so that each riser
+# meets its own track before any track that passes over it. dd leaves on a metal2 strap under the
+# tracks.
 proc draw_drains {} {
-    global drain_low drain_high pad_size track_squares track_space fusesel
+    global drain_low drain_high pad_size track_squares track_space switch_count fusesel
 
     set track_y [expr {$fusesel(ring_y) + 0.9}]
-    foreach switch {7 6 5 4 3 2 1 0} {
+    for {set switch [expr {$switch_count - 1}]} {$switch >= 0} {incr switch -1} {
         lassign $fusesel(x,$switch) west_x east_x
         lassign [lsort -real $fusesel(drain,$switch)] west_drain east_drain
         rect metal2 [expr {$west_drain - 0.18}] [expr {$drain_low - 0.05}] \
@@ -183,7 +206,7 @@ proc draw_gates {} {
     set pad_high [expr {-$fusesel(ring_y) - 0.6}]
     set pad_low [expr {$pad_high - $pad_size}]
     set pad_y [expr {($pad_low + $pad_high) / 2.0}]
-    foreach net {0 1 2 3 dummy 4 5 6 7} {
+    foreach net [row_order] {
         set xs $fusesel(x,$net)
         set west_x [lindex $xs 0]
         set east_x [lindex $xs end]
@@ -205,6 +228,6 @@ proc draw_fusesel {} {
     draw_gates
 }
 
-draw_or_exit fs_fusesel draw_fusesel
-write_cell fs_fusesel
+draw_or_exit $cell_name draw_fusesel
+write_cell $cell_name
 quit -noprompt

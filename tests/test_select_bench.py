@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "select.sp"
+BENCH = ROOT / "benches" / "select_bench.inc"
 CASES = Path(__file__).resolve().parent / "cases" / "select"
 
 # Circuit values of tests/cases/select/ideal.sp
