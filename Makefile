@@ -19,16 +19,17 @@ rtl: build/rtl/fs_seq.vvp
 
 # LAYOUT
 # Magic draws each block with the kit's device generators, its .mag files into build/layout/NAME/
-# and its GDS to build/layout/NAME.gds. The macro is placed from the leaves, so it comes last.
+# and its GDS to build/layout/NAME.gds. The macros (fs_readpath and its sixteen-fuse build) are
+# placed from the leaves, so they come last.
 MAGIC_RC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_LEAVES := $(filter-out fs_readpath%,$(basename $(notdir $(wildcard layout/fs_*.tcl))))
-LAYOUT_MACRO  := $(basename $(notdir $(wildcard layout/fs_readpath.tcl)))
+LAYOUT_MACROS := $(basename $(notdir $(wildcard layout/fs_readpath*.tcl)))
+LAYOUT_LEAVES := $(filter-out $(LAYOUT_MACROS),$(basename $(notdir $(wildcard layout/fs_*.tcl))))
 
 .PHONY: layout layout-png
 
 layout:
 	@mkdir -p build/layout
-	@for block in $(LAYOUT_LEAVES) $(LAYOUT_MACRO); do \
+	@for block in $(LAYOUT_LEAVES) $(LAYOUT_MACROS); do \
 	  echo "magic: layout/$$block.tcl"; \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1 \
 	    || { cat build/layout/$$block.log; echo "layout: $$block failed"; exit 1; }; \
@@ -38,6 +39,7 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_core.gds doc/fs_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_readpath.gds doc/fs_readpath_layout.png --cell fs_readpath --width 640
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/fs_readpath16.gds doc/fs_readpath16_layout.png --cell fs_readpath16 --width 640
 
 # WHOLE-CIRCUIT READ AT TYPICAL
 read: rtl layout

@@ -1,8 +1,21 @@
+# FUSE COUNT
+# layout/fs_readpath16.tcl sets 16 before it sources this script, for the sixteen-fuse build.
+if {![info exists fuse_count]} {
+    set fuse_count 8
+}
+set suffix [expr {$fuse_count == 8 ? "" : $fuse_count}]
+set macro_name fs_readpath$suffix
+set select_cell fs_fusesel$suffix
+
 # FLOORPLAN (um)
 # The core sits at the origin, the mirror north of it across a routing channel, and the select
 # switches in the core's south-east corner under the ladder, their f pads on the east edge and their
 # select pads on the south edge. The blocks use metal1 to metal3, so the joins run on metal4 over
 # them and on metal3 tracks in the channel, and land on the blocks' metal3 pads with a via3.
+# The sixteen switches are wider than the room under the ladder. Their west edge is put at
+# select_room, 0.3 um into the equalizer's delay resistor's implant, where the block's outline
+# margin holds only its vss pad on metal3, and their east edge stands 0.5 um past the core's. Any
+# further east, en's riser from the dummy's gate pad would meet pt's drop from the mirror on metal4.
 set channel      8.0          ;# core's north edge to the mirror's south edge
 set track_first  25.0         ;# channel tracks, in core coordinates
 set track_pitch  1.0
@@ -13,10 +26,11 @@ set strap_width  1.0          ;# metal4 supply straps over the core's west trunk
 set strap_pitch  4.0          ;# via3 spacing along a strap
 set dd_offset    1.1          ;# dd's via3, east of its pad's centre, clear of en's wire
 set dg_offset    -0.3         ;# en's via3 on the dummy's gate pad
+set select_room  33.3         ;# select switches' westmost edge, by the equalizer's delay resistor
 
 # SETUP
 source [file join [file dirname [info script]] draw.tcl]
-begin_cell fs_readpath
+begin_cell $macro_name
 
 
 # LEAVES
@@ -150,15 +164,16 @@ proc strap_pin {name x y1 y2 width} {
 # MACRO
 proc draw_readpath {} {
     global channel track_first track_pitch track_width wire_width east_margin strap_width strap_pitch
-    global dd_offset dg_offset
+    global dd_offset dg_offset select_room fuse_count select_cell
 
     # PLACEMENT
     set core [place xcore fs_core]
     lassign $core core_west core_south core_east core_north
     place xmirror fs_mirror
     set mirror [move_leaf xmirror $core_west [expr {$core_north + $channel}]]
-    lassign [place xselect fs_fusesel] select_west - select_east
-    set select [move_leaf xselect [expr {$core_east - ($select_east - $select_west)}] $core_south]
+    lassign [place xselect $select_cell] select_west - select_east
+    set select_x [expr {max($core_east - ($select_east - $select_west), $select_room)}]
+    set select [move_leaf xselect $select_x $core_south]
     set east [expr {max($core_east, [lindex $select 2], [lindex $mirror 2]) + $east_margin}]
     set south [expr {min($core_south, [lindex $select 1])}]
 
@@ -222,7 +237,7 @@ proc draw_readpath {} {
     hwire metal3 $vss_y $trunk_x $vss_x 2.0
 
     # PINS ON THE EAST EDGE
-    foreach index {0 1 2 3 4 5 6 7} {
+    for {set index 0} {$index < $fuse_count} {incr index} {
         lassign [at xselect f$index] x y
         hwire metal3 $y $x $east 0.6
         edge_pin f$index metal3 [expr {$east - 0.3}] $y
@@ -253,13 +268,13 @@ proc draw_readpath {} {
     }
 }
 
-draw_or_exit fs_readpath draw_readpath
+draw_or_exit $macro_name draw_readpath
 
 # WRITE
 # The leaves are already on disk, so only the macro's own cell is saved; the GDS holds them all.
 cellname delete (UNNAMED)
-load fs_readpath
-save fs_readpath
-gds write ../fs_readpath.gds
-lef write ../fs_readpath.lef -hide
+load $macro_name
+save $macro_name
+gds write ../$macro_name.gds
+lef write ../$macro_name.lef -hide
 quit -noprompt
