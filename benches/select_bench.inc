@@ -42,6 +42,9 @@ rstrobe strobe 0 1k
 * pc goes nowhere inside the core, so it is joined to pb, as in core.sp.
 xcore vdd 0 bl pb pb top t2k t1k dd sn smb smi strobe q qb fs_core
 
+* The including deck holds the switches and fuses: the previous fuse is rprevious on f0, the
+* selected one rfuse on f1.
+
 * Gear integration and a tight tolerance, because the band is 0.2 mV of a 0.2 V bitline.
 .option method=gear reltol=1e-5
 
