@@ -15,7 +15,15 @@ build/rtl/fs_seq.vvp: rtl/fs_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-rtl: build/rtl/fs_seq.vvp
+# The sixteen-fuse build. Its parameter is read back from the image, so that an override that
+# missed leaves no eight-fuse image under this name.
+build/rtl/fs_seq_pairs.vvp: rtl/fs_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Pfs_seq.PAIRS=1 -o $@ $<
+	@grep -Eq '^\S+ \.param/l "PAIRS" .*\+C4<0*1>;' $@ \
+	  || { rm -f $@; echo "rtl: $@ was not built with PAIRS = 1"; exit 1; }
+
+rtl: build/rtl/fs_seq.vvp build/rtl/fs_seq_pairs.vvp
 
 # LAYOUT
 # Magic draws each block with the kit's device generators, its .mag files into build/layout/NAME/

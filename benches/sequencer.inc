@@ -9,10 +9,11 @@ ain [clk re mode1 mode0 q_in] [d_clk d_re d_mode1 d_mode0 d_q] receiver
 .model receiver adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * SEQUENCER RTL
-* Vector order follows the module ports, most significant bit first.
+* Vector order follows the module ports, most significant bit first. split is 0 in this build and
+* stays on its digital node.
 aseq [d_clk d_re d_mode1 d_mode0 d_q]
 + [d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0 d_strobe d_sn d_smb d_smi d_en
-+ d_shadow7 d_shadow6 d_shadow5 d_shadow4 d_shadow3 d_shadow2 d_shadow1 d_shadow0 d_done] sequencer
++ d_shadow7 d_shadow6 d_shadow5 d_shadow4 d_shadow3 d_shadow2 d_shadow1 d_shadow0 d_done d_split] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fs_seq.vvp"] delay=300p  ; flop clock to output
 
 * DRIVERS

@@ -2,6 +2,17 @@ export DESIGN_NAME     = fs_seq
 export DESIGN_NICKNAME = fs_seq
 export PLATFORM        = sky130hd
 
+# SIXTEEN-FUSE BUILD
+# PAIRS=1 sets the top parameter and runs under its own nickname, so that the two builds never
+# share a folder.
+PAIRS ?= 0
+ifeq ($(PAIRS),1)
+export DESIGN_NICKNAME    = fs_seq_pairs
+export VERILOG_TOP_PARAMS = PAIRS 1
+else ifneq ($(PAIRS),0)
+$(error PAIRS is $(PAIRS), not 0 or 1)
+endif
+
 export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/fs_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(DESIGN_DIR)/fs_seq.sdc

@@ -1,9 +1,11 @@
-"""The sequencer's Icarus benches: their watchdogs, their counts on changed sequencers, and the wake."""
+"""The sequencer's Icarus benches: their watchdogs, their counts on changed sequencers, the wake and the pairs."""
 
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "rtl" / "fs_seq.sv"
@@ -11,6 +13,8 @@ BENCHES = ROOT / "benches" / "seq"
 SEQBENCH = [BENCHES / "fs_seq_model.sv", BENCHES / "fuse_latch.sv", BENCHES / "seqbench.sv"]
 SEQRESET = [BENCHES / "fuse_latch.sv", BENCHES / "seqreset.sv"]
 FIXED_COUNT = ROOT / "tests" / "cases" / "seq" / "fixed_count.patch"
+MARGIN_BLOWN_OR = ROOT / "tests" / "faults" / "margin_blown_or.patch"
+MODE10_NORMAL_TAP = ROOT / "tests" / "faults" / "mode10_normal_tap.patch"
 
 # An odd wake long enough for an 8-bit count, as the sign-off benches run it
 ODD_WAKE = 151
@@ -24,11 +28,12 @@ def changed_source(tmp_path, old, new):
     return path
 
 
-def simulate(tmp_path, sequencer, bench, *plusargs, wake=None):
+def simulate(tmp_path, sequencer, bench, *plusargs, wake=None, pairs=None):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is not on PATH"
     image = tmp_path / "bench.vvp"
     top = Path(bench[-1]).stem
     override = [] if wake is None else [f"-P{top}.WAKE={wake}"]
+    override += [] if pairs is None else [f"-P{top}.PAIRS={pairs}"]
     built = subprocess.run(["iverilog", "-g2012", *override, "-o", str(image), str(sequencer), *map(str, bench)],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
@@ -43,6 +48,16 @@ def run_counts(stdout):
     found = re.search(r"wake of (\d+) cycles: (\d+) reads, (\d+) edges, (\d+) checks", stdout)
     assert found, stdout[-2000:]
     return tuple(int(value) for value in found.groups())
+
+
+def fuses_read(stdout):
+    found = re.search(r"(\d+) fuses, wake of", stdout)
+    assert found, stdout[-2000:]
+    return int(found[1])
+
+
+def first_mismatch(stdout):
+    return next(line for line in stdout.splitlines() if line.startswith("mismatch"))
 
 
 def patched_source(tmp_path, patch):
@@ -211,3 +226,123 @@ def test_an_odd_wake_reference_model_is_needed(tmp_path):
 
     assert figures(simulate(tmp_path, SOURCE, bench, wake=16).stdout) == {"failures": 0}
     assert figures(simulate(tmp_path, SOURCE, bench, wake=ODD_WAKE).stdout)["failures"] > 0
+
+
+# PAIRS
+# The sixteen-fuse runs add 256 reads of single pairs in each state and mode, and read for WAKE + 32
+# cycles: 16 random, 2 x 49 in the reset sweep, 12 glitched, 1, 4 and 8 reads as before, 395 in all.
+def test_seqbench_counts_with_pairs_at_the_default_wake(tmp_path):
+    done = simulate(tmp_path, SOURCE, SEQBENCH, wake=16, pairs=1)
+    assert done.returncode == 0, done.stdout
+    assert fuses_read(done.stdout) == 16
+    assert run_counts(done.stdout) == (16, 395, 20151, 207856)
+    assert figures(done.stdout) == {"failures": 0}
+
+
+def test_seqbench_passes_with_pairs_at_the_odd_wake(tmp_path):
+    done = simulate(tmp_path, SOURCE, SEQBENCH, wake=ODD_WAKE, pairs=1)
+    assert done.returncode == 0, done.stdout
+    # the reset sweep covers every cycle of the longer read: 2 x 135 reads more than at the default
+    assert run_counts(done.stdout) == (ODD_WAKE, 665, 108710, 1096345)
+    assert figures(done.stdout) == {"failures": 0}
+
+
+def test_eight_fuse_runs_keep_their_counts(tmp_path):
+    done = simulate(tmp_path, SOURCE, SEQBENCH, pairs=0)
+    assert fuses_read(done.stdout) == 8
+    assert run_counts(done.stdout) == (16, 171, 5983, 55548)
+
+
+@pytest.mark.parametrize("wake", [16, ODD_WAKE])
+def test_seqreset_passes_with_pairs(tmp_path, wake):
+    done = simulate(tmp_path, SOURCE, SEQRESET, wake=wake, pairs=1)
+    assert done.returncode == 0, done.stdout
+    assert f"16 fuses, wake of {wake} cycles" in done.stdout
+    assert figures(done.stdout) == {"unknown_outputs": 0}
+
+
+def test_seqbench_watchdog_follows_the_pairs(tmp_path):
+    # the eight-fuse default watchdog at 16 cycles is short of a sixteen-fuse run
+    done = simulate(tmp_path, SOURCE, SEQBENCH, "+watchdog=18012", wake=16, pairs=1)
+    assert done.returncode != 0
+    assert "watchdog" in done.stdout + done.stderr
+    assert figures(done.stdout) == {}
+
+
+# PAIRS: RESET TEST
+def test_seqreset_counts_shadow_bits_with_pairs(tmp_path):
+    sequencer = changed_source(tmp_path, "shadow <= 8'd0;", "")
+    done = simulate(tmp_path, sequencer, SEQRESET, pairs=1)
+    assert done.returncode == 0, done.stdout
+    # the first fuse of each pair is captured when bit i was in the eight-fuse read: 232 in each case
+    assert figures(done.stdout) == {"unknown_outputs": 4 * 232}
+
+
+def test_seqreset_counts_an_uncleared_split(tmp_path):
+    sequencer = changed_source(tmp_path, "                held <= 1'b0;\n", "")
+    done = simulate(tmp_path, sequencer, SEQRESET, pairs=1)
+    assert done.returncode == 0, done.stdout
+    # split unknown at the four checks before en rises and at cycles 0 to 47, until done rises
+    assert figures(done.stdout) == {"unknown_outputs": 4 * 52}
+
+
+def test_seqreset_fails_an_uncleared_disagreement(tmp_path):
+    sequencer = changed_source(tmp_path, "                seen <= 1'b0;\n", "")
+    done = simulate(tmp_path, sequencer, SEQRESET, pairs=1)
+    assert done.returncode != 0
+    assert "did not finish" in done.stdout + done.stderr
+    assert figures(done.stdout) == {}
+
+
+# PAIRS: SELF-CHECKING BENCH
+def test_seqbench_catches_the_margin_blown_or_fault_with_pairs_only(tmp_path):
+    sequencer = patched_source(tmp_path, MARGIN_BLOWN_OR)
+    with_pairs = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
+    assert with_pairs.returncode == 0, with_pairs.stdout
+    assert figures(with_pairs.stdout)["failures"] > 0
+    assert first_mismatch(with_pairs.stdout).startswith("mismatch in mode 01, pair 0 with f0 blown and f8 intact")
+
+    # the eight-fuse build holds no vote, so its bench passes the same source
+    eight = simulate(tmp_path, sequencer, SEQBENCH, pairs=0)
+    assert figures(eight.stdout) == {"failures": 0}
+
+
+def test_seqbench_catches_the_mode10_fault_with_pairs(tmp_path):
+    done = simulate(tmp_path, patched_source(tmp_path, MODE10_NORMAL_TAP), SEQBENCH, pairs=1)
+    assert done.returncode == 0, done.stdout
+    assert figures(done.stdout)["failures"] > 0
+    assert "mode 10" in first_mismatch(done.stdout)
+
+
+def test_seqbench_sees_a_vote_on_the_mode_pins(tmp_path):
+    sequencer = changed_source(tmp_path, "assign vote     = smb ?", "assign vote     = mode == 2'b01 ?")
+    done = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
+    assert done.returncode == 0, done.stdout
+    assert figures(done.stdout)["failures"] > 0
+    assert "held while the pins move" in first_mismatch(done.stdout)
+
+
+def test_seqbench_sees_a_split_left_from_an_aborted_read(tmp_path):
+    # the disagreement is cleared only once the read has stopped, so a single clear edge keeps it
+    sequencer = changed_source(tmp_path, "                seen <= 1'b0;", "                seen <= busy && seen;")
+    done = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
+    assert done.returncode == 0, done.stdout
+    assert figures(done.stdout)["failures"] > 0
+    first = first_mismatch(done.stdout)
+    assert "full read after a reset" in first and "split after the read is 1, expected 0" in first
+
+
+def test_seqbench_sees_split_before_done(tmp_path):
+    sequencer = changed_source(tmp_path, "                if (last)\n                    held <= seen || differs;",
+                               "                held <= seen || differs;")
+    done = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
+    assert done.returncode == 0, done.stdout
+    assert figures(done.stdout)["failures"] > 0
+    assert "split is 1, expected 0" in first_mismatch(done.stdout)
+
+
+def test_seqbench_sees_a_pair_read_as_its_second_fuse_alone(tmp_path):
+    sequencer = changed_source(tmp_path, "| (second & vote);", "| (second & {8{q}});")
+    done = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
+    assert done.returncode == 0, done.stdout
+    assert figures(done.stdout)["failures"] > 0

@@ -1,42 +1,43 @@
 `timescale 1ns / 1ps
 
 module seqbench #(
-    parameter int WAKE = 16  // the sequencer's bias settling cycles
+    parameter int WAKE  = 16,  // the sequencer's bias settling cycles
+    parameter int PAIRS = 0    // 1: the sixteen-fuse build
 );
 
     localparam real PERIOD      = 40.0;   // 25 MHz
     localparam real DRIVE       = 10.0;   // stimulus moves this long after a rising edge
     localparam int  START_EDGES = 3;      // re rising to en rising
-    localparam int  READ_CYCLES = WAKE + 16;  // en rising to done rising
+    localparam int  FUSES       = 8 * (PAIRS + 1);
+    localparam int  READ_CYCLES = WAKE + 2 * FUSES;  // en rising to done rising
     localparam int  SHOWN       = 20;     // mismatches printed in full
     localparam int  SEED        = 20251;
 
     // SIGNALS
-    logic       clk   = 1'b0;
-    logic       re    = 1'b0;
-    logic [1:0] mode  = 2'b00;
-    logic [7:0] fuses = 8'h00;
-    logic       q;
+    logic             clk   = 1'b0;
+    logic             re    = 1'b0;
+    logic [1:0]       mode  = 2'b00;
+    logic [FUSES-1:0] fuses = '0;
+    logic             q;
 
-    logic [7:0] s, shadow;
-    logic       strobe, sn, smb, smi, en, done;
-
-    logic [7:0] s_model, shadow_model;
-    logic       strobe_model, sn_model, smb_model, smi_model, en_model, done_model, known;
+    logic [FUSES-1:0] s, s_model;
+    logic [7:0]       shadow, shadow_model;
+    logic             strobe, sn, smb, smi, en, done, split;
+    logic             strobe_model, sn_model, smb_model, smi_model, en_model, done_model, split_model, known;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    fs_seq #(.WAKE(WAKE)) dut (
-        .clk, .re, .mode, .q, .s, .strobe, .sn, .smb, .smi, .en, .shadow, .done
+    fs_seq #(.WAKE(WAKE), .PAIRS(PAIRS)) dut (
+        .clk, .re, .mode, .q, .s, .strobe, .sn, .smb, .smi, .en, .shadow, .done, .split
     );
 
-    fs_seq_model #(.WAKE(WAKE)) model (
+    fs_seq_model #(.WAKE(WAKE), .PAIRS(PAIRS)) model (
         .clk, .re, .mode, .q,
         .s(s_model), .strobe(strobe_model), .sn(sn_model), .smb(smb_model), .smi(smi_model),
-        .en(en_model), .shadow(shadow_model), .done(done_model), .known
+        .en(en_model), .shadow(shadow_model), .done(done_model), .split(split_model), .known
     );
 
-    fuse_latch latch (.strobe, .s, .fuses, .q);
+    fuse_latch #(.FUSES(FUSES)) latch (.strobe, .s, .fuses, .q);
 
     // COUNTS
     int    failures = 0;
@@ -45,7 +46,8 @@ module seqbench #(
     string label    = "power-up";
 
     // WATCHDOG
-    localparam int RUN_EDGES = (READ_CYCLES + 6) * (3 * READ_CYCLES / 2 + 110);  // within 1 % of a whole run
+    localparam int RUN_EDGES = (READ_CYCLES + 6)
+                             * (3 * READ_CYCLES / 2 + (PAIRS == 0 ? 110 : 301));  // within 1 % of a whole run
 
     int edge_count = 0;
     int watchdog   = 3 * RUN_EDGES;  // edges
@@ -59,7 +61,7 @@ module seqbench #(
     end
 
     // CHECKS
-    task automatic compare(input string what, input logic [7:0] got, input logic [7:0] want);
+    task automatic compare(input string what, input logic [15:0] got, input logic [15:0] want);
         checks++;
         if (got !== want) begin
             failures++;
@@ -80,25 +82,77 @@ module seqbench #(
             compare("shadow", shadow, shadow_model);
             compare("done", done, done_model);
             compare("tap selects high", sn + smb + smi, en === 1'b1 ? 8'd1 : 8'd0);
+            if (PAIRS != 0)
+                compare("split", split, split_model);
         end
     end
 
-    task automatic check_read(input logic [7:0] pattern);
-        compare("shadow after the read", shadow, pattern);
+    // READ TIMING
+    // Counted at the bench, apart from the model: done at edge WAKE + 32 after en rises, with the
+    // sixteen strobes at edges WAKE + 1 to WAKE + 31.
+    int en_edges, strobes, first_strobe, last_strobe;
+    logic en_before, strobe_before, done_before;
+
+    always @(negedge clk) begin
+        if (PAIRS != 0 && known) begin
+            en_edges++;
+            if (en === 1'b1 && en_before !== 1'b1) begin
+                en_edges = 0;
+                strobes  = 0;
+            end
+
+            if (strobe === 1'b1 && strobe_before !== 1'b1) begin
+                strobes++;
+                if (strobes == 1)
+                    first_strobe = en_edges;
+                last_strobe = en_edges;
+            end
+
+            if (done === 1'b1 && done_before !== 1'b1) begin
+                compare("edges from en to done", en_edges, WAKE + 32);
+                compare("strobes in the read", strobes, 16);
+                compare("edge of the first strobe", first_strobe, WAKE + 1);
+                compare("edge of the last strobe", last_strobe, WAKE + 31);
+            end
+        end
+
+        en_before     = en;
+        strobe_before = strobe;
+        done_before   = done;
+    end
+
+    // The trim word as the datasheet gives it: f[i] alone, or the pair (f[i], f[i+8]) voted with AND in
+    // margin-blown and OR in every other mode.
+    function automatic logic [7:0] trim_word(input logic [1:0] read_mode, input logic [15:0] pattern);
+        if (PAIRS == 0)
+            return pattern[7:0];
+        return read_mode == 2'b01 ? pattern[7:0] & pattern[15:8] : pattern[7:0] | pattern[15:8];
+    endfunction
+
+    function automatic logic pairs_differ(input logic [15:0] pattern);
+        return pattern[15:8] != pattern[7:0];
+    endfunction
+
+    task automatic check_read(input logic [1:0] read_mode, input logic [FUSES-1:0] pattern);
+        compare("shadow after the read", shadow, trim_word(read_mode, 16'(pattern)));
         compare("done after the read", done, 1'b1);
         compare("en after the read", en, 1'b0);
-        compare("s after the read", s, 8'h00);
+        compare("s after the read", s, '0);
         compare("taps after the read", {sn, smb, smi}, 3'b000);
         compare("strobe after the read", strobe, 1'b0);
+        if (PAIRS != 0)
+            compare("split after the read", split, pairs_differ(16'(pattern)));
     endtask
 
     task automatic check_cleared();
         compare("shadow after reset", shadow, 8'h00);
         compare("done after reset", done, 1'b0);
         compare("en after reset", en, 1'b0);
-        compare("s after reset", s, 8'h00);
+        compare("s after reset", s, '0);
         compare("taps after reset", {sn, smb, smi}, 3'b000);
         compare("strobe after reset", strobe, 1'b0);
+        if (PAIRS != 0)
+            compare("split after reset", split, 1'b0);
     endtask
 
     // STIMULUS STEPS
@@ -121,17 +175,17 @@ module seqbench #(
     endtask
 
     // READS
-    task automatic start_read(input logic [1:0] read_mode, input logic [7:0] pattern);
+    task automatic start_read(input logic [1:0] read_mode, input logic [FUSES-1:0] pattern);
         mode  = read_mode;
         fuses = pattern;
         re    = 1'b1;
         reads++;
     endtask
 
-    task automatic read(input logic [1:0] read_mode, input logic [7:0] pattern);
+    task automatic read(input logic [1:0] read_mode, input logic [FUSES-1:0] pattern);
         start_read(read_mode, pattern);
         edges(START_EDGES + READ_CYCLES);
-        check_read(pattern);
+        check_read(read_mode, pattern);
     endtask
 
     // Reset is reached at the third edge, so two low edges are the shortest gap before a read.
@@ -143,7 +197,7 @@ module seqbench #(
     endtask
 
     // Low glitches on every second edge, or between edges, from en rising to after done.
-    task automatic glitched_read(input logic [1:0] read_mode, input logic [7:0] pattern,
+    task automatic glitched_read(input logic [1:0] read_mode, input logic [FUSES-1:0] pattern,
                                  input bit on_edges, input int offset);
         start_read(read_mode, pattern);
         edges(START_EDGES + offset);
@@ -154,29 +208,70 @@ module seqbench #(
                 glitch_between();
             edges(1);
         end
-        check_read(pattern);
+        check_read(read_mode, pattern);
     endtask
 
     // TESTS
-    int         seed = SEED;
-    logic [7:0] pattern;
-    logic [1:0] read_mode;
+    int               seed = SEED;
+    logic [FUSES-1:0] pattern;
+    logic [15:0]      word;
+    logic [1:0]       read_mode;
+
+    // Pair patterns, for the sixteen-fuse build only
+    function automatic logic [15:0] with_pair(input logic [15:0] background, input int pair,
+                                              input logic [1:0] state);
+        logic [15:0] result = background;
+        result[pair]     = state[0];
+        result[pair + 8] = state[1];
+        return result;
+    endfunction
+
+    function automatic string fuse_state(input logic blown);
+        return blown ? "blown" : "intact";
+    endfunction
+
+    function automatic logic [15:0] agreeing(input logic [15:0] random);
+        return {random[7:0], random[7:0]};
+    endfunction
+
+    function automatic logic [15:0] disagreeing(input logic [15:0] random);
+        return {~random[7:0], random[7:0]};
+    endfunction
 
     initial begin
         // POWER-UP, RE LOW FOR FOUR EDGES
         edges(4);
         check_cleared();
 
-        // EVERY MODE, WALKING ONE AND WALKING ZERO
-        for (int code = 0; code < 4; code++) begin
-            for (int fuse = 0; fuse < 8; fuse++) begin
-                label = $sformatf("mode %b, walking one at fuse %0d", code[1:0], fuse);
-                read(code[1:0], 8'h01 << fuse);
-                drop_re(3);
+        if (PAIRS == 0) begin
+            // EVERY MODE, WALKING ONE AND WALKING ZERO
+            for (int code = 0; code < 4; code++) begin
+                for (int fuse = 0; fuse < 8; fuse++) begin
+                    label = $sformatf("mode %b, walking one at fuse %0d", code[1:0], fuse);
+                    read(code[1:0], 8'h01 << fuse);
+                    drop_re(3);
 
-                label = $sformatf("mode %b, walking zero at fuse %0d", code[1:0], fuse);
-                read(code[1:0], ~(8'h01 << fuse));
-                drop_re(3);
+                    label = $sformatf("mode %b, walking zero at fuse %0d", code[1:0], fuse);
+                    read(code[1:0], ~(8'h01 << fuse));
+                    drop_re(3);
+                end
+            end
+        end else begin
+            // EVERY MODE, EVERY PAIR IN EACH STATE
+            // One pair moves through its four states while every other pair agrees, intact or blown,
+            // so split follows that pair alone.
+            for (int code = 0; code < 4; code++) begin
+                for (int blown = 0; blown < 2; blown++) begin
+                    for (int pair = 0; pair < 8; pair++) begin
+                        for (int state = 0; state < 4; state++) begin
+                            label = $sformatf("mode %b, pair %0d with f%0d %0s and f%0d %0s, the rest %0s", code[1:0],
+                                              pair, pair, fuse_state(state[0]), pair + 8, fuse_state(state[1]),
+                                              fuse_state(blown[0]));
+                            read(code[1:0], with_pair(blown ? 16'hFFFF : 16'h0000, pair, state[1:0]));
+                            drop_re(3);
+                        end
+                    end
+                end
             end
         end
 
@@ -191,14 +286,18 @@ module seqbench #(
         // RE FALLS MID-READ, THEN A FULL READ
         // The reset lands at cycle "at" after en rises, from cycle 2 (the first that two low
         // samples can reach) to two cycles after done. re stays low for two or four edges.
+        // With pairs, every pair of the aborted read disagrees, and every pair of the full read agrees
+        // after half the resets of each length, so a split left over from the aborted read shows.
         for (int at = 2; at <= READ_CYCLES + 2; at++) begin
             read_mode = $random(seed);
             label     = $sformatf("mode %b, reset at cycle %0d", read_mode, at);
-            start_read(read_mode, $random(seed));
+            word      = $random(seed);
+            start_read(read_mode, PAIRS == 0 ? word : disagreeing(word));
             edges(at);
             drop_re(at % 2 ? 2 : 4);
 
-            pattern = $random(seed);
+            word    = $random(seed);
+            pattern = PAIRS == 0 || at % 4 >= 2 ? word : agreeing(word);
             label   = $sformatf("mode %b, full read after a reset at cycle %0d", read_mode, at);
             read(read_mode, pattern);
             drop_re(3);
@@ -236,7 +335,7 @@ module seqbench #(
         edges(1);
         glitch_on_edge();
         edges(START_EDGES + READ_CYCLES);
-        check_read(pattern);
+        check_read(2'b10, pattern);
         drop_re(3);
 
         // MODE PINS MOVE WHILE RE IS HIGH
@@ -249,7 +348,7 @@ module seqbench #(
                 mode = mode + 2'b01;
                 edges(1);
             end
-            check_read(pattern);
+            check_read(code[1:0], pattern);
             drop_re(3);
         end
 
@@ -263,7 +362,8 @@ module seqbench #(
         edges(1);
         check_cleared();
 
-        $display("seqbench, wake of %0d cycles: %0d reads, %0d edges, %0d checks", WAKE, reads, edge_count, checks);
+        $display("seqbench, %0d fuses, wake of %0d cycles: %0d reads, %0d edges, %0d checks",
+                 FUSES, WAKE, reads, edge_count, checks);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -1,11 +1,12 @@
 `timescale 1ns / 1ps
 
 module reset_case #(
-    parameter int         WAKE        = 16,  // the sequencer's bias settling cycles
-    parameter int         HIGH_EDGES  = 0,  // edges with re high before the low time
-    parameter int         PULSE_AFTER = 0,  // low edge (1 to 3) followed by a 1 ns re pulse, 0 for none
-    parameter logic [1:0] MODE        = 2'b00,
-    parameter logic [7:0] FUSES       = 8'h00
+    parameter int          WAKE        = 16,  // the sequencer's bias settling cycles
+    parameter int          PAIRS       = 0,   // 1: the sixteen-fuse build
+    parameter int          HIGH_EDGES  = 0,   // edges with re high before the low time
+    parameter int          PULSE_AFTER = 0,   // low edge (1 to 3) followed by a 1 ns re pulse, 0 for none
+    parameter logic [1:0]  MODE        = 2'b00,
+    parameter logic [15:0] PATTERN     = 16'h0000  // f15 to f0, the upper half unused without pairs
 ) (
     input  logic clk,
     output int   unknown_bits,
@@ -15,26 +16,36 @@ module reset_case #(
     localparam real DRIVE       = 10.0;
     localparam int  LOW_EDGES   = 4;   // the datasheet's minimum
     localparam int  START_EDGES = 3;
-    localparam int  READ_CYCLES = WAKE + 16;
+    localparam int  FUSES       = 8 * (PAIRS + 1);
+    localparam int  READ_CYCLES = WAKE + 2 * FUSES;
+    localparam int  OUTPUTS     = FUSES + 15;  // output bits, split included
 
-    logic       re = HIGH_EDGES > 0;
-    logic [1:0] mode = MODE;
-    logic [7:0] fuses = FUSES;
-    logic       q;
+    // The word and split that the read must leave
+    localparam logic [7:0] LOW_HALF  = PATTERN[7:0];
+    localparam logic [7:0] HIGH_HALF = PATTERN[15:8];
+    localparam logic [7:0] WORD      = PAIRS == 0 ? LOW_HALF
+                                     : MODE == 2'b01 ? LOW_HALF & HIGH_HALF : LOW_HALF | HIGH_HALF;
+    localparam logic       SPLIT     = PAIRS != 0 && LOW_HALF != HIGH_HALF;
 
-    logic [7:0] s, shadow;
-    logic       strobe, sn, smb, smi, en, done;
-    logic       checking = 1'b0;
+    logic             re = HIGH_EDGES > 0;
+    logic [1:0]       mode = MODE;
+    logic [FUSES-1:0] fuses = PATTERN[FUSES-1:0];
+    logic             q;
 
-    fs_seq #(.WAKE(WAKE)) dut (
-        .clk, .re, .mode, .q, .s, .strobe, .sn, .smb, .smi, .en, .shadow, .done
+    logic [FUSES-1:0] s;
+    logic [7:0]       shadow;
+    logic             strobe, sn, smb, smi, en, done, split;
+    logic             checking = 1'b0;
+
+    fs_seq #(.WAKE(WAKE), .PAIRS(PAIRS)) dut (
+        .clk, .re, .mode, .q, .s, .strobe, .sn, .smb, .smi, .en, .shadow, .done, .split
     );
 
-    fuse_latch latch (.strobe, .s, .fuses, .q);
+    fuse_latch #(.FUSES(FUSES)) latch (.strobe, .s, .fuses, .q);
 
-    function automatic int count_unknown(input logic [21:0] value);
+    function automatic int count_unknown(input logic [OUTPUTS-1:0] value);
         int count = 0;
-        for (int i = 0; i < 22; i++)
+        for (int i = 0; i < OUTPUTS; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1)
                 count++;
         return count;
@@ -46,14 +57,17 @@ module reset_case #(
 
     always @(negedge clk)
         if (checking)
-            unknown_bits += count_unknown({s, strobe, sn, smb, smi, en, shadow, done});
+            unknown_bits += count_unknown({s, strobe, sn, smb, smi, en, shadow, done, split});
 
     // STIMULUS
+    // The eight-fuse split is a constant, so it is the one output known before the first edge.
     initial begin
         finished = 1'b0;
 
         #1;
-        if (count_unknown({s, strobe, sn, smb, smi, en, shadow, done}) != 22)
+        if (PAIRS == 0 && split !== 1'b0)
+            $fatal(1, "%m: split is %b in the eight-fuse build, not a constant 0", split);
+        if (count_unknown({s, strobe, sn, smb, smi, en, shadow, done, split}) != OUTPUTS - (PAIRS == 0))
             $fatal(1, "%m: outputs known before the first edge, so the start is not unknown");
 
         if (HIGH_EDGES > 0) begin
@@ -76,9 +90,9 @@ module reset_case #(
         repeat (START_EDGES + READ_CYCLES + 2) @(posedge clk);
         #(DRIVE) checking = 1'b0;
 
-        if (done !== 1'b1 || shadow !== FUSES)
-            $fatal(1, "%m: the read after reset did not finish (done %b, shadow %h, fuses %h, %0d unknown bits)",
-                   done, shadow, FUSES, unknown_bits);
+        if (done !== 1'b1 || shadow !== WORD || split !== SPLIT)
+            $fatal(1, "%m: the read after reset did not finish (done %b, shadow %h, split %b, fuses %h, %0d unknown bits)",
+                   done, shadow, split, fuses, unknown_bits);
         finished = 1'b1;
     end
 
@@ -86,11 +100,12 @@ endmodule
 
 
 module seqreset #(
-    parameter int WAKE = 16  // the sequencer's bias settling cycles
+    parameter int WAKE  = 16,  // the sequencer's bias settling cycles
+    parameter int PAIRS = 0    // 1: the sixteen-fuse build
 );
 
-    localparam real PERIOD     = 40.0;       // 25 MHz
-    localparam int  CASE_EDGES = WAKE + 34;  // at least the longest case
+    localparam real PERIOD     = 40.0;                         // 25 MHz
+    localparam int  CASE_EDGES = WAKE + 16 * (PAIRS + 1) + 18;  // at least the longest case
 
     logic clk = 1'b0;
     int   unknown_low, unknown_pulse, unknown_high, unknown_high_pulse;
@@ -101,21 +116,18 @@ module seqreset #(
     always #(PERIOD / 2) clk = ~clk;
 
     // CASES
-    reset_case #(.WAKE(WAKE), .HIGH_EDGES(0), .PULSE_AFTER(0), .MODE(2'b00), .FUSES(8'hA5)) low_from_start (
-        .clk, .unknown_bits(unknown_low), .finished(finished_low)
-    );
+    // Without pairs only the lower byte is read. With pairs, split is 1, 1, 0 and 1.
+    reset_case #(.WAKE(WAKE), .PAIRS(PAIRS), .HIGH_EDGES(0), .PULSE_AFTER(0), .MODE(2'b00), .PATTERN(16'h5AA5))
+        low_from_start (.clk, .unknown_bits(unknown_low), .finished(finished_low));
 
-    reset_case #(.WAKE(WAKE), .HIGH_EDGES(0), .PULSE_AFTER(2), .MODE(2'b01), .FUSES(8'h3C)) pulse_while_low (
-        .clk, .unknown_bits(unknown_pulse), .finished(finished_pulse)
-    );
+    reset_case #(.WAKE(WAKE), .PAIRS(PAIRS), .HIGH_EDGES(0), .PULSE_AFTER(2), .MODE(2'b01), .PATTERN(16'h3D3C))
+        pulse_while_low (.clk, .unknown_bits(unknown_pulse), .finished(finished_pulse));
 
-    reset_case #(.WAKE(WAKE), .HIGH_EDGES(3), .PULSE_AFTER(0), .MODE(2'b10), .FUSES(8'h96)) high_at_start (
-        .clk, .unknown_bits(unknown_high), .finished(finished_high)
-    );
+    reset_case #(.WAKE(WAKE), .PAIRS(PAIRS), .HIGH_EDGES(3), .PULSE_AFTER(0), .MODE(2'b10), .PATTERN(16'h9696))
+        high_at_start (.clk, .unknown_bits(unknown_high), .finished(finished_high));
 
-    reset_case #(.WAKE(WAKE), .HIGH_EDGES(3), .PULSE_AFTER(1), .MODE(2'b11), .FUSES(8'h69)) high_then_pulse (
-        .clk, .unknown_bits(unknown_high_pulse), .finished(finished_high_pulse)
-    );
+    reset_case #(.WAKE(WAKE), .PAIRS(PAIRS), .HIGH_EDGES(3), .PULSE_AFTER(1), .MODE(2'b11), .PATTERN(16'h6169))
+        high_then_pulse (.clk, .unknown_bits(unknown_high_pulse), .finished(finished_high_pulse));
 
     // WATCHDOG
     initial if ($value$plusargs("watchdog=%d", watchdog)) $display("watchdog at %0d edges", watchdog);
@@ -128,8 +140,8 @@ module seqreset #(
 
     initial begin
         wait (finished_low && finished_pulse && finished_high && finished_high_pulse);
-        $display("seqreset, wake of %0d cycles: unknown output bits %0d, %0d, %0d and %0d in the four cases",
-                 WAKE, unknown_low, unknown_pulse, unknown_high, unknown_high_pulse);
+        $display("seqreset, %0d fuses, wake of %0d cycles: unknown output bits %0d, %0d, %0d and %0d in the four cases",
+                 8 * (PAIRS + 1), WAKE, unknown_low, unknown_pulse, unknown_high, unknown_high_pulse);
         $display("unknown_outputs = %0d", unknown_low + unknown_pulse + unknown_high + unknown_high_pulse);
         $finish;
     end
