@@ -408,3 +408,61 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
      - None in the design. ``benches/select.sp`` loads the bitline with the core's schematic,
        biased as in ``benches/core.sp``.
      - ``select_settle`` in ``signoff/fs_fusesel.toml``, in CI.
+   * - R4-3
+     - The planned pairs pattern P reads 0xC7, 0x01 and 0xF7 with split = 1 in all three modes, so
+       ``split`` tied high passes, and 36 of the 112 exchanges of select lines between pairs change
+       no word. A second pattern read once in 11 is not enough either: across P's three reads and
+       one read in 11 a line can read only eight ways, so with P's pairs disagreeing at least 12
+       exchanges stay unseen whatever the second pattern is (16 with the best one).
+     - Vote rows not proven (DR1 again)
+     - P holds the four ways a pair can disagree, each as the first and as the second fuse; Q, whose
+       pairs agree, is read in 11, 01 and 10 after a new power-up, and Q2, whose pairs also agree,
+       in 11 after another, so split must read 0 in four reads. ``benches/pairs_patterns.py``
+       chooses P, Q and Q2 and prints, for every exchange, split tied high or low and every mode
+       decoded as one that votes differently, which read changes.
+     - ``tests/test_pairs_patterns.py`` fails if any of the 112 exchanges, 2 ties or 8 decodes
+       changes no read, and keeps the four-read plan's 16 misses as a case; ``function_corners``
+       and ``split_corners`` of ``signoff/fusesense_pairs.toml`` in CI.
+   * - T-5
+     - ``tread`` timed fuse 0, whose select is high through the wake, from the start of its slot's
+       clock edge, and the other fuses from their select's crossing, 1.3 ns after their edge.
+       Fuse 0's time was the largest, 21.29 ns at slow, 125 C in the CI run of f1c7c70, against
+       20.33 ns for the slowest other fuse.
+     - Read time overstated by the sequencer's clock-to-select delay
+     - None in the design. Fuse 0 counts from its slot's edge plus the edge-to-select delay of fuse 1
+       in the same read.
+     - ``tests/test_reads.py`` (fuse 0 with a 1.3 ns select delay reads 18.7 ns where q comes 20 ns
+       after the edge); ``read_time`` in both whole-circuit configurations, in CI.
+   * - T-6
+     - ``recovery`` and ``seqtrip`` connected only the two fuses that they step, so the bitline
+       never carried the drains of the other select switches. With them at 150 Ohm the margin-blown
+       case after 4 kOhm moved from 4.72 to 5.17 ns at tt, -40 C (eight-fuse build).
+     - Settling rows judged on a lighter bitline than a read's
+     - None in the design. Every other fuse is 150 Ohm on the bitline in ``benches/readpath8.inc``
+       and ``benches/readpath16.inc``.
+     - ``recovery_settle``, the seqtrip rows and ``macro_recovery_settle`` of both builds, in CI.
+   * - T-7
+     - With a 1 ns step ceiling on the whole-circuit reads, the margin-blown read at an 18.44 ns
+       clock after the wake-settled 4 kOhm fuse (slow, 125 C) read right, one step of the period
+       search below the shortest period; ngspice's own ceiling of 0.1 ns, and 0.2, 0.3 and 0.5 ns,
+       read it wrong.
+     - Read time judged on a coarse solver step
+     - None in the design. The reads run with a 0.5 ns ceiling, which repeats the period search at
+       that corner step for step and cuts a power-up's run time about three times.
+     - ``tests/test_reads.py`` holds the ceiling; ``tread`` of both builds in CI.
+   * - F-8
+     - The margin-blown vote taken with OR, as in the other three modes, in the sixteen-fuse
+       sequencer.
+     - A weak blown fuse passes the margin-blown screen
+     - None needed in the design.
+     - ``tests/faults/margin_blown_or.patch``, a ``[[fault]]`` of ``signoff/fusesense_pairs.toml``
+       on ``logic_bench``, in CI.
+   * - F-9
+     - f7's and f15's selects exchanged in the drawing of the sixteen-switch block. The script
+       builds the row half by half, and switches 7 and 15 are the last of each half and trim bit 7's
+       pair, so a pad named after the pair's other member is an easy slip.
+     - Layout unlike the schematic, which no read shows, since the vote treats a pair's two fuses
+       alike
+     - None needed in the design.
+     - ``tests/faults/fusesel16_selects_exchanged.patch``, a ``[[fault]]`` of
+       ``signoff/fs_fusesel16.toml`` on LVS, in CI.

@@ -219,6 +219,92 @@ The flow places 191 cells (1606.5 um2 with tap cells) on a 64.2 um square die. I
 parasitics with one nominal rule set for both corners, and its fast library is at -40 C, not the
 125 C of the analog fast corner.
 
+## Sixteen-fuse build
+
+The sixteen-fuse build keeps two fuses for each trim bit, so that a blow that stops short or a
+blown fuse that regrows over life can be forgiven in normal reads and shown to the tester. Trim bit
+i is the pair (f[i], f[i+8]), whose fuses sit in the two halves of the array. The sequencer is built
+with PAIRS = 1 (`fs_seq`, 0 by default), and the analog macro is fs_readpath16, whose select block
+has sixteen switches. The comparator, mirror and ladder are those of the eight-fuse build.
+
+| Pin | Direction | Description |
+|---|---|---|
+| f0 .. f15 | analog | bottom end of each fuse, grounded through its select switch; f[i] and f[i+8] form trim bit i |
+| bl | analog | bitline, common to the top ends of the sixteen fuses, which runs across both halves of the array |
+| shadow[7:0] | output | bit i is the vote of the pair (f[i], f[i+8]); holds while re stays high |
+| done | output | rises when the sixteenth fuse is latched |
+| split | output | rises with done when the two fuses of any pair read differently in that read's mode; held and cleared with shadow; always 0 in the eight-fuse build |
+
+The other pins are as in the eight-fuse build. Between the sequencer and the macro the selects are
+s0 to s15.
+
+| mode[1:0] | Mode | Trip | A pair reads blown when |
+|---|---|---|---|
+| 00 | normal | 1 kOhm | either fuse reads blown |
+| 01 | margin-blown | 2 kOhm | both fuses read blown |
+| 10 | margin-intact | 0.5 kOhm | either fuse reads blown |
+| 11 | reserved, read as normal | 1 kOhm | either fuse reads blown |
+
+The fuses are read in order, f0 to f15, two cycles each, and the first fuse's bit waits in its own
+shadow bit until the second fuse of the pair is latched. Taking re low for two edges between the two
+fuses of a pair aborts the read as it does in the eight-fuse build, and clears shadow and split.
+
+| Event | Clock edge after en rises |
+|---|---|
+| select of fuse i rises (i from 1 to 15); s0 is high from en to W + 2 | W + 2i |
+| strobe rises, the first at W + 1 and the last at W + 31 | W + 1 + 2i |
+| shadow[i] takes f[i] (i from 0 to 7) | W + 2 + 2i |
+| shadow[i] becomes the vote of its pair | W + 18 + 2i |
+| done and split rise, en and every select fall | W + 32 |
+
+A read takes W + 32 cycles after en rises: 48 cycles, 1.92 us, at 25 MHz with the default wake, and
+1.56, 1.40 and 1.24 us at 33.3, 40 and 50 MHz with the wakes of the table under "Clock and wake".
+
+What each read tells:
+
+- Normal mode gives the trim word. A pair with one fuse that failed to blow or regrew still reads
+  blown, and split tells the system that a pair has degraded. Note that the vote also reads an
+  unprogrammed pair with one fuse above 1 kOhm as blown; split flags it, and the margin-intact read
+  at test screens it.
+- In margin-blown mode a bit reads 1 only if both of its fuses are above 2 kOhm, so a programmed bit
+  that reads 0 has a weak or failed fuse. split also flags an unprogrammed pair with one stray
+  blown fuse, which leaves the word unchanged.
+- In margin-intact mode a bit reads 1 if either fuse is above 0.5 kOhm, so an unprogrammed bit that
+  reads 1 has a weak intact fuse. split also flags a programmed pair with one fuse below 0.5 kOhm.
+- split never says which pair disagrees; a bit that differs from the programmed word does.
+
+### Characteristics of the sixteen-fuse build
+
+Figures from `signoff run signoff/fusesense_pairs.toml`, `signoff/fs_fusesel16.toml` and
+`signoff/fs_readpath16.toml` in TBD_CI_RUN. The mirror, the sixteen select switches and the core are
+simulated from their Magic extractions; the corners are those of the eight-fuse build.
+
+TBD_PAIRS_TABLE
+
+The whole-circuit bench reads pattern P, whose eight pairs disagree in every way (a fuse that failed
+to blow, a weak blown fuse of 1.5 kOhm, a weak intact fuse of 700 Ohm and a fuse regrown to 300 Ohm,
+each as the first and as the second fuse of a pair), in normal, margin-blown and margin-intact mode,
+then pattern Q, whose pairs agree, in 11, margin-blown and margin-intact after a new power-up, and
+pattern Q2, whose pairs also agree, in 11 after another. `benches/pairs_patterns.py` chose them so
+that every exchange of two select lines between pairs, split tied high or low, and every mode
+decoded as one that votes differently change a word or split.
+
+| Read | Pattern (f0 to f15, Ohm) | Word | split |
+|---|---|---|---|
+| P, 00 | 4000 1500 150 150 700 4000 4000 300 150 4000 4000 700 150 1500 300 4000 | 0xE7 | 1 |
+| P, 01 | as above | 0x00 | 1 |
+| P, 10 | as above | 0xFF | 1 |
+| Q, 11 | 150 700 150 1500 4000 700 4000 1500, twice | 0xD8 | 0 |
+| Q, 01 | as above | 0x50 | 0 |
+| Q, 10 | as above | 0xFA | 0 |
+| Q2, 11 | 150 700 4000 700 150 1500 4000 1500, twice | 0xE4 | 0 |
+
+The macro fs_readpath16 is TBD_MACRO16 um and uses metal1 to metal4. Its pins follow those of
+fs_readpath: bl, iref and f0 to f15 on the east edge on metal3 (f0 highest, 0.6 um wide), s0 to s15
+and en on the south edge on metal3 (s0 westmost, 2.2 um apart, en between s7 and s8), strobe, q,
+qb, sn, smb and smi on the south edge on metal4, and vdd and vss as metal4 straps on the west edge.
+Its LEF is `build/layout/fs_readpath16.lef`.
+
 ## Error and noise model
 
 `model/fs_model.py` predicts the trips, the margin errors, the offset sigma from the split budget,

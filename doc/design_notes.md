@@ -608,3 +608,72 @@ previous netlist put back (outside CI).
 
 The margin rows moved by one or two steps of the trip search (margin_blown 0.19 to 0.34 % now,
 margin_intact -0.09 to -0.20 %), and the DC figures of the bias bench did not move.
+
+## The vote over fuse pairs
+
+The sixteen-fuse build reads f0 to f15 in order and votes each trim bit from the pair (f[i],
+f[i+8]) in the sequencer (`rtl/fs_seq.sv`, PAIRS = 1). The analog cells are those of the
+eight-fuse build except the select block, fs_fusesel16, drawn by the same script with the dummy in
+the middle, s0 to s7 west of it and s8 to s15 east, so the two fuses of a pair sit in opposite
+halves of the row as they do in the fuse array. The macro fs_readpath16 is placed by the same
+script as fs_readpath. Its configuration is `signoff/fusesense_pairs.toml`, and the blocks'
+are `signoff/fs_fusesel16.toml` and `signoff/fs_readpath16.toml`.
+
+- **Four reads can't show every exchanged select.** The first plan read P in normal, margin-blown
+  and margin-intact and Q, whose pairs agree, once in 11. Across P's three reads a fuse reads one
+  of four ways (150 or 300, 700, 1500, 4000 Ohm), and one read in 11 adds one bit, so the sixteen
+  lines share at most eight signatures, and two lines of different pairs with one signature can be
+  exchanged unseen. With P's eight disagreeing pairs, of which six hold a 4 kOhm fuse, the best Q
+  left 16 of the 112 exchanges between pairs unseen (`benches/pairs_patterns.py`, kept as a test).
+  Fix: Q is read in 11, 01 and 10 after its own power-up, and a third pattern Q2, whose pairs also
+  agree, in 11 after another. Each pair then has a signature of its own over Q's and Q2's reads,
+  so any exchange between pairs splits a read that must not split. Every exchange, split tied high
+  or low and every mode decoded as a mode that votes differently change a word or split.
+- **Fuse 0 timed from its clock edge.** `tread` timed fuses 1 to 7 from their select's crossing
+  and fuse 0, whose select is high through the wake, from the start of its slot's clock edge. The
+  select crosses 1.3 ns after that edge (the clock's half edge, the sequencer's clock-to-output and
+  the select buffer), so fuse 0's time held 1.3 ns that no other fuse's did, and it was the
+  largest: 21.29 ns at slow, 125 C in the CI run of f1c7c70, against 20.33 ns for the slowest other
+  fuse. Fix: fuse 0 counts from its slot's edge plus the edge-to-select delay of fuse 1 in the same
+  read, which gives 19.98 ns for that read. The period search and its decisions are unchanged.
+- **Reads spent their time on the supply ramp.** ngspice takes the 0.1 ns print step of the reads'
+  transient as its step ceiling, so a power-up took 27000 points, most of them on the 1.5 us ramp
+  and the wake. A 1 ns ceiling cut a run from 46 to 9 s, but the margin-blown read after the
+  wake-settled 4 kOhm fuse at an 18.44 ns clock, one step from the shortest period at slow, 125 C,
+  then read right, where the 0.1 ns ceiling reads it wrong. Fix: a 0.5 ns ceiling, which reads it
+  wrong as 0.2 and 0.3 ns do, and repeats the period search of that corner step for step. The
+  clock edges that the sequencer sees come 0.2 ns later with it, and the times between two
+  analog crossings move by under 0.05 ns.
+- **Other fuses left off the bitline.** The recovery and sequence-trip benches connected only the
+  two fuses that they step, so the bitline never carried the drains of the other switches as it
+  does in a read. Fix: every other fuse is 150 Ohm on the bitline (`benches/readpath8.inc`,
+  `benches/readpath16.inc`), the value that joins each off switch's drain to it most closely. In
+  the eight-fuse build the margin-blown case after 4 kOhm went from 4.72 to 5.17 ns at tt, -40 C,
+  and recovery_settle there is still 8.80 ns.
+- **A port list that can't follow the build.** A SystemVerilog port can't depend on a parameter,
+  so the eight-fuse sequencer carries `split` as well, tied to 0. Its flow places one more tie cell
+  and buffer, and the setup slack moved from 5.753 to 5.778 ns and the hold slack from 0.200 to
+  0.202 ns.
+- **d_cosim takes a wrong port count.** With the eight-fuse include against the new port list,
+  ngspice printed "mismatched XSPICE/co-simulator output counts: 22/23" and ran on. Fix: a test
+  compares each include's vectors with the RTL's ports bit by bit.
+- **A build option that Icarus dropped.** iverilog exits 0 when `-P` names another module or gives
+  a bad value, keeping the default. Fix: `make rtl` reads PAIRS back from `fs_seq_pairs.vvp`, and
+  `benches/reads.py` reads back PAIRS and WAKE from each sequencer that it compiles.
+- **Sixteen switches wider than their room.** The sixteen-switch block (39.78 um) does not fit
+  between the core's equalizer delay resistor (to x = 33.625 um) and the core's east edge
+  (72.6 um). It is placed from x = 33.3 um, 0.48 um past the core's east edge; the 0.3 um that it
+  shares with the resistor's implant is the block's empty margin, which holds only its vss pad on
+  metal3. Further east, en's metal4 riser from the dummy's gate pad would reach pt's drop from the
+  mirror; it clears it by 0.46 um as drawn.
+
+### Rails of the sixteen-switch row
+
+Sheet resistances from the typical style of the kit's Magic technology file: metal2 0.125 and
+metal3 0.047 Ohm a square. The source plate is metal3, 4.65 um wide (0.0101 Ohm/um), and
+I_F R_sel - I_L R_dmy runs from -17.8 uV (s0) to +34.1 uV (s15), R_sel of s15 being 0.17 Ohm
+(about 3.6 squares). The f paths are 0.22 to 1.57 Ohm, the longest f0's (11.5 squares of a
+3.15 um track and 21.9 squares of a 1.8 um riser), and the dd strap about 2.20 Ohm (7.7 squares of
+3 um metal2 more than the eight-switch row's 1.24 Ohm). With both sides a switch stands -0.11 mV
+(f15) to +0.11 mV (f0) from the dummy, inside the 0.3 mV that the offset budget allows the
+switches. Rails are not extracted, so no simulation shows these figures.
