@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -72,8 +73,10 @@ TEDGE = 1.0e-9
 
 # The transient's step ceiling. ngspice would take the 0.1 ns print step as its ceiling and spend
 # most of a run on the supply ramp and the wake, where nothing moves. At 1 ns a read one step from
-# the shortest period decided differently from the 0.1 ns ceiling, and at 0.5 ns it did not.
+# the shortest period decided differently from the 0.1 ns ceiling, and at 0.5 ns it did not. The top
+# bench reads fuses at least 10 % from every trip at 25 MHz, where 1 ns reads as 0.1 ns does.
 STEP_CEILING = 0.5e-9
+TOP_STEP_CEILING = 1.0e-9
 
 
 class ReadFailed(Exception):
@@ -112,7 +115,7 @@ def bit_errors(word, expected, done):
 
 
 # DECK
-def deck_text(header, netlist, reads, pattern, tclk, name, wake=WAKE, build=EIGHT):
+def deck_text(header, netlist, reads, pattern, tclk, name, wake=WAKE, build=EIGHT, ceiling=STEP_CEILING):
     """The deck of one power-up: reads is a list of mode names, read in order."""
     if len(pattern) != build.fuses:
         raise ReadFailed(f"a pattern of {len(pattern)} fuses for the {build.fuses}-fuse build")
@@ -131,7 +134,7 @@ def deck_text(header, netlist, reads, pattern, tclk, name, wake=WAKE, build=EIGH
     lines = [f"fusesense {name}", f'.include "{header}"', f'.include "{netlist}"',
              ".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()),
              inlined(ROOT / "benches/reads.inc", given), inlined(ROOT / "benches" / build.reads, given),
-             f".tran 0.1n {stop:.6g} 0 {STEP_CEILING:.6g}"]
+             f".tran 0.1n {stop:.6g} 0 {ceiling:.6g}"]
     for read in range(len(reads)):
         base = read * steps.read_cycles
         sample = edge(base + steps.sample)
@@ -308,25 +311,74 @@ def select_to_q(values, read, tclk, wake=WAKE, fuses=8):
     return times
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, environment=None):
     """Runs one deck in its own folder and returns its log."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              env=environment)
     if done.returncode:
         raise ReadFailed(f"ngspice exited {done.returncode}; see {log}")
     return log.read_text(errors="replace")
 
 
-def simulate(folder, name, reads, pattern, expected, tclk, wake=WAKE, compiled=None, build=EIGHT):
+def schedule_fault(values, reads, tclk, wake=WAKE, fuses=8):
+    """What shows the co-simulated sequencer off its own schedule in a log, or None.
+
+    The sequencer's selects and done follow the clock alone (q moves only the shadow register), so a
+    done low at the end of a read, or a select missing or away from its edge, is the co-simulation's
+    fault and not the circuit's."""
+    steps = timing(wake, fuses)
+    for read in range(reads):
+        if values.get(f"done{read}", 0) <= values.get(f"level{read}", 0) / 2:
+            return f"done low at the end of read {read}"
+        for bit in range(1, fuses):
+            edge = TSTART + (read * steps.read_cycles + steps.slot + 2 * bit) * tclk
+            select = values.get(f"select{read}_{bit}")
+            if select is None or not edge <= select < edge + tclk / 2:
+                return f"select {bit} of read {read} not within half a cycle after its edge"
+    return None
+
+
+COSIM_ATTEMPTS = 3
+
+
+def moved_start_up(folder, attempt):
+    """An environment whose ngspice start-up file is a copy in a folder of the run's own."""
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    place = folder / f"start_up{attempt}"
+    place.mkdir(exist_ok=True)
+    if given and (Path(given) / ".spiceinit").is_file():
+        shutil.copy(Path(given) / ".spiceinit", place / ".spiceinit")
+    return os.environ | {"SPICE_USERINIT_DIR": str(place)}
+
+
+def simulate(folder, name, reads, pattern, expected, tclk, wake=WAKE, compiled=None, build=EIGHT,
+             ceiling=STEP_CEILING):
+    """One power-up.
+
+    With ngspice 45's d_cosim and Icarus, a few decks leave the sequencer off its schedule (it never
+    starts the read, or starts it one release late) when ngspice's start-up file lies in one folder,
+    and read right with the same file in another; the same deck and folder fail every time. A
+    power-up whose sequencer leaves its schedule is therefore run again with its start-up file copied
+    into a folder of the run's own, at most twice, and each such log is kept beside it."""
     folder.mkdir(parents=True, exist_ok=True)
     link_sequencer(folder, compiled or ROOT / build.compiled)
-    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads, pattern, tclk, name, wake, build)
-    values, _ = read_log(run_deck(folder, name, text))
-    return outcome(values, expected, tclk, wake, build.fuses)
+    text = deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], reads, pattern, tclk, name, wake,
+                     build, ceiling)
+    environment = None
+    for attempt in range(COSIM_ATTEMPTS):
+        values, _ = read_log(run_deck(folder, name, text, environment))
+        fault = schedule_fault(values, len(reads), tclk, wake, build.fuses)
+        if fault is None:
+            return outcome(values, expected, tclk, wake, build.fuses)
+        (folder / f"{name}.log").replace(folder / f"{name}.cosim_fault{attempt + 1}.log")
+        print(f"{folder.name}: the co-simulated sequencer left its schedule ({fault})", flush=True)
+        environment = moved_start_up(folder, attempt + 1)
+    raise ReadFailed(f"{folder.name}: the co-simulated sequencer left its schedule in {COSIM_ATTEMPTS} runs ({fault})")
 
 
 # STATIC TRIPS
@@ -434,9 +486,11 @@ def failure_line(tclk, wake, run, result):
 # BENCHES
 TOP_RUNS = {EIGHT: (("a", ("normal", "margin_blown", "margin_intact")), ("b", ("reserved",))),
             SIXTEEN: pairs_patterns.POWER_UPS}
+# From 32 ns down to 4 ns in 6 steps of bisection: the grid and the periods tried are those of a
+# search from 60 ns in 7 steps, less its first period, which every read passes.
 TREAD_FLOOR = 4e-9
-TREAD_CEILING = 60e-9
-TREAD_STEPS = 7
+TREAD_CEILING = 32e-9
+TREAD_STEPS = 6
 TREAD_JOBS = 3  # ngspice runs side by side, one thread each
 
 
@@ -445,7 +499,8 @@ def top(folder, build=EIGHT):
     errors, split_errors, lines, idd = 0, 0, [], None
     for pattern_name, reads in TOP_RUNS[build]:
         result = simulate(folder / f"pattern_{pattern_name}", f"pattern_{pattern_name}", reads,
-                          PATTERNS[pattern_name], expected_words(pattern_name, reads), 40e-9, build=build)
+                          PATTERNS[pattern_name], expected_words(pattern_name, reads), 40e-9, build=build,
+                          ceiling=TOP_STEP_CEILING)
         errors += result["errors"]
         split_errors += result["split_errors"]
         lines += [f"word_{pattern_name}_{mode} = {word}" for mode, word in zip(reads, result["words"])]

@@ -447,9 +447,21 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
        search below the shortest period; ngspice's own ceiling of 0.1 ns, and 0.2, 0.3 and 0.5 ns,
        read it wrong.
      - Read time judged on a coarse solver step
-     - None in the design. The reads run with a 0.5 ns ceiling, which repeats the period search at
-       that corner step for step and cuts a power-up's run time about three times.
+     - None in the design. ``tread`` runs with a 0.5 ns ceiling, which repeats the period search at
+       that corner step for step and cuts a power-up's run time about three times; ``top``, whose
+       fuses sit at least 10 % from every trip, runs with 1 ns.
      - ``tests/test_reads.py`` holds the ceiling; ``tread`` of both builds in CI.
+   * - T-8
+     - In the co-simulation a few whole-circuit decks left the sequencer off its schedule (no read,
+       or a read one release late) every time they ran with ngspice's start-up file in the folder
+       that signoff made, and read right with the same file in another folder. In the CI run of
+       fc7ab8e one ``tread`` power-up and one ``top`` read failed that way.
+     - Read rows fail, or a wrong word is blamed on the circuit
+     - None in the design. ``benches/reads.py`` checks the sequencer's schedule in every log and runs
+       a power-up that leaves it again with the start-up file moved, at most twice, keeping each
+       such log; a third failure fails the bench.
+     - ``tests/test_reads.py`` (a log off its schedule runs again with a moved start-up file, three
+       fail, wrong bits on schedule are not run again); ``top`` and ``tread`` of both builds in CI.
    * - F-8
      - The margin-blown vote taken with OR, as in the other three modes, in the sixteen-fuse
        sequencer.

@@ -409,7 +409,7 @@ def test_simulate_runs_the_deck_and_reads_the_log_at_its_wake(tmp_path, monkeypa
     compiled.write_text("vvp")
     decks = []
 
-    def run_deck(folder, name, text):
+    def run_deck(folder, name, text, environment=None):
         decks.append(text)
         return log_of([0x99], read_ns=[12.0] * 7 + [14.5], wake=35)
 
@@ -648,6 +648,27 @@ def test_step_ceiling_is_written_on_the_transient(tmp_path):
     text = reads.deck_text("/corner/header.spice", str(netlist), ("normal",), reads.PATTERN_A, 40e-9, "a")
     tran = next(line for line in text.splitlines() if line.startswith(".tran")).split()
     assert tran[1] == "0.1n" and tran[3] == "0" and float(tran[4]) == reads.STEP_CEILING == 0.5e-9
+    text = reads.deck_text("/corner/header.spice", str(netlist), ("normal",), reads.PATTERN_A, 40e-9, "a",
+                           ceiling=reads.TOP_STEP_CEILING)
+    tran = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    assert float(tran[4]) == reads.TOP_STEP_CEILING == 1e-9
+
+
+def test_period_search_from_32_ns_tries_the_periods_of_the_search_from_60_ns():
+    def periods(high, steps):
+        tried = []
+
+        def reads_right(tclk, label):
+            tried.append(round(tclk * 1e9, 6))
+            right = tclk >= 18.6e-9
+            return right, [{"errors": 0 if right else 1, "read_ns": [20.0]}]
+
+        figures = dict(line.split(" = ", 1) for line in reads.bisect_period(reads_right, 4e-9, high, steps))
+        return tried, figures
+
+    old, old_figures = periods(60e-9, 7)
+    new, new_figures = periods(reads.TREAD_CEILING, reads.TREAD_STEPS)
+    assert old[0] == 60 and new == old[1:] and new_figures == old_figures
 
 
 def test_fuse_zero_counts_from_where_its_select_would_rise():
@@ -664,3 +685,66 @@ def test_fuse_zero_counts_from_where_its_select_would_rise():
     assert max(reads.select_to_q(values, 0, TCLK)) == pytest.approx(20.7, abs=1e-6)
     del values["select0_1"]
     assert len(reads.select_to_q(values, 0, TCLK)) == 6
+
+
+# CO-SIMULATION SCHEDULE
+def test_schedule_of_a_right_log_and_of_each_fault():
+    values, _ = reads.read_log(log_of([0x96, 0x82]))
+    assert reads.schedule_fault(values, 2, TCLK) is None
+    values, _ = reads.read_log(log_of([0x96], done=False))
+    assert "done low" in reads.schedule_fault(values, 1, TCLK)
+    values, _ = reads.read_log(log_of([0x96, 0x82]))
+    del values["select1_4"]
+    assert "select 4 of read 1" in reads.schedule_fault(values, 2, TCLK)
+    for shift in (-1e-9, TCLK / 2 + 1e-9, 2 * TCLK):
+        values, _ = reads.read_log(log_of([0x96]))
+        values["select0_7"] += shift
+        assert "select 7" in reads.schedule_fault(values, 1, TCLK)
+
+
+def fake_power_up(tmp_path, monkeypatch, logs):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n")
+    compiled = tmp_path / "fs_seq.vvp"
+    compiled.write_text("vvp")
+    runs = []
+
+    def run_deck(folder, name, text, environment=None):
+        runs.append(environment and environment["SPICE_USERINIT_DIR"])
+        (folder / f"{name}.log").write_text(logs[len(runs) - 1])
+        return logs[len(runs) - 1]
+
+    start_up = tmp_path / "spice"
+    start_up.mkdir()
+    (start_up / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(start_up))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(reads, "run_deck", run_deck)
+    return compiled, runs
+
+
+def test_power_up_off_its_schedule_runs_once_more(tmp_path, monkeypatch, capsys):
+    compiled, runs = fake_power_up(tmp_path, monkeypatch, [log_of([0x96], done=False), log_of([0x96])])
+    result = reads.simulate(tmp_path / "run", "normal_f0_150", ("normal",), reads.PATTERN_A, [(0x96, None)],
+                            TCLK, compiled=compiled)
+    assert result["errors"] == 0 and len(runs) == 2
+    assert "left its schedule (done low at the end of read 0)" in capsys.readouterr().out
+    assert (tmp_path / "run/normal_f0_150.cosim_fault1.log").read_text().count("done0") == 1
+    assert runs[0] is None and runs[1] == str(tmp_path / "run/start_up1")
+    assert (tmp_path / "run/start_up1/.spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_power_up_off_its_schedule_in_every_run_fails(tmp_path, monkeypatch):
+    compiled, runs = fake_power_up(tmp_path, monkeypatch, [log_of([0x96], done=False)] * 3)
+    with pytest.raises(reads.ReadFailed, match="in 3 runs"):
+        reads.simulate(tmp_path / "run", "normal_f0_150", ("normal",), reads.PATTERN_A, [(0x96, None)],
+                       TCLK, compiled=compiled)
+    assert len(runs) == reads.COSIM_ATTEMPTS == 3 and len(set(runs)) == 3
+
+
+def test_wrong_bits_on_schedule_are_not_run_again(tmp_path, monkeypatch):
+    compiled, runs = fake_power_up(tmp_path, monkeypatch, [log_of([0x97])])
+    result = reads.simulate(tmp_path / "run", "normal_f0_150", ("normal",), reads.PATTERN_A, [(0x96, None)],
+                            TCLK, compiled=compiled)
+    assert result["errors"] == 1 and len(runs) == 1

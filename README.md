@@ -11,7 +11,10 @@ latch, and a SystemVerilog sequencer steps through the fuses. Once the read is d
 tail is switched off with the mirror's outputs, and the read path draws little more than I_REF.
 Every analog block is drawn in Magic: the mirror, the select switches and the core (preamp, latch
 and ladder) as three leaves, which the analog macro fs_readpath places and joins, with its LEF.
-Every bench that holds a leaf simulates its extraction.
+Every bench that holds a leaf simulates its extraction. A second build keeps two fuses for each
+trim bit: the sequencer, built with PAIRS = 1, reads sixteen fuses through the macro fs_readpath16,
+whose select block has sixteen switches, and votes each pair by the mode, so that normal reads
+forgive one bad fuse of a pair and the margin reads show it to the tester.
 
 ```
            ┌─ fs_readpath, the analog macro, with its LEF ───────────────────────────┐
@@ -26,6 +29,10 @@ iref ─────►│ fs_mirror, drawn ─ ifuse ─► bl ─────�
            │ fs_fusesel, drawn: 8 select switches (s0..s7) to vss ◄──────────────────┼─ f0..f7 ─┘
            └─────────────────────────────────────────────────────────────────────────┘
 clk, re, mode[1:0] ─► fs_seq ─► s0..s7, strobe, sn, smb, smi, en    q ─► shadow[7:0], done
+
+Build option PAIRS = 1, the vote over fuse pairs:
+  fs_readpath16 (fs_fusesel16, drawn: 16 select switches s0..s15) ◄── f0..f15, pair i = (f[i], f[i+8])
+  fs_seq #(.PAIRS(1)) ─► s0..s15 ...     q ─► shadow[i] = vote of pair i, done, split
 ```
 
 ## Results

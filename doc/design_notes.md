@@ -640,10 +640,36 @@ are `signoff/fs_fusesel16.toml` and `signoff/fs_readpath16.toml`.
   transient as its step ceiling, so a power-up took 27000 points, most of them on the 1.5 us ramp
   and the wake. A 1 ns ceiling cut a run from 46 to 9 s, but the margin-blown read after the
   wake-settled 4 kOhm fuse at an 18.44 ns clock, one step from the shortest period at slow, 125 C,
-  then read right, where the 0.1 ns ceiling reads it wrong. Fix: a 0.5 ns ceiling, which reads it
-  wrong as 0.2 and 0.3 ns do, and repeats the period search of that corner step for step. The
-  clock edges that the sequencer sees come 0.2 ns later with it, and the times between two
-  analog crossings move by under 0.05 ns.
+  then read right, where the 0.1 ns ceiling reads it wrong. Fix: `tread` runs with a 0.5 ns
+  ceiling, which reads it wrong as 0.2 and 0.3 ns do, and repeats the period search of that corner
+  step for step. The clock edges that the sequencer sees come 0.2 ns later with it, and the times
+  between two analog crossings move by under 0.05 ns. `top`, whose fuses sit at least 10 % from
+  every trip at 25 MHz, runs with 1 ns and read the same words and supply current (367.8 uA at tt)
+  as with 0.1 ns.
+- **Both builds too slow for CI together.** With the sixteen-fuse configuration beside the
+  eight-fuse one, `.ci/run` took 33 min 11 s on 8 cores (CI run of fc7ab8e), and a full pass would
+  have been longer, since one `tread` stopped early there. Fix: the configurations run in three
+  lanes that share the cores, `top` runs with the 1 ns ceiling, the sixteen-fuse `top` runs at -40
+  and 125 C only (the read current among them), `tread` starts its search at 32 ns in 6 steps
+  in place of 60 ns in 7, which tries the same periods less the first, read right by every run,
+  and the whole-circuit and macro configurations run ngspice with KLU in place of its default
+  sparse solver. Run on decks of that CI run (a `tread` power-up, the sequence trip and recovery
+  at slow, 125 C, a trip and an offset sample), KLU gave the same figures, but for one offset
+  that moved by 1 nV, in 8 to 22 % less time. The model's noise and ladder decks keep the sparse solver, since KLU
+  breaks .noise.
+- **Sequencer off its schedule in the co-simulation.** In the first CI run with both builds (of
+  fc7ab8e), one `tread` power-up (normal mode, 150 Ohm at f0, slow, -40 C, 60 ns clock) never
+  raised en or done, and the first read of pattern A in `top` at tt started one release late, so
+  read_time had no figure and function_typ counted 9 wrong bits. Run again by hand, each deck read
+  right. Each failed every time with ngspice's start-up file in the folder that signoff made for it,
+  and read right with the same file copied into another folder; a deck at a shorter supply ramp
+  behaved the same way. The cause, in ngspice 45's d_cosim or its Icarus shim, was not found; the
+  sequencer's own bench and reset test pass. Fix: `benches/reads.py` checks the sequencer's
+  schedule in every log (done high at the end of each read, and every select within half a cycle
+  after its clock edge, which the circuit can't move), and runs a power-up that leaves it again
+  with the start-up file copied into a folder of the run's own, at most twice, keeping each such
+  log. A power-up that leaves its schedule three times fails the bench. The `cosim` bench, a deck
+  that signoff runs itself, has no such repeat.
 - **Other fuses left off the bitline.** The recovery and sequence-trip benches connected only the
   two fuses that they step, so the bitline never carried the drains of the other switches as it
   does in a read. Fix: every other fuse is 150 Ohm on the bitline (`benches/readpath8.inc`,
