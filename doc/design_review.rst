@@ -436,7 +436,8 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
    * - T-6
      - ``recovery`` and ``seqtrip`` connected only the two fuses that they step, so the bitline
        never carried the drains of the other select switches. With them at 150 Ohm the margin-blown
-       case after 4 kOhm moved from 4.72 to 5.17 ns at tt, -40 C (eight-fuse build).
+       case after 4 kOhm moved from 4.72 to 5.17 ns at tt, -40 C, and macro_recovery_settle from
+       10.16 to 11.06 ns at tt, 125 C (eight-fuse build, CI runs of f1c7c70 and 8dc3472).
      - Settling rows judged on a lighter bitline than a read's
      - None in the design. Every other fuse is 150 Ohm on the bitline in ``benches/readpath8.inc``
        and ``benches/readpath16.inc``.

@@ -37,36 +37,37 @@ Build option PAIRS = 1, the vote over fuse pairs:
 
 ## Results
 
-Every figure below is from the `signoff run`s of `.ci/run` on a clean clone of commit f1c7c70 on
-2026-12-26, with an empty HOME on 8 cores. The runs of cae4651, 67b75b1, 2e20d20, 512c021 and
-feb1885 before it gave the same figures in every row but select_settle, whose bench f1c7c70 gives
-the core as its load (`doc/design_notes.md`, "Select row judged on a held common source"). In `signoff/fusesense.toml` the mirror, the select
+Every figure below is from the `signoff run`s of `.ci/run` on a clean clone of commit 8dc3472 on
+2026-12-26, with an empty HOME on 8 cores. In `signoff/fusesense.toml` the mirror, the select
 switches and the core are simulated from their Magic extractions, while the kit's buffers of the
 sequencer interface stay schematic. signoff labels a row "on the schematic" whenever any cell of
 its bench is schematic, so its table says so for every transistor row; the Source column below says
 which parts are extracted. The verdicts of that run are SIGNOFF PASS for every configuration:
 `signoff/fusesense.toml`, `signoff/fs_core.toml`, `signoff/fs_mirror.toml`,
-`signoff/fs_fusesel.toml` and `signoff/fs_readpath.toml`. `signoff/pending` holds one row, the
-stretch row read_time_stretch, which gates nothing and is missed.
+`signoff/fs_fusesel.toml`, `signoff/fs_readpath.toml` and, for the sixteen-fuse build,
+`signoff/fusesense_pairs.toml`, `signoff/fs_fusesel16.toml` and `signoff/fs_readpath16.toml`.
+`signoff/pending` holds two rows, the stretch rows read_time_stretch of both builds, which gate
+nothing and are missed. Rows that moved against the CI run of f1c7c70 are listed, with their
+causes, in `doc/design_notes.md` ("Rows that moved with the sixteen-fuse build").
 
 | Row | Limit | Result (worst, and where) | Source | Status |
 |---|---|---|---|---|
 | function_typ | 0 bits | 0 bits at tt (words 0x96, 0x82, 0xDE, 0x8D) | extracted leaves | met |
 | function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C | extracted leaves | met |
 | read_current | at most 750 uA | 367.8 uA at tt | extracted leaves | met |
-| trip_normal | -12 to 12 %, 3 sigma | -2.29 to 2.10 % (fast), 30 samples a corner | extracted leaves | met |
-| margin_blown | -5 to 5 % | 0.19 to 0.34 % (fast) | extracted leaves | met |
-| margin_intact | -5 to 5 % | -0.09 to -0.20 % (fast) | extracted leaves | met |
+| trip_normal | -12 to 12 %, 3 sigma | -2.29 (fast) to 2.09 %, 30 samples a corner | extracted leaves | met |
+| margin_blown | -5 to 5 % | 0.19 to 0.36 % (fast) | extracted leaves | met |
+| margin_intact | -5 to 5 % | -0.09 to -0.13 % (fast) | extracted leaves | met |
 | trip_ohm | reported | 901.4 (fast), 997.5 (tt), 1102.9 (slow) Ohm | extracted leaves | reported |
 | offset_sigma | at most 3 mV | 1.13 to 1.26 mV (fast), 30 samples a corner | extracted core | met |
 | offset_sigma_stretch | at most 1.5 mV | 1.26 mV (fast) | extracted core | met |
-| read_time | at most 50 ns | 18.63 ns (slow, -40 C), 21.29 ns (slow, 125 C) | extracted leaves | met |
-| read_time_stretch | at most 20 ns | 21.29 ns (slow, 125 C) | extracted leaves | missed, in `signoff/pending` |
+| read_time | at most 50 ns | 18.78 ns (slow, -40 C), 20.29 ns (slow, 125 C) | extracted leaves | met |
+| read_time_stretch | at most 20 ns | 20.29 ns (slow, 125 C) | extracted leaves | missed, in `signoff/pending` |
 | model_trip | -3 to 3 % | 0.06 to 0.10 % (fast) | model against transistors with the extracted leaves | met |
 | logic_bench | 0 failures | 0 of 55548 checks over 171 reads with a 16-cycle wake, 0 of 563001 over 441 reads with 151 cycles | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 with a 16-cycle and with a 151-cycle wake | RTL in Icarus | met |
 | flow_route | 0 violations | 0 | stock OpenROAD flow | met |
-| flow_setup | slack at least 0 | 5.75 ns (ss and ff libraries, 5 % derate) | stock OpenROAD flow | met |
+| flow_setup | slack at least 0 | 5.78 ns (ss and ff libraries, 5 % derate) | stock OpenROAD flow | met |
 | flow_hold | slack at least 0 | 0.20 ns | stock OpenROAD flow | met |
 | core_area | reported | 9659.7 um2 | layout | reported |
 
@@ -78,12 +79,12 @@ Rows of the project's own configurations, from the same run:
 | bias_wake | at most 640 ns | 212 to 272 ns (tt) | extracted mirror and switches, schematic preamp and ladder | met |
 | offset_sigma_t1k | at most 3 mV | 1.12 to 1.28 mV (fast) | extracted core | met |
 | offset_sigma_top | at most 3 mV | 1.14 to 1.26 mV (fast) | extracted core | met |
-| recovery_settle | at most 30 ns | 2.45 to 10.61 ns (fast, 125 C) | extracted leaves | met |
+| recovery_settle | at most 30 ns | 2.91 to 10.61 ns (fast, 125 C) | extracted leaves | met |
 | trip_same_draw | at most 1 ppm | 0 ppm in every sample, 30 a corner | extracted leaves | met |
-| offset_same_draw | at most 1 uV | at most 3.1e-5 uV | extracted core | met |
+| offset_same_draw | at most 1 uV | at most 6.0e-5 uV | extracted core | met |
 | seqtrip_normal | -1 to 1 % | -0.20 to 0.27 % (fast, -40 C) | extracted leaves | met |
-| seqtrip_margin_blown | -1 to 1 % | -0.35 to 0.04 % (slow, 125 C) | extracted leaves | met |
-| seqtrip_margin_intact | -1 to 1 % | -0.43 to 0.51 % (fast, -40 C) | extracted leaves | met |
+| seqtrip_margin_blown | -1 to 1 % | -0.43 to -0.12 % (slow, 125 C) | extracted leaves | met |
+| seqtrip_margin_intact | -1 to 1 % | -0.51 to 0.51 % (fast, 125 and -40 C) | extracted leaves | met |
 | ladder_ratio_sigma | at most 0.2 % | 0.160 to 0.163 % (slow), 30 samples a corner | extracted core | met |
 | latch_decide | at most 5 ns | 0.49 to 1.89 ns (slow) | latch schematic | met |
 | latch_sign_positive, latch_sign_negative | q = 1, q = 0 | 1, 0 at tt, slow and fast | latch schematic | met |
@@ -100,20 +101,46 @@ Rows of the project's own configurations, from the same run:
 | mirror_area | reported | 4658.0 um2 | layout | reported |
 | select_settle | at most 20 ns | 11.82 to 16.99 ns (fast) | extracted switches, the core's schematic as their load | met |
 | fusesel_area | reported | 671.6 um2 | layout | reported |
-| macro_recovery_settle | at most 30 ns | 3.36 to 10.61 ns (fast, 125 C) | extracted macro | met |
+| macro_recovery_settle | at most 30 ns | 3.81 to 11.06 ns (tt, 125 C) | extracted macro | met |
 | macro_area | reported | 16192 um2 (101.1 by 160.3 um) | layout | reported |
+
+Rows of the sixteen-fuse build, from the same run:
+
+| Row | Limit | Result | Source | Status |
+|---|---|---|---|---|
+| function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C (P 0xE7, 0x00, 0xFF; Q 0xD8, 0x50, 0xFA; Q2 0xE4) | extracted leaves | met |
+| split_corners | 0 reads | 0 at every corner (split 1 in P's three reads, 0 in Q's and Q2's four) | extracted leaves | met |
+| read_current | at most 750 uA | 366.9 (tt, -40 C) to 374.0 uA (tt, 125 C) | extracted leaves | met |
+| read_time | at most 50 ns | 21.03 ns (slow, -40 C), 23.06 ns (slow, 125 C) | extracted leaves | met |
+| read_time_stretch | at most 20 ns | 23.06 ns (slow, 125 C) | extracted leaves | missed, in `signoff/pending` |
+| clock_period | at most 40 ns | 18.44 ns (slow, -40 C), 21.5 ns (slow, 125 C) | extracted leaves | met |
+| recovery_settle | at most 30 ns | 3.81 to 10.61 ns (fast, 125 C) | extracted leaves | met |
+| seqtrip_normal | -1 to 1 % | -0.27 to 0.27 % (fast) | extracted leaves | met |
+| seqtrip_margin_blown | -1 to 1 % | -0.59 to -0.20 % (slow, 125 C) | extracted leaves | met |
+| seqtrip_margin_intact | -1 to 1 % | -0.43 to 0.51 % (fast, -40 C) | extracted leaves | met |
+| logic_bench | 0 failures | 0 of 207856 checks over 395 reads with a 16-cycle wake, 0 of 1096345 over 665 reads with 151 cycles | RTL in Icarus | met |
+| logic_reset | 0 unknown outputs | 0 with a 16-cycle and with a 151-cycle wake | RTL in Icarus | met |
+| flow_route, flow_setup, flow_hold | 0, at least 0, at least 0 | 0 violations, 4.91 ns, 0.20 ns | stock OpenROAD flow | met |
+| select_settle (fs_fusesel16) | at most 20 ns | 13.06 to 18.05 ns (fast) | extracted switches, the core's schematic as their load | met |
+| fusesel16_area | reported | 2120.3 um2 | layout | reported |
+| macro_recovery_settle (fs_readpath16) | at most 30 ns | 4.27 to 10.61 ns (fast, 125 C) | extracted macro | met |
+| macro16_area | reported | 16260 um2 (101.5 by 160.3 um) | layout | reported |
 
 The read time is the time from a select to a valid latched bit at the shortest clock period that
 reads near-trip fuses right over every history. `tread` first finds each mode's static trip T at
 its corner, then reads two power-ups in each mode, with a 4 kOhm and a 150 Ohm fuse at f0 that
 settle through the wake, and fuses at 0.97 T right after 4 kOhm and at 1.03 T right after 150 Ohm.
-Every period it tries runs a sequencer built with at least 600 ns of wake. It bisects the clock
-period from 60 ns down towards a 4 ns floor and says so when the floor is reached. In this run the
-shortest good periods are 15.81 ns (38 wake cycles) and 18.88 ns (32 cycles) at slow, -40 and
-125 C, and the failing period next to the latter, 18.44 ns, read a fuse at 0.97 T blown right after
-the wake-settled 4 kOhm fuse, in margin-blown mode. With the mirror and the switches as schematics
-the same bench gave 19.97 ns, met by 0.03 ns; the drawn blocks moved that boundary by two steps of
-the search (`doc/attempts/read_time.md`, with the three attempts).
+Fuse 0, whose select is high through the wake, is timed from where its select would rise. Every
+period it tries runs a sequencer built with at least 600 ns of wake. It bisects the clock period from
+32 ns down towards a 4 ns floor and says so when the floor is reached. In this run the shortest good
+periods are 15.38 ns (40 wake cycles) and 18.88 ns (32 cycles) at slow, -40 and 125 C, and the
+failing period next to the latter, 18.44 ns, read a fuse at 0.97 T blown right after the
+wake-settled 4 kOhm fuse, in margin-blown mode. With the mirror and the switches as schematics the
+same bench gave 19.97 ns, met by 0.03 ns, when fuse 0 was still timed from its clock edge
+(`doc/attempts/read_time.md`, with the three attempts). In the sixteen-fuse build, whose bitline
+carries sixteen switch drains, the shortest good periods are 18.44 and 21.5 ns and the read time is
+21.03 and 23.06 ns; there a single fuse read wrong shows as split, since both fuses of each pair
+are alike.
 
 The idle current is the read path's supply current less I_REF, 1.5 us after en falls at the end of
 a read, with every select low (`idle` bench). The preamp's tail is off then, because its gate pt is
@@ -132,8 +159,10 @@ margin_intact (+100 %), a ladder-current unit drawn as a dummy moves the model's
 failed checks in logic_bench (16 and 151 wake cycles), the preamp's tail gate left on pb gives an
 idle current of 30.4 to 42.6 uA over tt, slow and fast, the pair's n-well on its common source fails
 LVS of the core, a fuse unit of the mirror drawn onto the ladder's node (9:6) fails LVS of the
-mirror (W = 144 against 160 um), and the macro's enable joined to s0's pad fails LVS of the macro
-(s0 and en shorted).
+mirror (W = 144 against 160 um), and the macro's enable joined to s0's pad fails LVS of both macros
+(s0 and en shorted). In the sixteen-fuse build the margin-blown vote taken with OR gives 583 and 956
+failed checks in logic_bench, and f7's and f15's selects exchanged in the drawing of fs_fusesel16
+fail its LVS (xselect7 and xselect15 wired differently).
 
 The extraction was checked in the run folders of that run by `make extracted`
 (`benches/extracted.py`), which `.ci/run` calls after the sign-off, and which passed. It takes each bench's run at tt
@@ -142,8 +171,11 @@ wrote, and fails unless every drawn leaf that it defines is labelled "extracted 
 defined once, and unless no other deck under that run folder defines a leaf again. Every bench that
 holds the read path (top, trip, margin, tread, recovery, seqtrip, idle and model) has all three
 leaves extracted, offset and ladder have the core, bias has the mirror and the switches beside the
-schematic preamp and ladder, and none of the 67 decks under those runs defines a leaf again (the count varies from run to run
-with the power-ups that `tread` starts before a wrong read).
+schematic preamp and ladder, and none of the 61 decks under those runs defines a leaf again (the count varies from run to run
+with the power-ups that `tread` starts before a wrong read). The same listing of
+`signoff/fusesense_pairs.toml`, with fs_fusesel16 in place of fs_fusesel, found top, tread,
+recovery and seqtrip holding all three leaves extracted, and none of their 51 decks defining a
+leaf again.
 
 The model's parameters come from block decks that its bench runs at each corner, and every model
 figure is labelled as the model's; its noise figure is an estimate from `.noise`. The datasheet
@@ -157,7 +189,9 @@ The crossings of process, supply, temperature and passives (`make crossings`, ou
 point met its rows (slowest recovery 11.97 ns at ff, 1.98 V, 125 C with high resistors). fs at
 1.62 V and 125 C, where the preamp pair has the least headroom, is kept as a corner of
 `signoff/fs_core.toml`. The slowest bias wake is 592 ns at fs, 1.62 V, -40 C, under the 600 ns of
-wake that the datasheet asks of every clock. `tread` was not run at the crossings.
+wake that the datasheet asks of every clock. `tread` was not run at the crossings, and the
+crossings were not run again after the recovery and sequence-trip benches took every other fuse on
+the bitline and the solver became KLU, nor for the sixteen-fuse build.
 
 ## The macro
 
@@ -170,8 +204,18 @@ on the west edge. `signoff run signoff/fs_readpath.toml` finds no DRC error, mat
 whole hierarchy, passes the LEF check and reports 16192 um2 (101.1 by 160.3 um). Magic writes
 `build/layout/fs_readpath.lef` (6965 bytes, every layer outside the pins as one obstruction); the
 datasheet lists its pins. The macro's recovery, on its extraction with the chip's wiring, is
-10.61 ns at worst (fast, 125 C). The picture is generated from the GDS by `make layout-png`.
-`layout/draw.tcl` holds the few drawing helpers that the four scripts source.
+11.06 ns at worst (tt, 125 C). The picture is generated from the GDS by `make layout-png`.
+`layout/draw.tcl` holds the few drawing helpers that the scripts source.
+
+![fs_readpath16 layout](doc/fs_readpath16_layout.png)
+
+The same script places fs_readpath16, the macro of the sixteen-fuse build, from fs_core, fs_mirror
+and fs_fusesel16 (`layout/fs_readpath16.tcl` sets the fuse count and sources it). Its pins are
+those of fs_readpath with f0 to f15 and s0 to s15, and its LEF is 10795 bytes. `signoff run
+signoff/fs_readpath16.toml` finds no DRC error, matches LVS, passes the LEF check and reports
+16260 um2 (101.5 by 160.3 um); its recovery is 10.61 ns at worst (fast, 125 C). The sixteen-switch block is 39.78 um wide, wider
+than the room between the core's equalizer resistor and its east edge, so it stands 0.48 um past
+the core's east edge (`doc/design_notes.md`, "The vote over fuse pairs").
 
 ## The drawn leaves
 
@@ -190,7 +234,8 @@ of seven, the reference at the centre and the fuse and ladder groups' centroids 
 dummy units, the cascodes in a row of their own, and the bias resistors and en gating beside them
 (84.4 by 55.2 um). `layout/fs_fusesel.tcl` draws the eight select switches and the dummy in one
 row, the dummy in the middle, each switch as two one-finger devices that copy the dummy (22.2 by
-30.3 um). Both configurations pass DRC and LVS, and their rows are a figure that the extracted
+30.3 um). The same script draws fs_fusesel16 for the sixteen-fuse build, s0 to s7 west of the dummy
+and s8 to s15 east of it, so the two switches of a pair sit in opposite halves (39.78 by 53.3 um). Both configurations pass DRC and LVS, and their rows are a figure that the extracted
 capacitance moves (review case R4-1): the mirror's wake and the switches' select-to-bitline
 settling. The supply strap and source return are drawn so that their drops cancel, and
 `doc/design_notes.md` gives their resistance from sheet resistance and squares.
@@ -210,25 +255,24 @@ make read     # whole-circuit read at typical: prints the four words read and th
 make check    # the project's tests (pytest)
 ```
 
-`make layout` draws the three leaves and the macro, with its LEF, into `build/layout`,
-`make sim BENCH=trip CORNER=slow` runs one bench at one corner, `make flow` takes the sequencer through the stock OpenROAD flow, `make crossings`
+`make layout` draws the leaves and both macros, with their LEFs, into `build/layout`,
+`make sim BENCH=trip CORNER=slow` runs one bench at one corner, `make flow` takes the sequencer through the stock OpenROAD flow (`PAIRS=1 make flow` the sixteen-fuse one), `python3 benches/pairs_patterns.py` prints the sixteen-fuse patterns and the select faults that their reads catch, `make crossings`
 runs the preamp, latch and sequencer path at the crossing points, `make plots` draws the
 datasheet's curves from the last whole sign-off run, and `make signoff` runs the whole sign-off as
 CI does. `.ci/run` installs what it needs, builds the RTL, the layout and the Python environment,
 runs `signoff run` on every configuration in `signoff/`, lists the leaves that each bench simulated
-(`make extracted`), prints `signoff/pending` and runs `make check`. On 8 cores, with an empty HOME on a clean
-clone of commit f1c7c70, it took 29 min 15 s on 2026-12-26, and every configuration ended in
-SIGNOFF PASS (the spec check of `signoff/fusesense.toml` 1473 s of it, most of that the two `tread`
-searches at slow, each reading three power-ups at a time). That is 45 s inside the 30-minute aim.
-The runs of feb1885, 512c021, 2e20d20 and 67b75b1 took 27 min 40 s, 22 min 46 s, 20 min 13 s and
-21 min 22 s with the same benches of `signoff/fusesense.toml` and the same figures there; its spec
-check took 1147 s in the run of 512c021 and 1395 s in that of feb1885. Nothing that those runs
-simulate changed between them, so the spread is not the design's.
-The run of cae4651 took 22 min 32 s and gave the same figures, but `make extracted` failed there,
-because `tread` has no run at tt; the listing now takes a bench's first run when it has none at tt.
-No copy of the locked limits stood beside those clones, so signoff's lock check was not applicable
-there; `signoff/*.limits.toml` are the locked files unchanged. The commits after f1c7c70 change
-only documents.
+(`make extracted`), prints `signoff/pending` and runs `make check`. The configurations run in three
+lanes side by side that share the cores 3:2:1: `signoff/fusesense.toml`, `signoff/fusesense_pairs.toml`,
+and the blocks' and macros' configurations in turn. On 8 cores, with an empty HOME on a clean clone
+of commit 8dc3472, it took 26 min 1 s on 2026-12-26, and every configuration ended in SIGNOFF PASS.
+The lane of `signoff/fusesense.toml` set that time (spec check 1355 s, faults 134 s), and that of
+`signoff/fusesense_pairs.toml` ended about 8 min earlier (spec check 1020 s). The run before it, of
+fc7ab8e, took 33 min 11 s, with every lane taking all 8 cores, the reads' `top` at a 0.5 ns step
+ceiling and `tread`'s search from 60 ns, and it failed on two reads whose co-simulated sequencer
+left its schedule (`doc/design_notes.md`, "The vote over fuse pairs"). No copy of the locked
+limits stood beside the clone, so signoff's lock check was not applicable there;
+`signoff/*.limits.toml` are the locked files unchanged. The commits after 8dc3472 change only
+documents and the reasons in `signoff/pending`.
 
 ## Modes
 
@@ -239,18 +283,20 @@ only documents.
 | 10 | margin-intact | t1k | 0.5 kOhm | 0 / 1 / 1 / 1 |
 | 11 | reserved, read as normal | t2k | 1 kOhm | 0 / 0 / 1 / 1 |
 
-A bit of 1 means blown. The datasheet is `doc/datasheet.md`.
+A bit of 1 means blown. In the sixteen-fuse build a trim bit reads blown when either fuse of its
+pair does, except in margin-blown mode, where both must, and split rises with done when the two
+fuses of a pair read differently. The datasheet is `doc/datasheet.md`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | hand-written SPICE, one block a file; `fs_core` and `fs_readpath` are the wrappers |
-| `rtl/` | the sequencer, `fs_seq.sv` |
-| `benches/` | ngspice decks, the shared sequencer interface, the whole-circuit read script, the model's bench and block decks, and the sequencer's Icarus benches (`benches/seq/`) |
+| `cells/` | SPICE, one block a file; `fs_core`, `fs_readpath` and `fs_readpath16` are the wrappers |
+| `rtl/` | the sequencer, `fs_seq.sv`, with its eight-fuse and sixteen-fuse builds |
+| `benches/` | ngspice decks, the sequencer interfaces of both builds, the whole-circuit read script, the script that chooses the sixteen-fuse patterns, the model's bench and block decks, and the sequencer's Icarus benches (`benches/seq/`) |
 | `model/` | the error and noise model, `fs_model.py`, and the script that draws the datasheet's curves |
 | `flow/` | the script, settings and constraints that take the sequencer through the stock OpenROAD flow |
-| `layout/` | the Magic scripts that draw fs_core, fs_mirror, fs_fusesel and the macro fs_readpath, their shared drawing helpers, and the script that plots a layout |
+| `layout/` | the Magic scripts that draw fs_core, fs_mirror, fs_fusesel and fs_fusesel16 and the macros fs_readpath and fs_readpath16, their shared drawing helpers, and the script that plots a layout |
 | `signoff/` | configurations, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing points, run by `make crossings` and never in CI |
 | `tests/` | the project's own tests and their cases |

@@ -79,8 +79,8 @@ shorter than that.
 
 Figures from `signoff run signoff/fusesense.toml`, `signoff/fs_core.toml`, `signoff/fs_mirror.toml`,
 `signoff/fs_fusesel.toml` and `signoff/fs_readpath.toml` in `.ci/run` on a clean clone of commit
-f1c7c70 on 2026-12-26 (the runs of cae4651, 67b75b1, 2e20d20, 512c021 and feb1885 gave the same
-figures, but for the select settling, whose bench now loads the switches with the core). The mirror,
+8dc3472 on 2026-12-26 (the rows that moved against the run of f1c7c70 are in `doc/design_notes.md`,
+"Rows that moved with the sixteen-fuse build"). The mirror,
 the select switches and the core (preamp, latch and reference ladder) are simulated from their
 Magic extractions. tt is 1.8 V, 27 C; slow is ss, 1.62 V, -40 C with high resistors and
 capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
@@ -94,20 +94,20 @@ capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 | Normal trip | nominal matching | 997.5 | 901.4 to 1102.9 | Ohm |
 | Margin-blown trip | nominal matching | 1999.9 | 1808.8 to 2210.1 | Ohm |
 | Margin-intact trip | nominal matching | 498.2 | 449.8 to 550.9 | Ohm |
-| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.02 to 2.02 | -2.29 to 2.10 | % |
-| Margin-blown trip against 2 x normal trip | nominal matching | 0.25 | 0.19 to 0.34 | % |
-| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.10 | -0.09 to -0.20 | % |
+| Normal trip against the 1 kOhm tap's own resistance | mean and 3 sigma, 30 samples | -2.01 to 2.01 | -2.29 to 2.09 | % |
+| Margin-blown trip against 2 x normal trip | nominal matching | 0.25 | 0.19 to 0.36 | % |
+| Margin-intact trip against 0.5 x normal trip | nominal matching | -0.10 | -0.09 to -0.13 | % |
 | Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | 0.04, -0.20 | -0.20 to 0.27 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | -0.12, -0.27 | -0.35 to 0.04 | % |
-| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | 0.04, -0.12 | -0.43 to 0.51 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | -0.12, -0.35 | -0.43 to -0.12 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | 0.04, -0.12 | -0.51 to 0.51 | % |
 | Comparator offset, input-referred, sigma | normal tap, 30 samples | 1.18 | 1.13 to 1.26 | mV |
 | Comparator offset, sigma | margin-intact tap, 30 samples | 1.18 | 1.12 to 1.28 | mV |
 | Comparator offset, sigma | margin-blown tap, 30 samples | 1.19 | 1.14 to 1.26 | mV |
 | Ladder ratio R(t2k) / 2 R(t1k), sigma | 30 samples | 0.162 | 0.160 to 0.163 | % |
-| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 18.63, 21.29 | ns |
-| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 15.81, 18.88 | ns |
-| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 8.80, 9.70 | 2.45 to 10.61 | ns |
-| Recovery as above, on the extracted macro | -40 and 125 C | 9.25, 10.16 | 3.36 to 10.61 | ns |
+| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 18.78, 20.29 | ns |
+| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 15.38, 18.88 | ns |
+| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 8.80, 9.70 | 2.91 to 10.61 | ns |
+| Recovery as above, on the extracted macro | -40 and 125 C | 9.25, 11.06 | 3.81 to 11.06 | ns |
 | Select rising to the bitline within 0.1 %, select switches into the core | 1 kOhm after 4 kOhm or 150 Ohm | 11.82 | 11.82 to 16.99 | ns |
 | Preamp tail current | margin bench | 42.9 | 41.5 to 45.8 | uA |
 | Core area | preamp, latch and ladder, drawn | 9659.7 | | um2 |
@@ -122,8 +122,9 @@ The read time is the time from a select to a valid latched bit. `tread` finds ea
 trip T first, in the same run, and then reads two power-ups in each mode, with a 4 kOhm and a
 150 Ohm fuse at f0 that settle through the wake, and fuses at 0.97 T right after 4 kOhm and at
 1.03 T right after 150 Ohm. Every period runs with the wake that the table under "Clock and wake"
-gives for it (32 cycles at 18.88 ns). The clock period is bisected to the shortest at which every
-read is right, and the read time is select to q at that period. At slow the period is limited by a
+gives for it (32 cycles at 18.88 ns). The clock period is bisected from 32 ns to the shortest at
+which every read is right, and the read time is select to q at that period. Fuse 0, whose select is
+high through the wake, counts from where its select would rise at its slot's clock edge. At slow the period is limited by a
 fuse at 0.97 T read right after the wake-settled 4 kOhm fuse, in margin-blown mode at 125 C.
 
 The supply current after the read is taken 1.5 us after en falls, with every select low and re still
@@ -212,10 +213,11 @@ The x and y given are the pins' centres on their edge.
 | Self-checking bench against a reference model, every output at every edge, 16 and 151 wake cycles (171 and 441 reads) | 0 failures | `seqbench` in Icarus |
 | Reset test, from an all-x start with re low for four edges, 16 and 151 wake cycles | 0 unknown outputs | `seqreset` in Icarus |
 | Stock OpenROAD flow on sky130_fd_sc_hd, 10 ns clock | 0 routing violations | `flow` |
-| Worst setup slack, ss -40 C 1.60 V and ff -40 C 1.95 V libraries, 5 % derate | 5.75 ns | `flow` |
+| Worst setup slack, ss -40 C 1.60 V and ff -40 C 1.95 V libraries, 5 % derate | 5.78 ns | `flow` |
 | Worst hold slack, same corners and derate | 0.20 ns | `flow` |
 
-The flow places 191 cells (1606.5 um2 with tap cells) on a 64.2 um square die. It extracts
+The flow places 194 cells (1607.8 um2 with tap cells) on a 64.9 um square die; two of them, a tie
+cell and a buffer, drive split, which the eight-fuse build holds at 0. It extracts
 parasitics with one nominal rule set for both corners, and its fast library is at -40 C, not the
 125 C of the analog fast corner.
 
@@ -276,10 +278,31 @@ What each read tells:
 ### Characteristics of the sixteen-fuse build
 
 Figures from `signoff run signoff/fusesense_pairs.toml`, `signoff/fs_fusesel16.toml` and
-`signoff/fs_readpath16.toml` in TBD_CI_RUN. The mirror, the sixteen select switches and the core are
+`signoff/fs_readpath16.toml` in `.ci/run` on a clean clone of commit 8dc3472 on 2026-12-26. The mirror, the sixteen select switches and the core are
 simulated from their Magic extractions; the corners are those of the eight-fuse build.
 
-TBD_PAIRS_TABLE
+| Parameter | Condition | tt | Range over tt, slow, fast | Unit |
+|---|---|---|---|---|
+| Bits read wrong after the vote | P, Q and Q2, every read, -40 and 125 C | 0 | 0 | bits |
+| Reads whose split is wrong | P, Q and Q2, every read, -40 and 125 C | 0 | 0 | |
+| Supply current while reading | whole circuit, pattern P, -40 and 125 C | 366.9, 374.0 | (tt only) | uA |
+| Select to a valid latched bit at the shortest clock period | slow, -40 and 125 C | | 21.03, 23.06 | ns |
+| Shortest clock period that reads fuses 3 % from each mode's trip right | slow, -40 and 125 C | | 18.44, 21.5 | ns |
+| Recovery after the largest bitline step, select to strobe | -40 and 125 C | 8.80, 10.16 | 3.81 to 10.61 | ns |
+| Recovery as above, on the extracted macro fs_readpath16 | -40 and 125 C | 9.25, 10.16 | 4.27 to 10.61 | ns |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04, -0.20 | -0.27 to 0.27 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-blown, -40 and 125 C | -0.20, -0.35 | -0.59 to -0.20 | % |
+| Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | margin-intact, -40 and 125 C | 0.04, -0.12 | -0.43 to 0.51 | % |
+| Select rising to the bitline within 0.1 %, sixteen switches into the core | 1 kOhm after 4 kOhm or 150 Ohm | 13.06 | 13.06 to 18.05 | ns |
+| Sixteen-switch block area, macro area | drawn | 2120.3, 16260 | | um2 |
+
+The sequencer's own checks, in Icarus: 0 failures in 207856 checks over 395 reads with a 16-cycle
+wake and in 1096345 checks over 665 reads with 151 cycles, 0 unknown outputs after reset at both
+wakes, and, through the stock OpenROAD flow, 326 cells (2449.9 um2) with no routing violation, a
+setup slack of 4.91 ns and a hold slack of 0.20 ns at the corners of the eight-fuse build's flow.
+The read time is longer than the eight-fuse build's, 23.06 against 20.29 ns at slow, 125 C, because
+the bitline carries sixteen switch drains and twice the wire. Margin-blown reads fail first below
+21.5 ns, against the 40 ns of the 25 MHz clock.
 
 The whole-circuit bench reads pattern P, whose eight pairs disagree in every way (a fuse that failed
 to blow, a weak blown fuse of 1.5 kOhm, a weak intact fuse of 700 Ohm and a fuse regrown to 300 Ohm,
@@ -299,7 +322,7 @@ decoded as one that votes differently change a word or split.
 | Q, 10 | as above | 0xFA | 0 |
 | Q2, 11 | 150 700 4000 700 150 1500 4000 1500, twice | 0xE4 | 0 |
 
-The macro fs_readpath16 is TBD_MACRO16 um and uses metal1 to metal4. Its pins follow those of
+The macro fs_readpath16 is 101.48 by 160.285 um (16260 um2) and uses metal1 to metal4. Its pins follow those of
 fs_readpath: bl, iref and f0 to f15 on the east edge on metal3 (f0 highest, 0.6 um wide), s0 to s15
 and en on the south edge on metal3 (s0 westmost, 2.2 um apart, en between s7 and s8), strobe, q,
 qb, sn, smb and smi on the south edge on metal4, and vdd and vss as metal4 straps on the west edge.

@@ -655,8 +655,9 @@ are `signoff/fs_fusesel16.toml` and `signoff/fs_readpath16.toml`.
   and the whole-circuit and macro configurations run ngspice with KLU in place of its default
   sparse solver. Run on decks of that CI run (a `tread` power-up, the sequence trip and recovery
   at slow, 125 C, a trip and an offset sample), KLU gave the same figures, but for one offset
-  that moved by 1 nV, in 8 to 22 % less time. The model's noise and ladder decks keep the sparse solver, since KLU
-  breaks .noise.
+  that moved by 1 nV, in 8 to 22 % less time; in CI it moved the margin trips at fast (below).
+  The model's noise and ladder decks keep the sparse solver, since KLU breaks .noise. The CI run
+  of 8dc3472 then took 26 min 1 s.
 - **Sequencer off its schedule in the co-simulation.** In the first CI run with both builds (of
   fc7ab8e), one `tread` power-up (normal mode, 150 Ohm at f0, slow, -40 C, 60 ns clock) never
   raised en or done, and the first read of pattern A in `top` at tt started one release late, so
@@ -675,7 +676,8 @@ are `signoff/fs_fusesel16.toml` and `signoff/fs_readpath16.toml`.
   does in a read. Fix: every other fuse is 150 Ohm on the bitline (`benches/readpath8.inc`,
   `benches/readpath16.inc`), the value that joins each off switch's drain to it most closely. In
   the eight-fuse build the margin-blown case after 4 kOhm went from 4.72 to 5.17 ns at tt, -40 C,
-  and recovery_settle there is still 8.80 ns.
+  where recovery_settle is still 8.80 ns (CI runs of f1c7c70 and 8dc3472); the rows that moved
+  are listed below.
 - **A port list that can't follow the build.** A SystemVerilog port can't depend on a parameter,
   so the eight-fuse sequencer carries `split` as well, tied to 0. Its flow places one more tie cell
   and buffer, and the setup slack moved from 5.753 to 5.778 ns and the hold slack from 0.200 to
@@ -703,3 +705,36 @@ I_F R_sel - I_L R_dmy runs from -17.8 uV (s0) to +34.1 uV (s15), R_sel of s15 be
 3 um metal2 more than the eight-switch row's 1.24 Ohm). With both sides a switch stands -0.11 mV
 (f15) to +0.11 mV (f0) from the dummy, inside the 0.3 mV that the offset budget allows the
 switches. Rails are not extracted, so no simulation shows these figures.
+
+### Rows that moved with the sixteen-fuse build
+
+Against the CI run of f1c7c70 these rows of the eight-fuse configurations moved in the CI run of
+8dc3472. The CI run of fc7ab8e, which had every change but KLU, the 1 ns ceiling of `top` and the
+search from 32 ns, tells the causes apart.
+
+- **read_time**, 18.63 and 21.29 ns before, 18.78 and 20.29 ns now at slow, -40 and 125 C. At
+  125 C the period search is unchanged (18.88 ns) and the figure is fuse 0's new origin: the
+  slowest fuse is now fuse 1, 20.29 ns. At -40 C the search ends one step lower, at 15.38 ns
+  against 15.81 ns, with the 0.5 ns ceiling and KLU; the run of fc7ab8e has no figure there.
+- **recovery_settle**, 2.45 to 10.61 ns before, 2.91 to 10.61 ns now, and
+  **macro_recovery_settle**, 3.36 to 10.61 ns before, 3.81 to 11.06 ns now (tt, 125 C, the
+  margin-intact case after 4 kOhm, three steps of the search). Both are the other fuses on the
+  bitline; the run of fc7ab8e gave the same figures without KLU.
+- **seqtrip_margin_blown**, -0.35 to 0.04 % before, -0.43 to -0.12 % now, and
+  **seqtrip_margin_intact**, -0.43 to 0.51 % before, -0.51 to 0.51 % now: the other fuses on the
+  bitline, as the run of fc7ab8e shows.
+- **margin_blown** at fast, 0.34 % before, 0.36 % now, and **margin_intact** at fast, -0.20 %
+  before, -0.13 % now: KLU. The run of fc7ab8e gave the earlier figures, and the margin bench did
+  not change otherwise.
+- **flow_setup**, 5.75 ns before, 5.78 ns now: the split port's tie cell and buffer.
+- **offset_same_draw**, at most 3.1e-5 uV before, 6.0e-5 uV now: KLU, at the level of the
+  solver's noise.
+
+`signoff/fs_core.toml` and `signoff/fs_mirror.toml` gave every figure of the run of f1c7c70 to
+the last digit, and the other rows moved only in their last digits: bias_wake at tt 272.1 to
+271.7 ns and trip_normal's 3 sigma by at most 0.012 % (2.10 to 2.09 % at its upper end) with KLU,
+trip_ohm_temperature by
+one step of its search (at most 0.8 Ohm), flow_hold 0.200 to 0.202 ns (the split port), the offset
+sigmas in the eighth digit, and select_settle at fast 16.9865 to 16.9868 ns (its deck moved into an
+include shared with the sixteen-switch bench).
+

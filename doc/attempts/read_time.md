@@ -347,3 +347,14 @@ thin the earlier margin was: the run of 7c609a7 passed this read at a period of 
 0.97 T fuse of 2330 Ohm, and the same netlist fails it at 17.56 ns with 2330.3 Ohm. The 19.97 ns of
 attempt 3 was a boundary that a few fF or a tenth of an ohm can move by a search step, and no
 fourth attempt was made.
+
+## With fuse 0 timed from where its select would rise
+
+`tread` used to time fuse 0, whose select is high through the wake, from the start of its slot's
+clock edge, 1.3 ns before any select crosses, and that fuse gave the 21.29 ns of the CI run of
+f1c7c70. It now counts from its slot's edge plus fuse 1's edge-to-select delay in the same read. In
+the CI run of 8dc3472 the search at slow, 125 C passed 18.88 ns and failed 18.44 ns as before, and
+the read time is 20.29 ns, set by fuse 1, still 0.29 ns over the stretch. The 19.97 ns of attempt 3
+was timed the earlier way and was not recomputed. No attempt was made on the sixteen-fuse build,
+which shares the core and the equalizer: its read time is 23.06 ns at slow, 125 C (shortest
+period 21.5 ns) in the same run, with sixteen switch drains and twice the wire on the bitline.
