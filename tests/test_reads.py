@@ -403,24 +403,13 @@ def test_deck_timing_follows_the_wake(tmp_path):
 
 
 def test_simulate_runs_the_deck_and_reads_the_log_at_its_wake(tmp_path, monkeypatch):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* extracted\n.SUBCKT fs_core vdd vss bl\n.ends\n")
-    compiled = tmp_path / "fs_seq_wake35.vvp"
-    compiled.write_text("vvp")
-    decks = []
-
-    def run_deck(folder, name, text, environment=None):
-        decks.append(text)
-        return log_of([0x99], read_ns=[12.0] * 7 + [14.5], wake=35)
-
-    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(reads, "run_deck", run_deck)
+    compiled, runs = fake_power_up(tmp_path, monkeypatch, [log_of([0x99], read_ns=[12.0] * 7 + [14.5], wake=35)])
     result = reads.simulate(tmp_path / "run", "margin_blown_f0_4k", ("margin_blown",), (4000,) * 8, [(0x99, None)],
                             TCLK, 35, compiled)
     assert result["errors"] == 0 and max(result["read_ns"]) == pytest.approx(14.5, abs=0.01)
-    assert timing_lines(decks[0])[0]["read_cycles"] == 60
+    assert timing_lines((tmp_path / "run/margin_blown_f0_4k.sp").read_text())[0]["read_cycles"] == 60
     assert (tmp_path / "run/fs_seq.vvp").resolve() == compiled.resolve()
+    assert len(runs) == 1
 
 
 # ONE PERIOD, SIDE BY SIDE
@@ -711,6 +700,7 @@ def fake_power_up(tmp_path, monkeypatch, logs):
 
     def run_deck(folder, name, text, environment=None):
         runs.append(environment and environment["SPICE_USERINIT_DIR"])
+        (folder / f"{name}.sp").write_text(text)
         (folder / f"{name}.log").write_text(logs[len(runs) - 1])
         return logs[len(runs) - 1]
 

@@ -314,35 +314,25 @@ def test_seqbench_catches_the_mode10_fault_with_pairs(tmp_path):
     assert "mode 10" in first_mismatch(done.stdout)
 
 
-def test_seqbench_sees_a_vote_on_the_mode_pins(tmp_path):
-    sequencer = changed_source(tmp_path, "assign vote     = smb ?", "assign vote     = mode == 2'b01 ?")
-    done = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
-    assert done.returncode == 0, done.stdout
-    assert figures(done.stdout)["failures"] > 0
-    assert "held while the pins move" in first_mismatch(done.stdout)
+# Slips in the pair logic, each as the sequencer's text before and after, with what the bench's first
+# mismatch must say. A split that is cleared only once the read has stopped keeps it through a
+# single clear edge.
+PAIR_SLIPS = {
+    "vote on the mode pins": ("assign vote     = smb ?", "assign vote     = mode == 2'b01 ?",
+                              ["held while the pins move"]),
+    "split left from an aborted read": ("                seen <= 1'b0;", "                seen <= busy && seen;",
+                                        ["full read after a reset", "split after the read is 1, expected 0"]),
+    "split before done": ("                if (last)\n                    held <= seen || differs;",
+                          "                held <= seen || differs;", ["split is 1, expected 0"]),
+    "pair read as its second fuse alone": ("| (second & vote);", "| (second & {8{q}});", []),
+}
 
 
-def test_seqbench_sees_a_split_left_from_an_aborted_read(tmp_path):
-    # the disagreement is cleared only once the read has stopped, so a single clear edge keeps it
-    sequencer = changed_source(tmp_path, "                seen <= 1'b0;", "                seen <= busy && seen;")
-    done = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
+@pytest.mark.parametrize("slip", PAIR_SLIPS)
+def test_seqbench_sees_a_slip_in_the_pair_logic(tmp_path, slip):
+    old, new, said = PAIR_SLIPS[slip]
+    done = simulate(tmp_path, changed_source(tmp_path, old, new), SEQBENCH, pairs=1)
     assert done.returncode == 0, done.stdout
     assert figures(done.stdout)["failures"] > 0
     first = first_mismatch(done.stdout)
-    assert "full read after a reset" in first and "split after the read is 1, expected 0" in first
-
-
-def test_seqbench_sees_split_before_done(tmp_path):
-    sequencer = changed_source(tmp_path, "                if (last)\n                    held <= seen || differs;",
-                               "                held <= seen || differs;")
-    done = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
-    assert done.returncode == 0, done.stdout
-    assert figures(done.stdout)["failures"] > 0
-    assert "split is 1, expected 0" in first_mismatch(done.stdout)
-
-
-def test_seqbench_sees_a_pair_read_as_its_second_fuse_alone(tmp_path):
-    sequencer = changed_source(tmp_path, "| (second & vote);", "| (second & {8{q}});")
-    done = simulate(tmp_path, sequencer, SEQBENCH, pairs=1)
-    assert done.returncode == 0, done.stdout
-    assert figures(done.stdout)["failures"] > 0
+    assert all(words in first for words in said), first

@@ -694,6 +694,10 @@ are `signoff/fs_fusesel16.toml` and `signoff/fs_readpath16.toml`.
   shares with the resistor's implant is the block's empty margin, which holds only its vss pad on
   metal3. Further east, en's metal4 riser from the dummy's gate pad would reach pt's drop from the
   mirror; it clears it by 0.46 um as drawn.
+- **Hand-over across the halves not judged.** The sixteen-switch bench judges s0 to s1, as the
+  eight-switch one does, while f7 to f8 crosses from one half of the row to the other. A copy of the
+  bench with that hand-over gave 18.03 ns at fast and 13.04 ns at tt, under the 18.05 and 13.06 ns of
+  s0 to s1 (outside CI), so the row's case stays the slower one.
 
 ### Rails of the sixteen-switch row
 
