@@ -38,7 +38,8 @@ Build option PAIRS = 1, the vote over fuse pairs:
 ## Results
 
 Every figure below is from the `signoff run`s of `.ci/run` on a clean clone of commit 8dc3472 on
-2026-12-26, with an empty HOME on 8 cores. In `signoff/fusesense.toml` the mirror, the select
+2026-12-26, with an empty HOME on 8 cores. The run of 1f28a49, whose only changes are tests and
+documents, gave the same figures in every row of every configuration. In `signoff/fusesense.toml` the mirror, the select
 switches and the core are simulated from their Magic extractions, while the kit's buffers of the
 sequencer interface stay schematic. signoff labels a row "on the schematic" whenever any cell of
 its bench is schematic, so its table says so for every transistor row; the Source column below says
@@ -174,8 +175,8 @@ leaves extracted, offset and ladder have the core, bias has the mirror and the s
 schematic preamp and ladder, and none of the 61 decks under those runs defines a leaf again (the count varies from run to run
 with the power-ups that `tread` starts before a wrong read). The same listing of
 `signoff/fusesense_pairs.toml`, with fs_fusesel16 in place of fs_fusesel, found top, tread,
-recovery and seqtrip holding all three leaves extracted, and none of their 51 decks defining a
-leaf again.
+recovery and seqtrip holding all three leaves extracted, and none of their 51 decks (50 in the run
+of 1f28a49) defining a leaf again.
 
 The model's parameters come from block decks that its bench runs at each corner, and every model
 figure is labelled as the model's; its noise figure is an estimate from `.noise`. The datasheet
@@ -271,8 +272,9 @@ fc7ab8e, took 33 min 11 s, with every lane taking all 8 cores, the reads' `top` 
 ceiling and `tread`'s search from 60 ns, and it failed on two reads whose co-simulated sequencer
 left its schedule (`doc/design_notes.md`, "The vote over fuse pairs"). No copy of the locked
 limits stood beside the clone, so signoff's lock check was not applicable there;
-`signoff/*.limits.toml` are the locked files unchanged. The commits after 8dc3472 change only
-documents and the reasons in `signoff/pending`.
+`signoff/*.limits.toml` are the locked files unchanged. The run of 1f28a49, after a commit that
+changed only tests and documents, took 26 min 48 s and passed with the same figures (its fusesense
+lane: spec check 1399 s, faults 133 s). The commits after 1f28a49 change only documents.
 
 ## Modes
 
