@@ -479,3 +479,9 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
      - None needed in the design.
      - ``tests/faults/fusesel16_selects_exchanged.patch``, a ``[[fault]]`` of
        ``signoff/fs_fusesel16.toml`` on LVS, in CI.
+   * - T-9
+     - With buf_1 on the macro's digital inputs, a margin-blown 0.97 T fuse after 4 kOhm reads
+       blown at the tabled slow periods.
+     - Periods stated without their drive
+     - Datasheet and README name ``tread``'s buf_2 and buf_4.
+     - Run outside CI only.

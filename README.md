@@ -62,7 +62,7 @@ causes, in `doc/design_notes.md` ("Rows that moved with the sixteen-fuse build")
 | trip_ohm | reported | 901.4 (fast), 997.5 (tt), 1102.9 (slow) Ohm | extracted leaves | reported |
 | offset_sigma | at most 3 mV | 1.13 to 1.26 mV (fast), 30 samples a corner | extracted core | met |
 | offset_sigma_stretch | at most 1.5 mV | 1.26 mV (fast) | extracted core | met |
-| read_time | at most 50 ns | 18.78 ns (slow, -40 C), 20.29 ns (slow, 125 C) | extracted leaves | met |
+| read_time | at most 50 ns | 18.78 ns (slow, -40 C), 20.29 ns (slow, 125 C); buf_2 selects, buf_4 strobe | extracted leaves | met |
 | read_time_stretch | at most 20 ns | 20.29 ns (slow, 125 C) | extracted leaves | missed, in `signoff/pending` |
 | model_trip | -3 to 3 % | 0.06 to 0.10 % (fast) | model against transistors with the extracted leaves | met |
 | logic_bench | 0 failures | 0 of 55548 checks over 171 reads with a 16-cycle wake, 0 of 563001 over 441 reads with 151 cycles | RTL in Icarus | met |
@@ -112,9 +112,9 @@ Rows of the sixteen-fuse build, from the same run:
 | function_corners | 0 bits | 0 bits at tt, slow and fast, -40 and 125 C (P 0xE7, 0x00, 0xFF; Q 0xD8, 0x50, 0xFA; Q2 0xE4) | extracted leaves | met |
 | split_corners | 0 reads | 0 at every corner (split 1 in P's three reads, 0 in Q's and Q2's four) | extracted leaves | met |
 | read_current | at most 750 uA | 366.9 (tt, -40 C) to 374.0 uA (tt, 125 C) | extracted leaves | met |
-| read_time | at most 50 ns | 21.03 ns (slow, -40 C), 23.06 ns (slow, 125 C) | extracted leaves | met |
+| read_time | at most 50 ns | 21.03 ns (slow, -40 C), 23.06 ns (slow, 125 C); buf_2 selects, buf_4 strobe | extracted leaves | met |
 | read_time_stretch | at most 20 ns | 23.06 ns (slow, 125 C) | extracted leaves | missed, in `signoff/pending` |
-| clock_period | at most 40 ns | 18.44 ns (slow, -40 C), 21.5 ns (slow, 125 C) | extracted leaves | met |
+| clock_period | at most 40 ns | 18.44 ns (slow, -40 C), 21.5 ns (slow, 125 C); buf_2 selects, buf_4 strobe | extracted leaves | met |
 | recovery_settle | at most 30 ns | 3.81 to 10.61 ns (fast, 125 C) | extracted leaves | met |
 | seqtrip_normal | -1 to 1 % | -0.27 to 0.27 % (fast) | extracted leaves | met |
 | seqtrip_margin_blown | -1 to 1 % | -0.59 to -0.20 % (slow, 125 C) | extracted leaves | met |
@@ -128,20 +128,22 @@ Rows of the sixteen-fuse build, from the same run:
 | macro16_area | reported | 16260 um2 (101.5 by 160.3 um) | layout | reported |
 
 The read time is the time from a select to a valid latched bit at the shortest clock period that
-reads near-trip fuses right over every history. `tread` first finds each mode's static trip T at
-its corner, then reads two power-ups in each mode, with a 4 kOhm and a 150 Ohm fuse at f0 that
-settle through the wake, and fuses at 0.97 T right after 4 kOhm and at 1.03 T right after 150 Ohm.
-Fuse 0, whose select is high through the wake, is timed from where its select would rise. Every
-period it tries runs a sequencer built with at least 600 ns of wake. It bisects the clock period from
-32 ns down towards a 4 ns floor and says so when the floor is reached. In this run the shortest good
-periods are 15.38 ns (40 wake cycles) and 18.88 ns (32 cycles) at slow, -40 and 125 C, and the
-failing period next to the latter, 18.44 ns, read a fuse at 0.97 T blown right after the
-wake-settled 4 kOhm fuse, in margin-blown mode. With the mirror and the switches as schematics the
-same bench gave 19.97 ns, met by 0.03 ns, when fuse 0 was still timed from its clock edge
-(`doc/attempts/read_time.md`, with the three attempts). In the sixteen-fuse build, whose bitline
-carries sixteen switch drains, the shortest good periods are 18.44 and 21.5 ns and the read time is
-21.03 and 23.06 ns; there a single fuse read wrong shows as split, since both fuses of each pair
-are alike.
+reads near-trip fuses right over every history. `tread` first finds each mode's static trip T at its
+corner, then reads two power-ups in each mode, with a 4 kOhm and a 150 Ohm fuse at f0 that settle
+through the wake, and fuses at 0.97 T right after 4 kOhm and at 1.03 T right after 150 Ohm. Fuse 0,
+whose select is high through the wake, is timed from where its select would rise. Every period it
+tries runs a sequencer built with at least 600 ns of wake, and drives each select, en, sn, smb and
+smi through a sky130_fd_sc_hd__buf_2 and strobe through a sky130_fd_sc_hd__buf_4
+(`benches/sequencer.inc`, `benches/sequencer_pairs.inc`); its periods and read times hold for that
+drive. It bisects the clock period from 32 ns down towards a 4 ns floor and says so when the floor
+is reached. In this run the shortest good periods are 15.38 ns (40 wake cycles) and 18.88 ns (32
+cycles) at slow, -40 and 125 C, and the failing period next to the latter, 18.44 ns, read a fuse at
+0.97 T blown right after the wake-settled 4 kOhm fuse, in margin-blown mode. With the mirror and the
+switches as schematics the same bench gave 19.97 ns, met by 0.03 ns, when fuse 0 was still timed
+from its clock edge (`doc/attempts/read_time.md`, with the three attempts). In the sixteen-fuse
+build, whose bitline carries sixteen switch drains, the shortest good periods are 18.44 and 21.5 ns
+and the read time is 21.03 and 23.06 ns; there a single fuse read wrong shows as split, since both
+fuses of each pair are alike.
 
 The idle current is the read path's supply current less I_REF, 1.5 us after en falls at the end of
 a read, with every select low (`idle` bench). The preamp's tail is off then, because its gate pt is

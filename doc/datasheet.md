@@ -72,8 +72,10 @@ clock needs a larger WAKE, set when the sequencer is built:
 WAKE is max(16, ceil(600 ns / period)). The characteristics below hold at 25 MHz, where the trip
 shift after a far fuse is judged. At a faster clock the read stays right only for fuses farther
 from the trip than that shift; `tread` reads fuses 3 % from each trip right down to the shortest
-period in the table of characteristics, with the wake above, and the clock period must not be
-shorter than that.
+period in the table of characteristics, with the wake above, with each select, en, sn, smb and smi
+driven by a sky130_fd_sc_hd__buf_2 and strobe by a sky130_fd_sc_hd__buf_4, and the clock period
+must not be shorter than that. With sky130_fd_sc_hd__buf_1 on those inputs, a
+margin-blown read of a fuse 3 % below the trip right after a 4 kOhm fuse is wrong at these periods.
 
 ## Characteristics
 
@@ -104,8 +106,8 @@ capacitors; fast is ff, 1.98 V, 125 C with low resistors and capacitors.
 | Comparator offset, sigma | margin-intact tap, 30 samples | 1.18 | 1.12 to 1.28 | mV |
 | Comparator offset, sigma | margin-blown tap, 30 samples | 1.19 | 1.14 to 1.26 | mV |
 | Ladder ratio R(t2k) / 2 R(t1k), sigma | 30 samples | 0.162 | 0.160 to 0.163 | % |
-| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C | | 18.78, 20.29 | ns |
-| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C | | 15.38, 18.88 | ns |
+| Select to a valid latched bit at the shortest clock period (see below) | slow, -40 and 125 C, buf_2 on selects, en, sn, smb and smi, buf_4 on strobe | | 18.78, 20.29 | ns |
+| Shortest clock period that reads fuses 3 % from each mode's trip right (see below) | slow, -40 and 125 C, buf_2 on selects, en, sn, smb and smi, buf_4 on strobe | | 15.38, 18.88 | ns |
 | Recovery after the largest bitline step, select to strobe | -40 and 125 C | 8.80, 9.70 | 2.91 to 10.61 | ns |
 | Recovery as above, on the extracted macro | -40 and 125 C | 9.25, 11.06 | 3.81 to 11.06 | ns |
 | Select rising to the bitline within 0.1 %, select switches into the core | 1 kOhm after 4 kOhm or 150 Ohm | 11.82 | 11.82 to 16.99 | ns |
@@ -204,7 +206,9 @@ LEF, with the origin at the macro's lower-left corner.
 | bl | east | met3, 0.5 wide | y = 97.94 | inout, analog |
 | iref | east | met3, 0.5 wide | y = 101.94 | input, analog |
 
-The x and y given are the pins' centres on their edge.
+The x and y given are the pins' centres on their edge. The read-time and clock-period figures of
+the characteristics hold with s0 to s7, en, sn, smb and smi each driven by a sky130_fd_sc_hd__buf_2
+and strobe by a sky130_fd_sc_hd__buf_4.
 
 ## Sequencer
 
@@ -238,7 +242,8 @@ has sixteen switches. The comparator, mirror and ladder are those of the eight-f
 | split | output | rises with done when the two fuses of any pair read differently in that read's mode; held and cleared with shadow; always 0 in the eight-fuse build |
 
 The other pins are as in the eight-fuse build. Between the sequencer and the macro the selects are
-s0 to s15.
+s0 to s15. The read-time and clock-period figures of this build hold with s0 to s15, en, sn, smb and
+smi each driven by a sky130_fd_sc_hd__buf_2 and strobe by a sky130_fd_sc_hd__buf_4.
 
 | mode[1:0] | Mode | Trip | A pair reads blown when |
 |---|---|---|---|
@@ -286,8 +291,8 @@ simulated from their Magic extractions; the corners are those of the eight-fuse 
 | Bits read wrong after the vote | P, Q and Q2, every read, -40 and 125 C | 0 | 0 | bits |
 | Reads whose split is wrong | P, Q and Q2, every read, -40 and 125 C | 0 | 0 | |
 | Supply current while reading | whole circuit, pattern P, -40 and 125 C | 366.9, 374.0 | (tt only) | uA |
-| Select to a valid latched bit at the shortest clock period | slow, -40 and 125 C | | 21.03, 23.06 | ns |
-| Shortest clock period that reads fuses 3 % from each mode's trip right | slow, -40 and 125 C | | 18.44, 21.5 | ns |
+| Select to a valid latched bit at the shortest clock period | slow, -40 and 125 C, buf_2 on selects, en, sn, smb and smi, buf_4 on strobe | | 21.03, 23.06 | ns |
+| Shortest clock period that reads fuses 3 % from each mode's trip right | slow, -40 and 125 C, buf_2 on selects, en, sn, smb and smi, buf_4 on strobe | | 18.44, 21.5 | ns |
 | Recovery after the largest bitline step, select to strobe | -40 and 125 C | 8.80, 10.16 | 3.81 to 10.61 | ns |
 | Recovery as above, on the extracted macro fs_readpath16 | -40 and 125 C | 9.25, 10.16 | 4.27 to 10.61 | ns |
 | Trip shift 40 ns after a 4 kOhm or 150 Ohm fuse | normal, -40 and 125 C | -0.04, -0.20 | -0.27 to 0.27 | % |
