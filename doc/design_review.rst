@@ -480,8 +480,8 @@ rows are planted faults, and T rows are cases that a bench's own runs showed. "N
      - ``tests/faults/fusesel16_selects_exchanged.patch``, a ``[[fault]]`` of
        ``signoff/fs_fusesel16.toml`` on LVS, in CI.
    * - T-9
-     - With buf_1 on the macro's digital inputs, a margin-blown 0.97 T fuse after 4 kOhm reads
-       blown at the tabled slow periods.
+     - With buf_1 driving the macro's inputs, a margin-blown 0.97 T fuse after 4 kOhm reads blown at
+       the eight-fuse build's shortest periods.
      - Periods stated without their drive
-     - Datasheet and README name ``tread``'s buf_2 and buf_4.
+     - None in the design; the documents name the drive.
      - Run outside CI only.

@@ -74,8 +74,9 @@ shift after a far fuse is judged. At a faster clock the read stays right only fo
 from the trip than that shift; `tread` reads fuses 3 % from each trip right down to the shortest
 period in the table of characteristics, with the wake above, with each select, en, sn, smb and smi
 driven by a sky130_fd_sc_hd__buf_2 and strobe by a sky130_fd_sc_hd__buf_4, and the clock period
-must not be shorter than that. With sky130_fd_sc_hd__buf_1 on those inputs, a
-margin-blown read of a fuse 3 % below the trip right after a 4 kOhm fuse is wrong at these periods.
+must not be shorter than that. With sky130_fd_sc_hd__buf_1 on those inputs, a margin-blown read of
+a fuse 3 % below the trip right after a 4 kOhm fuse is wrong at the eight-fuse build's shortest
+periods.
 
 ## Characteristics
 
